@@ -1,0 +1,20 @@
+* Sources, oscillator and load shared by the whole-circuit benches
+
+.include ../spice/safro.spice
+
+* supply with its ramp and ripple, 1 ohm
+Vsupply supply_dc 0 pwl(0 {start * vdd} 1n {start * vdd} {1n + ramp} {vdd})
+Vripple supply supply_dc pulse({-ripple / 2} {ripple / 2} {phase} 0.2n 0.2n {25n - 0.2n} 50n)
+Rsupply supply vdd 1
+
+* reference and control, 1 kohm each
+Vreference reference 0 pwl(0 {vref} 1n {vref})
+Rreference reference vref 1k
+Vcontrol control 0 pwl(0 {vc} 1n {vc})
+Rcontrol control vc 1k
+
+xdut vdd 0 vref vc out safro
+Cload out 0 30f
+
+* release from the all-equal state
+.ic v(xdut.p1) = {kick}

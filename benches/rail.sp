@@ -1,0 +1,117 @@
+* safro_rail: rail level, line and load regulation, supply-ramp start-up
+.param vdd=1.8 vref=1.55
+.include ../spice/safro_rail.spice
+
+* supply and reference
+* The supply ramps from 0 V in the transient only. op and dc take the dc values.
+vsupply supply 0 dc {vdd} pwl(0 0 1n 0 21n {vdd})
+rsupply supply vdd 1
+vreference reference 0 dc {vref}
+rreference reference vref 1k
+
+xrail vdd vref vring 0 safro_rail
+
+* ring load
+* The sink ramps with the supply, because a ring on a dead rail draws nothing.
+iload vring 0 dc 40u pwl(0 0 1n 0 21n 40u)
+
+.save v(supply) v(vring) v(xrail.vg)
+
+.control
+
+* operating point
+* Line and load figures are a few millivolts, so DC runs tighten reltol well below that.
+option reltol=1e-6
+op
+let vring_v = 1e9
+let vring_v = v(vring)
+if ( vring_v = 1e9 )
+  echo "Error: operating point failed"
+  quit 1
+end
+set supply_settled = "$&v(supply)"
+set vring_settled = "$&v(vring)"
+set vg_settled = "$&v(xrail.vg)"
+echo "vring_v = $&vring_v"
+
+* line regulation at 40 uA
+dc vsupply 1.62 1.98 0.36
+let vring_line_mv = 1e9
+let vring_line_mv = 1000*(v(vring)[1] - v(vring)[0])
+if ( vring_line_mv = 1e9 )
+  echo "Error: line sweep failed"
+  quit 1
+end
+echo "vring_line_mv = $&vring_line_mv"
+
+* load regulation
+dc iload 20u 60u 40u
+let vring_load_mv = 1e9
+let vring_load_mv = 1000*(v(vring)[1] - v(vring)[0])
+if ( vring_load_mv = 1e9 )
+  echo "Error: load sweep failed"
+  quit 1
+end
+echo "vring_load_mv = $&vring_load_mv"
+
+* saturation margin
+* Device names change in an extracted netlist, so the margin comes from node voltages. The follower
+* leaves saturation where dVRING/dVDD climbs from about 0.01 to 0.1, and the margin is how far the
+* supply can fall from its own value before that. It lands within 15 mV of the model's VDS - VDSAT.
+dc vsupply 0.9 2.0 2m
+let dropout_supply = -1
+let line_slope = deriv(v(vring))
+let dropout_supply = vecmax((line_slope gt 0.1)*v(supply))
+if ( dropout_supply < 0.9 | dropout_supply > 1.99 )
+  echo "Error: no saturation edge inside the supply sweep"
+  quit 1
+end
+let vds_margin_mv = 1000*($supply_settled - dropout_supply)
+echo "vds_margin_mv = $&vds_margin_mv"
+
+* start-up, 20 ns ramp ending at 21 ns
+* The run is resampled every 0.1 ns, so sample k sits at k x 0.1 ns.
+option reltol=1e-3
+tran 0.1n 200n
+linearize v(vring) v(xrail.vg)
+let samples = 0
+let samples = length(time)
+if ( samples < 2001 )
+  echo "Error: start-up transient incomplete"
+  quit 1
+end
+let vring_error = abs(v(vring) - $vring_settled)
+let vg_deviation = v(xrail.vg) - $vg_settled
+if ( vring_error[2000] > 5m )
+  echo "Error: VRING not within 5 mV of its settled value at 200 ns"
+  quit 1
+end
+
+* settling, interpolated across the last sample outside 5 mV
+let t_settle_ns = 1e9
+let last_outside = vecmax((vring_error gt 5m)*(time gt 21n)*time)
+if ( last_outside > 0 )
+  let k = floor(last_outside/0.1n + 0.5)
+  let t_settle_ns = 1e9*(time[k] - 21n) + 0.1*(vring_error[k] - 5m)/(vring_error[k] - vring_error[k+1])
+else
+  let t_settle_ns = 0
+end
+if ( t_settle_ns = 1e9 )
+  echo "Error: settling time failed"
+  quit 1
+end
+echo "t_settle_ns = $&t_settle_ns"
+
+let vg_dev_mv = 1e9
+let vg_dev100_mv = 1e9
+let vg_dev_mv = 1000*vg_deviation[210]
+let vg_dev100_mv = 1000*vg_deviation[1210]
+if ( vg_dev_mv = 1e9 | vg_dev100_mv = 1e9 )
+  echo "Error: VG samples missing"
+  quit 1
+end
+echo "vg_dev_mv = $&vg_dev_mv"
+echo "vg_dev100_mv = $&vg_dev100_mv"
+
+.endc
+.end

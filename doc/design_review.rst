@@ -1,0 +1,115 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was drawn, and a second reading of the plan and the specification
+added two cases. This table keeps each finding with the case that fails, what we changed, and the bench or run
+that shows it now. Figures are from the schematic with estimated wire loads unless a row says otherwise, and each
+names its run. "Sign-off run" means ``make test`` (``signoff run signoff/safro.toml``) on the commit that carries
+this table.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 22 7 33 34
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - 1
+     - The pfet_01v8 pull-up has no overdrive on a 0.9 V rail at slow (\|Vt\| about 0.85 V), so the rising edge
+       is in weak inversion and tune_high fails.
+     - Serious
+     - The follower's body is tied to its source (isolated p-well, deep n-well on VRING), which lifts VRING to
+       about 1.02 V at tt. The first cut kept pfet_01v8 (8/0.15). On the whole circuit at slow, Vc = 1.4 V, it ran
+       at 173.0 MHz (a one-off ``signoff sim`` of the osc deck at Vc = 1.4 V), under both the plan's 300 MHz and the
+       specification's 250 MHz, so the pull-up is now pfet_01v8_lvt 5/0.35, which reaches 304.1 MHz there in the
+       sign-off run.
+     - tune at slow (f_vc1p4_mhz), and the stage bench's pull-up current at \|Vgs\| = VRING (stretch row
+       pullup_overdrive).
+   * - 2
+     - Near threshold the ring's frequency follows VRING at 5 to 7 /V, and a short follower moves VRING by 4 to
+       5 mV over the supply range, so supply pushing reaches 2 to 3%.
+     - Serious
+     - Follower of six 10/1 fingers (L = 1 um, W L = 60 um²) and the lvt pull-up's overdrive. The follower still
+       moves VRING by 3.5 mV at every corner (rail bench in the sign-off run), over the plan's 3 mV budget, because its gds/gm is
+       about 0.01 at L = 1 um. Supply pushing is 0.30, 0.38 and 0.23% at tt, slow and fast in the sign-off run.
+     - supply at every corner, printing VRING at each supply; stretch row rail_line.
+   * - 3
+     - At Vc = 0.4 V the starving device is below threshold, so the bottom of the range spreads widely between
+       corners, and a slow corner's period can outlast a fixed window.
+     - Serious
+     - Each stage has an always-on floor device (nfet_01v8 0.42/8, gate on VRING) beside the starving
+       device, so the ring runs at Vc = 0.4 V at 18.6, 37.5 and 56.3 MHz (slow, tt, fast). The tune bench runs a
+       short scout at every point, sizes each window to 12 settled periods after 150 ns, and reruns a point once
+       with a longer window if the scout saw too few edges.
+     - tune at every corner, printing every point's frequency.
+   * - 4
+     - During the supply ramp the follower's channel charge kicks its filtered gate, and with a slow R_F C_F the
+       rail stays high past the start-up limit.
+     - Serious
+     - R_F C_F = 10.8 ns (991 ohm, 10.9 pF), with C_F about 22 times the follower's Cox W L. The start-up bench
+       takes its settled period from a separate steady run and prints VG's deviation at the end of the ramp and
+       100 ns later (stretch row startup_gate). The sign-off run gave 24.8, 23.7 and 25.6 mV at the end of
+       the ramp and 0.21, 0.47 and 0.06 mV 100 ns later.
+     - startup at every corner (t_start_ns, vg_dev_mv, vg_dev100_mv); rail bench (t_settle_ns).
+   * - 5
+     - A duty correction placed after the regenerating shifter acts on 150 ps edges and moves duty by under 1%.
+     - Serious
+     - The skew sits in the shifter's complement inverter on VRING (pfet_01v8_lvt 4/0.35 against nfet_01v8
+       0.42/0.4), and the driver's first stage is nearly balanced. The real ring node came out at 49 to 56% duty
+       rather than the 55 to 60% the plan expected, so the first skew over-corrected and was reduced. OUT's duty
+       in the band lies in 46.4 to 55.7% over the three corners.
+     - tune duty at every corner and over 10 mismatch samples; shifter bench at 100 and 250 MHz printing both
+       path delays (stretch rows shifter_duty_100 and shifter_duty_250).
+   * - 6
+     - A supply step moves one period by +Δ and the next by −Δ, so peak-to-peak deviation is 2Δ, and since
+       20 MHz is exactly ten clock periods a coarse phase sweep can miss the shifter's switching window.
+     - Serious
+     - The clock bench sweeps the ripple's phase in 0.25 ns steps over one 5 ns clock period with 0.2 ns ripple
+       edges, and reports the worst phase. The shifter's pull-down is 5.2 times its pull-up at slow. The worst
+       deviation is 1.14% at slow, where one edge still moves by 19.2 ps for a 50 mV step (shifter bench in the
+       sign-off run, VRING held at 1.05 V), over
+       the plan's 12 ps budget.
+     - clock at every corner (period_dev_pct, worst_phase_ns); stretch row shifter_delay_step.
+   * - 7
+     - Bench start-up can pass or fail falsely: uic leaves VG unsettled, the all-equal DC point pulls VRING low,
+       and a failed measure keeps an old value.
+     - Serious
+     - No uic. Each run leaves the DC point through an .ic on P1. Windows open at least 30 ns after release and
+       only once every period's mean VRING stays within 2 mV of the run's final value. A missing edge or file
+       fails the bench, and the measurement code has known-answer tests.
+     - osc at every corner over two windows that must agree within 0.1% (row osc_windows); tests/test_measure.py.
+   * - 8
+     - With each corner's own rail as the model's reference, the rail term vanishes and a model with k_rail of
+       the wrong sign still agrees.
+     - Minor
+     - Not built yet. The model bench will fix VRING0 at the tt rail, skip Vc = 0.9 V in its table and
+       interpolate in log f. The row stands in signoff/pending.
+     - model_agreement (pending).
+   * - 9
+     - One ring edge of about 40 fC moves a 5 pF decoupler by 8 mV.
+     - Minor
+     - C_D is 9.1 pF. The ring's own edges move VRING by 0.75 to 1.56 mV peak to peak at 200 MHz.
+     - clock's vring_pp_mv (stretch row rail_ring_edges).
+   * - 10
+     - The CPU table lacked the noise bench and the long windows.
+     - Minor
+     - The sign-off run's time is recorded with each landing; the longest benches are tune and clock.
+     - CI log ("CI took N s").
+   * - A
+     - The oscillator is only drawn block by block, so the wiring between blocks (P5 to the shifter, VRING, the
+       shifter to the driver) would leave sign-off once all four blocks are drawn, and a 30 um P5 wire adds 6 fF
+       to one ring node.
+     - Serious
+     - Not built yet. The top keeps every block's estimated wire loads until a drawn and extracted top cell
+       exists. The shifter is planned against the last stage so that P5 carries 1 fF more than P1 to P4
+       (3.5 against 2.5 fF), within the 5% matching. The drawn top stays in signoff/pending.
+     - spice/wires.spice in every whole-circuit bench; top layout (pending).
+   * - B
+     - A start-up bench that kicks the ring with a large .ic skips the slow growth from the all-equal state and
+       passes even when the ring would not start in time.
+     - Serious
+     - The start-up bench starts from the unpowered operating point (VDD at 0 V, the reference and Vc settled)
+       with only 1 mV on P1, and ramps the supply over 20 ns. Only the separate steady run is kicked.
+     - startup at every corner.

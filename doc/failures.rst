@@ -1,0 +1,74 @@
+Design failures
+===============
+
+Each entry gives what failed, why, and what we did about it. Figures are from the schematic.
+
+pfet_01v8 pull-up too slow at slow
+----------------------------------
+
+The first ring used a pfet_01v8 8/0.15 pull-up. At ss and 0 C its \|Vt\| is close to the 1.0 V rail, so it gives
+only about 7 uA/um at \|Vgs\| = VRING. The whole oscillator reached 173.0 MHz at Vc = 1.4 V at slow (osc deck at
+Vc = 1.4 V, one ``signoff sim`` run), short of the specification's 250 MHz. A 12 um pull-up reached only 231 MHz on
+a bench rail, because its own drain capacitance eats the extra current. The pull-up is now pfet_01v8_lvt, as the
+plan allows when 300 MHz is missed.
+
+Starving device of nfet_01v8 stalls the ring at Vc = 0.4 V
+----------------------------------------------------------
+
+With an nfet_01v8 starving device, the starved path passes a few nA at Vc = 0.4 V and the ring runs at tens of
+kHz, far too slow for any bench window. The starving device is nfet_01v8_lvt.
+
+Ring with an lvt pull-up nearly stops at Vc = 0.4 V
+---------------------------------------------------
+
+With the lvt pull-up, the pull-up's off-state leakage came close to the starving current at Vc = 0.4 V, so at tt
+and fast the ring gave no three periods in 38 us (bench-rail decks of the ring alone). Each stage now has an
+always-on nfet_01v8 0.42/8 with its gate on VRING beside the starving device, and the starving device became a
+short nfet_01v8 1.3/0.15 so that Vc = 0.9 V sits near its threshold and the top of the range still reaches
+304 MHz at slow. The ring runs at Vc = 0.4 V at 18.6, 37.5 and 56.3 MHz at slow, tt and fast (tune, sign-off
+run). The floor flattens the curve below 0.7 V, so the Kvco ratio is 20 at tt against the stretch goal of 2.
+
+Ring-node swing at fast
+-----------------------
+
+At fast the ring nodes swing only 54.9% of VRING at the bottom of the band (tune, sign-off run), against the
+specification's 80%. With a few uA of starved current, the strong lvt pull-up of the next stage trips while its
+input is still within about 0.3 V of VRING, so each node turns round before it reaches ground. At 203 MHz the
+swing is full again. The fix must weaken the pull-up near its threshold or raise the starved current at the bottom
+of the band without losing 250 MHz at slow. No attempt aimed at this limit is recorded yet, and it is open in
+signoff/pending.
+
+Shifter skew sized for the wrong ring duty
+------------------------------------------
+
+The plan expected the ring node to be high 55 to 60% of the period, and the first shifter skew was tuned for that
+on a 57% input. The real ring node is close to 50%, because a slow starved fall also delays the next stage's rise.
+OUT's duty then fell from 48.7 to 44.1% across the band at tt. The complement's pull-down became nfet_01v8
+0.42/0.4, the driver's first stage 1/0.15 each, and the shifter bench now drives a copy of the real node's shape.
+
+Follower moves VRING by 3.5 mV over the supply range
+----------------------------------------------------
+
+The plan budgets 3 mV for a follower of L = 1 um or more. The 60/1 lvt follower moves VRING by 3.50, 3.52 and
+3.49 mV at tt, slow and fast (rail bench in the sign-off run), because its gds/gm is about 0.01. A 60/1.5 follower meets 2.96 mV but
+drops VRING at slow from 0.98 to 0.95 V, which costs pull-up overdrive. We kept L = 1 um. This is a budget of the
+plan, not a limit of the specification; supply pushing is the limit, and it is met with this rail.
+
+Shifter and driver delay step at slow
+-------------------------------------
+
+A 50 mV supply step moves OUT's rising edge by 25.3 ps at slow against the plan's 12 ps budget (shifter bench,
+VRING held at 1.00 V, one hand run of the corner). The rising edge is slow because the cross-coupled pull-up must
+lift OUT while the pair's other side is only slowly released by the falling complement, and the driver's
+high-trip first stage adds its own supply dependence. A larger output stage, a larger pair with stronger loads,
+a balanced first stage, and a chain of three VRING inverters each helped by 4 ps or less, or broke the duty
+budget. The ripple row is the specification's limit, and the clock bench reports it at every corner.
+
+Planted faults that the short benches miss
+------------------------------------------
+
+Two slips in the rail are not caught by the rows that we aimed them at. With the follower's body on VSS, VRING
+drops by about 0.12 V, yet supply pushing only rises from 0.38 to 0.97% at slow, because the lvt pull-up keeps the
+ring's rail sensitivity low. With C_D returned to VDD, start-up stretches from 8.5 to 98.2 ns at slow, just inside
+the 100 ns limit. Both stay planted as listed misses. A reference filter tied to VDD is caught by supply pushing at
+every corner (16 to 29%).

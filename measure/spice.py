@@ -1,0 +1,65 @@
+"""ngspice runs of the whole oscillator for the command benches (trim searches and sweeps)."""
+
+import os
+import re
+import subprocess
+from pathlib import Path
+
+from .waves import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+LEAVES = ("safro_rail", "safro_ring", "safro_shifter", "safro_driver")
+
+# ngspice goes on after many of these, so any one voids the run.
+TROUBLE = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
+                     r"singular matrix|could not find a valid modelname|unable to open")
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if not value:
+        raise MeasureError(f"{name} is not set: run this bench through signoff (signoff sim CONFIG BENCH)")
+    return value
+
+
+class Corner:
+    """What the sign-off command tells a command bench: its header, netlist, folder and the corner's values."""
+
+    def __init__(self):
+        self.header = Path(environment("SIGNOFF_HEADER"))
+        self.netlist = Path(environment("SIGNOFF_NETLIST"))
+        self.folder = Path(environment("SIGNOFF_DIR"))
+        self.name = environment("SIGNOFF_CORNER")
+        self.vdd = float(environment("SIGNOFF_VDD"))
+        self.vref = float(environment("SIGNOFF_VREF"))
+
+
+def deck(corner, params, control, fixture=True):
+    """A deck of the whole oscillator in its bench fixture, with the corner's models and the cells as signed off."""
+    values = {"vdd": corner.vdd, "vref": corner.vref, "vc": 0.9, "start": 1, "ramp": 1e-9,
+              "ripple": 0, "phase": 0, "kick": 0} | params
+    lines = [f"* {corner.name}", f".include {corner.header}", f".include {corner.netlist}"]
+    if fixture:
+        lines.append(f".include {ROOT / 'benches' / 'fixture.spice'}")
+    lines += [".param " + " ".join(f"{name}={value:.9g}" for name, value in values.items()),
+              ".control", "set wr_singlescale", "set wr_vecnames", *control, ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run(corner, name, text, outputs=()):
+    """Run one deck in the bench's folder. Returns the log; any sign of trouble or a missing output raises."""
+    path = corner.folder / f"{name}.sp"
+    path.write_text(text)
+    for output in outputs:
+        (corner.folder / output).unlink(missing_ok=True)
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, capture_output=True, text=True,
+                          stdin=subprocess.DEVNULL)
+    log = done.stdout + done.stderr
+    (corner.folder / f"{name}.log").write_text(log)
+    if done.returncode or (trouble := TROUBLE.search(log)):
+        detail = trouble[0] if done.returncode == 0 else f"exit code {done.returncode}"
+        raise MeasureError(f"ngspice failed in {name}: {detail}; see {corner.folder / (name + '.log')}")
+    for output in outputs:
+        if not (corner.folder / output).is_file():
+            raise MeasureError(f"{name} wrote no {output}; see {corner.folder / (name + '.log')}")
+    return log

@@ -1,0 +1,226 @@
+"""Command benches: the tuning sweep, the trim to 200 MHz with its ripple sweep, and the phase-noise estimate."""
+
+import math
+
+import numpy as np
+
+from . import spice
+from .benches import BAND, average, steady, supply_power
+from .waves import MeasureError, band_values, column, crossings, figure, ratio_of_slopes, read_table
+
+CONTROLS = [round(0.4 + 0.1 * step, 1) for step in range(11)]
+NODES = ["out", "xdut.vring", "xdut.p1", "xdut.p2", "xdut.p3", "xdut.p4", "xdut.p5", "i(vsupply)"]
+# settling from the all-equal state, then the periods a sweep point needs
+SETTLE = 150e-9
+PERIODS = 12
+# rough runs that only find each point's period
+SCOUT_STOP = 400e-9
+LONGEST = 40e-6
+
+
+def tag(control):
+    return f"{control:.1f}".replace(".", "p")
+
+
+def vectors(names):
+    return " ".join(name if name.startswith("i(") else f"v({name})" for name in names)
+
+
+def transients(corner, name, runs, names):
+    """One ngspice process, one transient per run: (file, params, stop, largest step). Returns the tables."""
+    control = [f"save {vectors(names)}"]
+    for file, params, stop, step in runs:
+        control += [f"alterparam {key}={value:.9g}" for key, value in params.items()]
+        control += ["reset", f"tran {step:.4g} {stop:.6g} 0 {step:.4g}", f"wrdata {file} {vectors(names)}", "destroy all"]
+    spice.run(corner, name, spice.deck(corner, runs[0][1], control), [run[0] for run in runs])
+    return [read_table(corner.folder / run[0]) for run in runs]
+
+
+def period_guess(table, vdd):
+    """A period from the last edges of a short run, or None where it has fewer than three edges."""
+    rises = crossings(table["time"], column(table, "out"), vdd / 2)
+    return float(np.diff(rises[-3:]).mean()) if len(rises) >= 3 else None
+
+
+def sweep_run(vc, period):
+    """A sweep point's run: settling and PERIODS periods, at a step of 1/400 period. A point whose period is
+    unknown gets the scout's length again, which the retry then extends."""
+    period = period or SCOUT_STOP
+    stop = min(SETTLE + max(PERIODS * period, SCOUT_STOP - SETTLE), LONGEST)
+    return f"tune_{tag(vc)}.txt", {"vc": vc}, stop, min(max(period / 400, 2e-12), 50e-12)
+
+
+def settled_cycles(table, vdd):
+    """The whole settled cycles of a sweep point, or None where the run was too short for them."""
+    try:
+        return steady(table, vdd)[0]
+    except MeasureError:
+        return None
+
+
+def tune():
+    corner = spice.Corner()
+    scouts = transients(corner, "tune_scout", [(f"scout_{tag(vc)}.txt", {"vc": vc}, SCOUT_STOP, 50e-12) for vc in CONTROLS], ["out"])
+    runs = [sweep_run(vc, period_guess(table, corner.vdd)) for vc, table in zip(CONTROLS, scouts)]
+    tables = transients(corner, "tune", runs, NODES)
+
+    # A point slower than its scout could see gets one more run, sized from the periods of its first.
+    cycles = [settled_cycles(table, corner.vdd) for table in tables]
+    slow = [index for index, found in enumerate(cycles) if found is None]
+    if slow:
+        again = [sweep_run(CONTROLS[index], period_guess(tables[index], corner.vdd) or LONGEST / PERIODS) for index in slow]
+        for index, table in zip(slow, transients(corner, "tune_long", again, NODES)):
+            tables[index], cycles[index] = table, steady(table, corner.vdd)[0]
+
+    lines, frequencies, duties, swings, rails = [], [], [], [], []
+    for vc, table, whole in zip(CONTROLS, tables, cycles):
+        inside = table["time"] >= whole.rises[0]
+        rail = column(table, "xdut.vring")[inside]
+        node_swing = min(np.ptp(column(table, f"xdut.p{stage}")[inside]) for stage in range(1, 6)) / rail.mean()
+        frequencies.append(whole.frequency)
+        duties.append(whole.duty)
+        swings.append(node_swing)
+        rails.append(rail.min())
+        lines += [figure(f"f_vc{tag(vc)}_mhz", whole.frequency / 1e6), figure(f"duty_vc{tag(vc)}_pct", whole.duty * 100)]
+    band_duty = band_values(frequencies, duties, *BAND)
+    lines += [figure("duty_min_pct", band_duty.min() * 100), figure("duty_max_pct", band_duty.max() * 100),
+              figure("swing_min_pct", band_values(frequencies, swings, *BAND).min() * 100),
+              figure("vring_min_v", min(rails)),
+              figure("kvco_ratio", ratio_of_slopes(CONTROLS, frequencies, 0.5, 1.3))]
+    return lines
+
+
+TARGET = 200e6
+TRIM_TOLERANCE = 1e-3
+TRIM_RUNS = 8
+TRIM_STOP = 260e-9
+
+
+def secant(evaluate, target, starts=(0.9, 1.0), runs=TRIM_RUNS, tolerance=TRIM_TOLERANCE, bounds=(0.3, 1.6)):
+    """Vc at which evaluate(vc) -> (frequency, result) meets target within tolerance, in at most runs calls.
+    Returns (vc, result)."""
+    tried = []
+    for run in range(runs):
+        if run < len(starts):
+            vc = starts[run]
+        else:
+            (v0, f0), (v1, f1) = tried[-2], tried[-1]
+            if f1 == f0:
+                raise MeasureError(f"the trim stalls: {f1 / 1e6:.4g} MHz at Vc = {v0:.4g} and {v1:.4g} V")
+            vc = min(max(v1 + (target - f1) * (v1 - v0) / (f1 - f0), bounds[0]), bounds[1])
+        frequency, result = evaluate(vc)
+        tried.append((vc, frequency))
+        if abs(frequency / target - 1) < tolerance:
+            return vc, result
+    raise MeasureError(f"the trim to {target / 1e6:g} MHz did not converge in {runs} runs: " +
+                       ", ".join(f"{vc:.4f} V {f / 1e6:.4g} MHz" for vc, f in tried))
+
+
+def trim(corner, target=TARGET):
+    """Vc for the target frequency, and the table of the run that met it."""
+    count = iter(range(TRIM_RUNS))
+
+    def evaluate(vc):
+        name = f"trim{next(count)}"
+        table = transients(corner, name, [(f"{name}.txt", {"vc": vc}, TRIM_STOP, 5e-12)], NODES)[0]
+        return steady(table, corner.vdd)[0].frequency, table
+
+    return secant(evaluate, target)
+
+
+RIPPLE = 50e-3
+PHASE_STEP = 0.25e-9
+RIPPLE_STOP = 260e-9
+
+
+def clock():
+    corner = spice.Corner()
+    vc, table = trim(corner)
+    whole, _, _ = steady(table, corner.vdd)
+    rail = column(table, "xdut.vring")[table["time"] >= whole.rises[0]]
+    lines = [figure("vc_trim_v", vc), figure("f_trim_mhz", whole.frequency / 1e6),
+             figure("power_mw", supply_power(table, corner.vdd, whole) * 1e3),
+             figure("vring_pp_mv", np.ptp(rail) * 1e3)]
+
+    phases = [step * PHASE_STEP for step in range(round(1 / TARGET / PHASE_STEP))]
+    runs = [(f"ripple_{step}.txt", {"vc": vc, "ripple": RIPPLE, "phase": phase}, RIPPLE_STOP, 5e-12)
+            for step, phase in enumerate(phases)]
+    deviations, rippled = [], []
+    for table in transients(corner, "ripple", runs, NODES):
+        cycles, _, _ = steady(table, corner.vdd)
+        deviations.append((cycles.periods.max() - cycles.periods.min()) / whole.period)
+        rippled.append(np.ptp(column(table, "xdut.vring")[table["time"] >= cycles.rises[0]]))
+    worst = int(np.argmax(deviations))
+    return lines + [figure("period_dev_pct", deviations[worst] * 100), figure("worst_phase_ns", phases[worst] * 1e9),
+                    figure("vring_ripple_pp_mv", max(rippled) * 1e3)]
+
+
+# ring-oscillator phase noise from a stage's noise current, after Hajimiri and Lee's impulse sensitivity function
+STAGES = 5
+ETA = 0.75
+OFFSET = 1e6
+BOLTZMANN = 1.380649e-23
+
+
+def phase_noise(current_density, charge, stages=STAGES, offset=OFFSET):
+    """Phase noise in dBc/Hz at offset from stages independent stage noise currents (A^2/Hz) on nodes that swing
+    charge (C times the swing). The ISF's rms is sqrt(2 pi^2 / (3 eta^3 N^3)) for a ring of N stages."""
+    if current_density <= 0 or charge <= 0:
+        raise MeasureError("a noise density and a node charge must both be positive")
+    isf_squared = 2 * math.pi ** 2 / (3 * ETA ** 3 * stages ** 3)
+    return 10 * math.log10(stages * isf_squared * current_density / (2 * charge ** 2 * (2 * math.pi * offset) ** 2))
+
+
+def noise():
+    corner = spice.Corner()
+    vc, table = trim(corner)
+    whole, _, _ = steady(table, corner.vdd)
+
+    # the ring's own charge per period, through an ammeter between rail and ring
+    blocks = [
+        "Vsupply vdd 0 {vdd}", "Vreference reference 0 {vref}", "Rreference reference vref 1k",
+        "Vcontrol vc 0 {vc}", "xrail vdd vref vring 0 safro_rail", "Vmeter vring ring_rail 0",
+        "xring ring_rail vc p1 p2 p3 p4 p5 0 safro_ring", "xshifter vdd ring_rail p5 shifted 0 safro_shifter",
+        "xdriver vdd shifted out 0 safro_driver", "Cload out 0 30f",
+        "xrail_wires vring 0 safro_wires_rail", "xring_wires p1 p2 p3 p4 p5 0 safro_wires_ring",
+        "xshifter_wires shifted 0 safro_wires_shifter", "xdriver_wires out 0 safro_wires_driver",
+        ".include " + str(spice.ROOT / "spice" / "wires.spice"), ".ic v(p1) = 0"]
+    control = ["save v(out) v(vring) i(vmeter)", f"tran 5p {TRIM_STOP:.6g} 0 5p", "wrdata charge.txt v(out) v(vring) i(vmeter)"]
+    text = spice.deck(corner, {"vc": vc}, control, fixture=False).replace(".control", "\n".join(blocks) + "\n.control", 1)
+    spice.run(corner, "charge", text, ["charge.txt"])
+    charged = read_table(corner.folder / "charge.txt")
+    charged["xdut.vring"] = column(charged, "vring")
+    cycles, _, _ = steady(charged, corner.vdd)
+    charge = average(charged, "i(vmeter)", cycles.rises[0], cycles.rises[-1]) * cycles.period / STAGES
+
+    # one stage at its switching point: input and output held there, noise current through a 1 ohm transresistance
+    stage = [
+        "Vsupply vdd 0 {vdd}", "Vreference reference 0 {vref}", "Rreference reference vref 1k",
+        "Vcontrol vc 0 {vc}", "xrail vdd vref vring 0 safro_rail",
+        "xself middle middle vring vc 0 safro_ring_stage",
+        "Vinput input 0 {middle} ac 1", "xstage input output vring vc 0 safro_ring_stage",
+        "Vsense output held 0", "Vhold held 0 {middle}", "Hsense noise_out 0 Vsense 1"]
+    control = ["option sparse", "op", "let middle = v(middle)", "alterparam middle = $&middle", "reset",
+               "noise v(noise_out) vinput dec 20 100k 100meg", "setplot noise1",
+               "wrdata noise.txt onoise_spectrum"]
+    text = spice.deck(corner, {"vc": vc, "middle": 0.5}, control, fixture=False).replace(".control", "\n".join(stage) + "\n.control", 1)
+    spice.run(corner, "stage_noise", text, ["noise.txt"])
+    spectrum = read_table_plain(corner.folder / "noise.txt")
+    density = float(np.interp(math.log10(OFFSET), np.log10(spectrum[:, 0]), spectrum[:, 1])) ** 2
+    return [figure("vc_trim_v", vc), figure("f_trim_mhz", whole.frequency / 1e6),
+            figure("noise_current_pa_rthz", math.sqrt(density) * 1e12), figure("node_charge_fc", charge * 1e15),
+            figure("pn_1mhz_dbc", phase_noise(density, charge))]
+
+
+def read_table_plain(path):
+    """A wrdata table of one vector against frequency, whose header ngspice names after the plot."""
+    rows = []
+    for line in path.read_text().split("\n")[1:]:
+        if line.strip():
+            try:
+                rows.append([float(word) for word in line.split()[:2]])
+            except ValueError as error:
+                raise MeasureError(f"{path}: {error}") from None
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    return np.array(rows)

@@ -1,0 +1,46 @@
+* SAFRO ring rail
+.subckt safro_rail VDD VREF VRING VSS
+
+* reference filter
+* 1 kohm keeps R_F C_F near 11 ns. The follower's channel charge kicks VG by about 25 mV during the
+* supply ramp, and a larger R_F stretches the rail's recovery past 50 ns.
+XRFILTER VREF VG VSS sky130_fd_pr__res_high_po w=1.41 l=3.1
+* 10.9 pF, over 20x the follower's Cox W L
+XCFILTER1 VG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCFILTER2 VG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCFILTER3 VG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCFILTER4 VG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCFILTER5 VG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCFILTER6 VG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* follower
+* The body is the source, in an isolated p-well inside a deep n-well on VRING, to remove the body effect.
+* Six 10/1 fingers, the most W L that C_F allows
+XFOLLOWER1 VDD VG VRING VRING sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XFOLLOWER2 VDD VG VRING VRING sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XFOLLOWER3 VDD VG VRING VRING sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XFOLLOWER4 VDD VG VRING VRING sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XFOLLOWER5 VDD VG VRING VRING sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+XFOLLOWER6 VDD VG VRING VRING sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+
+* deep n-well to substrate
+* Sized for an estimated 16 um x 16 um deep n-well around the follower. The p-well to deep n-well
+* junction has both sides on VRING, so it is left out.
+XWELL VSS VRING sky130_fd_pr__model__parasitic__diode_ps2dn area=256 perim=64
+
+* decoupler
+* 9.1 pF, 40 fC edge under 5 mV
+XCDECOUPLE1 VRING VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCDECOUPLE2 VRING VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCDECOUPLE3 VRING VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCDECOUPLE4 VRING VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCDECOUPLE5 VRING VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* bleed
+* Four 25 um segments, 103 kohm for 10 uA
+XRBLEED1 VRING BLEED1 VSS sky130_fd_pr__res_high_po w=0.35 l=25
+XRBLEED2 BLEED1 BLEED2 VSS sky130_fd_pr__res_high_po w=0.35 l=25
+XRBLEED3 BLEED2 BLEED3 VSS sky130_fd_pr__res_high_po w=0.35 l=25
+XRBLEED4 BLEED3 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=25
+
+.ends safro_rail

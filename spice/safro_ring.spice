@@ -1,0 +1,52 @@
+* SAFRO five-stage N-starved ring
+
+.subckt safro_ring_stage IN OUT VRING VC VSS
+* 5/0.35 lvt, overdrive on a 1.0 V rail
+* The pull-up is lvt because pfet_01v8 reached only about 180 MHz at slow and Vc = 1.4 V.
+XPULLUP OUT IN VRING VRING sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* 3 um, keeps the stack fast at Vc = 1.4 V
+XPULLDOWN OUT IN STARVED VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* starving path
+* 1.3/0.15 for 300 MHz at slow and Vc = 1.4 V
+* We use a short standard-Vt device so that Vc = 0.9 V sits close to threshold. Its current then
+* still grows steeply up to Vc = 1.4 V, which an lvt or long device could not give under the node load.
+XSTARVE STARVED VC VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+* 0.42/8 floor, 19 to 57 MHz at Vc = 0.4 V
+* The floor device is always on with its gate on VRING and keeps the ring running when the starving
+* device is below threshold. Note that at fast the lvt pull-up trips within about 0.3 V of VRING at
+* these small currents, so the ring nodes swing only 40 to 70% of VRING at 130 MHz and below.
+XFLOOR STARVED VRING VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends safro_ring_stage
+
+* copy of the shifter's input
+* Keep these four devices equal to the input of safro_shifter, or P5 stops matching P1 to P4.
+.subckt safro_ring_dummy IN VRING VSS
+* complement inverter pull-up
+XCOPYUP COPY IN VRING VRING sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* complement inverter pull-down
+XCOPYDOWN COPY IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* input pair
+* In the shifter both drains go to VDD-swing nodes. Here they are tied to VSS, which keeps the gate
+* load and leaves out only the small drain overlap.
+* gate on the complement
+XCOPYPAIRB VSS COPY VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* gate on IN
+XCOPYPAIR VSS IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+.ends safro_ring_dummy
+
+.subckt safro_ring VRING VC P1 P2 P3 P4 P5 VSS
+XSTAGE1 P1 P2 VRING VC VSS safro_ring_stage
+XSTAGE2 P2 P3 VRING VC VSS safro_ring_stage
+XSTAGE3 P3 P4 VRING VC VSS safro_ring_stage
+XSTAGE4 P4 P5 VRING VC VSS safro_ring_stage
+XSTAGE5 P5 P1 VRING VC VSS safro_ring_stage
+
+* shifter copies on P1 to P4
+* P5 drives the real shifter.
+XDUMMY1 P1 VRING VSS safro_ring_dummy
+XDUMMY2 P2 VRING VSS safro_ring_dummy
+XDUMMY3 P3 VRING VSS safro_ring_dummy
+XDUMMY4 P4 VRING VSS safro_ring_dummy
+.ends safro_ring

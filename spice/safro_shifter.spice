@@ -1,0 +1,25 @@
+* SAFRO level shifter, VRING to VDD
+
+.subckt safro_shifter VDD VRING IN OUT VSS
+
+* skewed complement on VRING
+* The trip sits near 0.7 of VRING, so INB rises early on the slow starved fall of IN and falls
+* late on its rise. XNI is long as well as narrow, which lifts the trip and the complement's gain.
+* strong pull-up, high trip
+XPI INB IN VRING VRING sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* weak and long, lifts the trip
+XNI INB IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* lvt input pair
+* 5x the load current at slow
+XNA OUTB IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* matched to XNA
+XNO OUT INB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* cross-coupled loads
+* weak so the pair wins
+XPA OUTB OUT VDD VDD sky130_fd_pr__pfet_01v8 w=0.45 l=0.15 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+* matched to XPA
+XPO OUT OUTB VDD VDD sky130_fd_pr__pfet_01v8 w=0.45 l=0.15 ad=0.1305 as=0.1305 pd=1.48 ps=1.48
+
+.ends

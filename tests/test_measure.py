@@ -1,0 +1,230 @@
+"""Known-answer tests of the bench measurements."""
+
+import math
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from measure import benches, sweeps  # noqa: E402
+from measure.waves import Cycles, MeasureError, band_values, crossings, ratio_of_slopes, read_table, settled_start  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+VDD = 1.8
+
+
+def clock(time, frequency, duty, low=0.0, high=VDD, delay=0.0, edge=50e-12):
+    """A trapezoid clock: rises at delay + k/f, high for duty/f, with linear edges."""
+    phase = np.mod(time - delay, 1 / frequency) * frequency
+    rise, fall = edge * frequency, duty
+    wave = np.where(phase < rise, phase / rise, np.where(phase < fall, 1.0, np.where(phase < fall + rise, 1 - (phase - fall) / rise, 0.0)))
+    return np.where(time < delay, 0.0, low + (high - low) * wave)
+
+
+def grid(stop, step=5e-12):
+    return np.arange(0, stop, step)
+
+
+def write(path, columns):
+    names = list(columns)
+    rows = np.column_stack([columns[name] for name in names])
+    path.write_text(" ".join(names) + "\n" + "\n".join(" ".join(f"{value:.12e}" for value in row) for row in rows) + "\n")
+
+
+# edges and cycles
+
+def test_crossings_interpolate_both_directions():
+    time = np.array([0.0, 1.0, 2.0, 3.0])
+    value = np.array([0.0, 1.0, 0.0, 1.0])
+    assert crossings(time, value, 0.25) == pytest.approx([0.25, 2.25])
+    assert crossings(time, value, 0.25, rising=False) == pytest.approx([1.75])
+
+
+@pytest.mark.parametrize("frequency", [100e6, 200e6, 250e6])
+def test_cycles_give_frequency_and_duty(frequency):
+    time = grid(200e-9)
+    cycles = Cycles(time, clock(time, frequency, 0.40), VDD / 2, 30e-9)
+    assert cycles.frequency == pytest.approx(frequency, rel=1e-4)
+    assert cycles.duty == pytest.approx(0.40, abs=1e-3)
+    assert cycles.spread == pytest.approx(0, abs=1e-3)
+
+
+def test_duty_is_of_the_high_time_not_the_low():
+    time = grid(200e-9)
+    inverted = VDD - clock(time, 200e6, 0.30)
+    assert Cycles(time, inverted, VDD / 2, 30e-9).duty == pytest.approx(0.70, abs=1e-3)
+
+
+def test_period_step_shows_as_spread():
+    time = grid(200e-9)
+    # 1% longer periods after 100 ns
+    stretched = np.where(time < 100e-9, time, 100e-9 + (time - 100e-9) / 1.01)
+    cycles = Cycles(time, clock(stretched, 200e6, 0.5), VDD / 2, 30e-9)
+    assert cycles.spread == pytest.approx(0.01, abs=2e-3)
+
+
+def test_too_few_periods_fail():
+    time = grid(100e-9)
+    with pytest.raises(MeasureError, match="fewer than"):
+        Cycles(time, clock(time, 20e6, 0.5), VDD / 2, 30e-9)
+
+
+def test_window_outside_the_run_fails():
+    time = grid(100e-9)
+    with pytest.raises(MeasureError, match="outside the run"):
+        Cycles(time, clock(time, 200e6, 0.5), VDD / 2, 30e-9, 150e-9)
+
+
+# rail settling
+
+def test_settled_start_waits_for_the_rail():
+    time = grid(400e-9)
+    out = clock(time, 200e6, 0.5)
+    rail = 1.0 - 0.05 * np.exp(-time / 20e-9)
+    start = settled_start(time, rail, crossings(time, out, VDD / 2), 30e-9, 2e-3)
+    # 50 mV e^(-t/20 ns) falls under 2 mV at 64 ns; the window opens at the next edge
+    assert 64e-9 <= start <= 70e-9
+
+
+def test_settled_start_keeps_the_earliest_time():
+    time = grid(400e-9)
+    out = clock(time, 200e6, 0.5)
+    start = settled_start(time, np.ones_like(time), crossings(time, out, VDD / 2), 30e-9, 2e-3)
+    assert 30e-9 <= start <= 35e-9
+
+
+def test_a_rail_still_moving_fails():
+    time = grid(400e-9)
+    out = clock(time, 200e6, 0.5)
+    with pytest.raises(MeasureError, match="still moving"):
+        settled_start(time, 1.0 + time * 1e5, crossings(time, out, VDD / 2), 30e-9, 2e-3)
+
+
+# band, slopes, worst picks
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_band_interpolates_its_edges_in_either_sweep_order(order):
+    frequencies = np.array([80e6, 150e6, 220e6, 300e6])[::order]
+    duties = np.array([0.60, 0.52, 0.48, 0.40])[::order]
+    found = band_values(frequencies, duties, 100e6, 250e6)
+    # 100 MHz lies 20/70 of the way from 80 to 150 MHz, 250 MHz 30/80 from 220 to 300 MHz
+    assert found.max() == pytest.approx(0.60 - 0.08 * 20 / 70)
+    assert found.min() == pytest.approx(0.48 - 0.08 * 30 / 80)
+
+
+def test_band_with_no_point_fails():
+    with pytest.raises(MeasureError):
+        band_values([10e6, 20e6], [0.5, 0.5], 100e6, 250e6)
+
+
+def test_slope_ratio_is_largest_over_smallest_in_any_order():
+    controls = [0.5, 0.6, 0.7, 0.8]
+    frequencies = [100.0, 110.0, 140.0, 150.0]
+    assert ratio_of_slopes(controls, frequencies, 0.5, 0.8) == pytest.approx(3.0)
+    assert ratio_of_slopes(controls[::-1], frequencies[::-1], 0.5, 0.8) == pytest.approx(3.0)
+
+
+def test_slope_of_the_wrong_sign_fails():
+    with pytest.raises(MeasureError, match="does not rise"):
+        ratio_of_slopes([0.5, 0.6, 0.7], [100.0, 90.0, 120.0], 0.5, 0.7)
+
+
+# files
+
+def test_missing_and_garbled_files_fail(tmp_path):
+    with pytest.raises(MeasureError, match="no such"):
+        read_table(tmp_path / "absent.txt")
+    for name in ("garbled.txt", "short_row.txt", "no_header.txt"):
+        with pytest.raises(MeasureError):
+            read_table(CASES / name)
+
+
+# whole benches on synthetic waveforms
+
+def osc_table(path, frequency, rail=1.02, duty=0.5):
+    time = grid(300e-9)
+    write(path, {"time": time, "v(out)": clock(time, frequency, duty), "v(xdut.vring)": np.full_like(time, rail),
+                 "v(xdut.p1)": clock(time, frequency, 0.55, high=rail), "i(vsupply)": np.full_like(time, -50e-6)})
+
+
+def test_osc_figures(tmp_path):
+    osc_table(tmp_path / "osc.txt", 180e6)
+    figures = dict(line.split(" = ") for line in benches.osc(tmp_path, VDD))
+    assert float(figures["f_mhz"]) == pytest.approx(180, rel=1e-4)
+    assert float(figures["f_windows_pct"]) < 0.01
+    assert float(figures["out_swing_pct"]) == pytest.approx(100, abs=0.1)
+    assert float(figures["vring_v"]) == pytest.approx(1.02)
+    assert float(figures["power_mw"]) == pytest.approx(0.09, rel=1e-3)
+
+
+@pytest.mark.parametrize("frequencies", [(198e6, 200e6, 202e6), (202e6, 200e6, 198e6), (200e6, 202e6, 198e6)])
+def test_supply_pushing_takes_the_spread_in_any_order(tmp_path, frequencies):
+    for level, frequency in zip(benches.SUPPLIES, frequencies):
+        osc_table(tmp_path / f"supply_{level:.2f}.txt".replace("1.", "1p"), frequency)
+    figures = dict(line.split(" = ") for line in benches.supply(tmp_path))
+    # spread over the frequency at 1.80 V
+    assert float(figures["fsup_pct"]) == pytest.approx(4e6 / frequencies[1] * 100, rel=1e-3)
+
+
+def test_startup_counts_from_the_ramp_end(tmp_path):
+    time = grid(300e-9)
+    gate = np.full_like(time, 1.55)
+    write(tmp_path / "startup_steady.txt", {"time": time, "v(out)": clock(time, 200e6, 0.5),
+                                            "v(xdut.vring)": np.ones_like(time), "v(xdut.xrail.vg)": gate})
+    # dead until 37 ns after the ramp, then at the steady period; the first edge crosses mid-rail 25 ps later
+    start = benches.RAMP_END + 37e-9
+    out = clock(time, 200e6, 0.5, delay=start)
+    write(tmp_path / "startup_ramp.txt", {"time": time, "v(out)": out, "v(xdut.vring)": np.ones_like(time),
+                                          "v(xdut.xrail.vg)": gate + 0.02 * np.exp(-time / 30e-9)})
+    figures = dict(line.split(" = ") for line in benches.startup(tmp_path, VDD))
+    assert float(figures["t_start_ns"]) == pytest.approx(37.025, abs=0.002)
+    assert float(figures["vg_dev_mv"]) == pytest.approx(20 * math.exp(-21 / 30), rel=1e-3)
+
+
+def test_startup_that_never_settles_fails(tmp_path):
+    time = grid(300e-9)
+    write(tmp_path / "startup_steady.txt", {"time": time, "v(out)": clock(time, 200e6, 0.5),
+                                            "v(xdut.vring)": np.ones_like(time), "v(xdut.xrail.vg)": np.ones_like(time)})
+    write(tmp_path / "startup_ramp.txt", {"time": time, "v(out)": clock(time, 150e6, 0.5),
+                                          "v(xdut.vring)": np.ones_like(time), "v(xdut.xrail.vg)": np.ones_like(time)})
+    with pytest.raises(MeasureError, match="not settled"):
+        benches.startup(tmp_path, VDD)
+
+
+# trim search and phase noise
+
+def test_secant_finds_the_control_for_the_target():
+    vc, result = sweeps.secant(lambda vc: (100e6 + 150e6 * vc, vc), 200e6)
+    assert vc == pytest.approx(2 / 3, rel=1e-3)
+    assert result == vc
+
+
+def test_secant_that_cannot_converge_fails():
+    with pytest.raises(MeasureError, match="did not converge|stalls"):
+        sweeps.secant(lambda vc: (150e6, vc), 200e6)
+
+
+def test_phase_noise_scales_as_expected():
+    base = sweeps.phase_noise(1e-23, 30e-15)
+    # hand value: 5 * (2 pi^2 / (3 * 0.421875 * 125)) * 1e-23 / (2 * 9e-28 * (2 pi 1e6)^2)
+    hand = 10 * math.log10(5 * (2 * math.pi ** 2 / (3 * 0.75 ** 3 * 125)) * 1e-23 / (2 * 9e-28 * (2 * math.pi * 1e6) ** 2))
+    assert base == pytest.approx(hand)
+    assert -110 < base < -90
+    assert sweeps.phase_noise(1e-23, 60e-15) == pytest.approx(base - 20 * math.log10(2))
+    assert sweeps.phase_noise(1e-23, 30e-15, offset=2e6) == pytest.approx(base - 20 * math.log10(2))
+    with pytest.raises(MeasureError):
+        sweeps.phase_noise(-1e-23, 30e-15)
+
+
+def test_command_outside_signoff_fails():
+    environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
+    done = subprocess.run([sys.executable, "-m", "measure", "osc"], cwd=ROOT, env=environment, capture_output=True, text=True)
+    assert done.returncode == 1
+    assert "SIGNOFF_DIR is not set" in done.stderr
+    assert done.stdout == ""
