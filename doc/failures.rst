@@ -16,7 +16,8 @@ Starving device of nfet_01v8 stalls the ring at Vc = 0.4 V
 ----------------------------------------------------------
 
 With an nfet_01v8 starving device, the starved path passes a few nA at Vc = 0.4 V and the ring runs at tens of
-kHz, far too slow for any bench window. The starving device is nfet_01v8_lvt.
+kHz, far too slow for any bench window. It was changed to nfet_01v8_lvt, and the next entry tells why it
+is a short nfet_01v8 again, now beside a floor device.
 
 Ring with an lvt pull-up nearly stops at Vc = 0.4 V
 ---------------------------------------------------
@@ -57,8 +58,9 @@ plan, not a limit of the specification; supply pushing is the limit, and it is m
 Shifter and driver delay step at slow
 -------------------------------------
 
-A 50 mV supply step moves OUT's rising edge by 25.3 ps at slow against the plan's 12 ps budget (shifter bench,
-VRING held at 1.00 V, one hand run of the corner). The rising edge is slow because the cross-coupled pull-up must
+A 50 mV supply step moves OUT's rising edge by 19.2 ps at slow against the plan's 12 ps budget (shifter bench,
+VRING held at 1.05 V, one ``signoff sim`` run of the bench at slow; an earlier run with VRING at 1.00 V gave
+25.3 ps). The rising edge is slow because the cross-coupled pull-up must
 lift OUT while the pair's other side is only slowly released by the falling complement, and the driver's
 high-trip first stage adds its own supply dependence. A larger output stage, a larger pair with stronger loads,
 a balanced first stage, and a chain of three VRING inverters each helped by 4 ps or less, or broke the duty

@@ -2,7 +2,7 @@
 
 .subckt safro_ring_stage IN OUT VRING VC VSS
 * 5/0.35 lvt, overdrive on a 1.0 V rail
-* The pull-up is lvt because pfet_01v8 reached only about 180 MHz at slow and Vc = 1.4 V.
+* The pull-up is lvt because pfet_01v8 reached only 173.0 MHz at slow and Vc = 1.4 V.
 XPULLUP OUT IN VRING VRING sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
 * 3 um, keeps the stack fast at Vc = 1.4 V
 XPULLDOWN OUT IN STARVED VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
