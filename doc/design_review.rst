@@ -40,7 +40,7 @@ this table.
        corners, and a slow corner's period can outlast a fixed window.
      - Serious
      - Each stage has an always-on floor device (nfet_01v8 0.42/8, gate on VRING) beside the starving
-       device, so the ring runs at Vc = 0.4 V at 18.6, 37.5 and 56.3 MHz (slow, tt, fast). The tune bench runs a
+       device, so the ring runs at Vc = 0.4 V at 18.6, 37.5 and 56.3 MHz (slow, tt, fast; tune in the sign-off run). The tune bench runs a
        short scout at every point, sizes each window to 12 settled periods after 150 ns, and reruns a point once
        with a longer window if the scout saw too few edges.
      - tune at every corner, printing every point's frequency.
@@ -58,8 +58,8 @@ this table.
      - Serious
      - The skew sits in the shifter's complement inverter on VRING (pfet_01v8_lvt 4/0.35 against nfet_01v8
        0.42/0.4), and the driver's first stage is nearly balanced. The real ring node came out at 49 to 56% duty
-       rather than the 55 to 60% the plan expected, so the first skew over-corrected and was reduced. OUT's duty
-       in the band lies in 46.4 to 55.7% over the three corners.
+       (ring runs during the first cut, not kept) rather than the 55 to 60% the plan expected, so the first skew over-corrected and was reduced. OUT's duty
+       in the band lies in 46.4 to 55.7% over the three corners (tune in the sign-off run).
      - tune duty at every corner and over 10 mismatch samples; shifter bench at 100 and 250 MHz printing both
        path delays (stretch rows shifter_duty_100 and shifter_duty_250).
    * - 6
@@ -67,7 +67,9 @@ this table.
        20 MHz is exactly ten clock periods a coarse phase sweep can miss the shifter's switching window.
      - Serious
      - The clock bench sweeps the ripple's phase in 0.25 ns steps over one 5 ns clock period with 0.2 ns ripple
-       edges, and reports the worst phase. The shifter's pull-down is 5.2 times its pull-up at slow. The worst
+       edges, and reports the worst phase. The shifter's lvt pair device passes 5.6 times its cross-coupled load's current at slow (a one-off DC
+       operating point of the two devices alone at ss and 0 C, gates on VRING = 1.00 V and VSS, VDD 1.62 V,
+       both drains at 0.81 V). The worst
        deviation is 1.14% at slow, where one edge still moves by 19.2 ps for a 50 mV step (shifter bench in the
        sign-off run, VRING held at 1.05 V), over
        the plan's 12 ps budget.
@@ -90,7 +92,8 @@ this table.
    * - 9
      - One ring edge of about 40 fC moves a 5 pF decoupler by 8 mV.
      - Minor
-     - C_D is 9.1 pF. The ring's own edges move VRING by 0.75 to 1.56 mV peak to peak at 200 MHz.
+     - C_D is 9.1 pF. The ring's own edges move VRING by 0.75 to 1.56 mV peak to peak at 200 MHz (clock in the
+       sign-off run).
      - clock's vring_pp_mv (stretch row rail_ring_edges).
    * - 10
      - The CPU table lacked the noise bench and the long windows.
@@ -104,7 +107,7 @@ this table.
      - Serious
      - Not built yet. The top keeps every block's estimated wire loads until a drawn and extracted top cell
        exists. The shifter is planned against the last stage so that P5 carries 1 fF more than P1 to P4
-       (3.5 against 2.5 fF), within the 5% matching. The drawn top stays in signoff/pending.
+       (3.5 against 2.5 fF, the estimates in spice/wires.spice), within the 5% matching. The drawn top stays in signoff/pending.
      - spice/wires.spice in every whole-circuit bench; top layout (pending).
    * - B
      - A start-up bench that kicks the ring with a large .ic skips the slow growth from the all-equal state and

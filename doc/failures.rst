@@ -7,16 +7,17 @@ pfet_01v8 pull-up too slow at slow
 ----------------------------------
 
 The first ring used a pfet_01v8 8/0.15 pull-up. At ss and 0 C its \|Vt\| is close to the 1.0 V rail, so it gives
-only about 7 uA/um at \|Vgs\| = VRING. The whole oscillator reached 173.0 MHz at Vc = 1.4 V at slow (osc deck at
+only 35.1 uA, 4.4 uA/um, at \|Vgs\| = VRING (stage bench at slow with this pull-up put back, one
+``signoff sim`` run). The whole oscillator reached 173.0 MHz at Vc = 1.4 V at slow (osc deck at
 Vc = 1.4 V, one ``signoff sim`` run), short of the specification's 250 MHz. A 12 um pull-up reached only 231 MHz on
-a bench rail, because its own drain capacitance eats the extra current. The pull-up is now pfet_01v8_lvt, as the
+a bench rail (a deck of the ring alone at slow, run during the first cut and not kept), because its own drain capacitance eats the extra current. The pull-up is now pfet_01v8_lvt, as the
 plan allows when 300 MHz is missed.
 
 Starving device of nfet_01v8 stalls the ring at Vc = 0.4 V
 ----------------------------------------------------------
 
 With an nfet_01v8 starving device, the starved path passes a few nA at Vc = 0.4 V and the ring runs at tens of
-kHz, far too slow for any bench window. It was changed to nfet_01v8_lvt, and the next entry tells why it
+kHz (decks of the ring alone on a bench rail, run during the first cut and not kept), far too slow for any bench window. It was changed to nfet_01v8_lvt, and the next entry tells why it
 is a short nfet_01v8 again, now beside a floor device.
 
 Ring with an lvt pull-up nearly stops at Vc = 0.4 V
@@ -44,15 +45,17 @@ Shifter skew sized for the wrong ring duty
 
 The plan expected the ring node to be high 55 to 60% of the period, and the first shifter skew was tuned for that
 on a 57% input. The real ring node is close to 50%, because a slow starved fall also delays the next stage's rise.
-OUT's duty then fell from 48.7 to 44.1% across the band at tt. The complement's pull-down became nfet_01v8
+OUT's duty then fell from 48.7 to 44.1% across the band at tt (tune at tt with the first skew, run during
+the first cut and not kept). The complement's pull-down became nfet_01v8
 0.42/0.4, the driver's first stage 1/0.15 each, and the shifter bench now drives a copy of the real node's shape.
 
 Follower moves VRING by 3.5 mV over the supply range
 ----------------------------------------------------
 
 The plan budgets 3 mV for a follower of L = 1 um or more. The 60/1 lvt follower moves VRING by 3.50, 3.52 and
-3.49 mV at tt, slow and fast (rail bench in the sign-off run), because its gds/gm is about 0.01. A 60/1.5 follower meets 2.96 mV but
-drops VRING at slow from 0.98 to 0.95 V, which costs pull-up overdrive. We kept L = 1 um. This is a budget of the
+3.48 mV at tt, slow and fast (rail bench in the sign-off run), because its gds/gm is about 0.01. A 60/1.5 follower meets 2.96 mV but
+drops VRING at slow from 0.98 to 0.95 V (rail bench at slow with L = 1.5 um, run during the first cut and not
+kept), which costs pull-up overdrive. We kept L = 1 um. This is a budget of the
 plan, not a limit of the specification; supply pushing is the limit, and it is met with this rail.
 
 Shifter and driver delay step at slow
@@ -69,7 +72,8 @@ budget. The ripple row is the specification's limit, and the clock bench reports
 Planted faults that the short benches miss
 ------------------------------------------
 
-Two slips in the rail are not caught by the rows that we aimed them at. With the follower's body on VSS, VRING
+Two slips in the rail are not caught by the rows that we aimed them at (figures from the faults stage of the
+sign-off run). With the follower's body on VSS, VRING
 drops by about 0.12 V, yet supply pushing only rises from 0.38 to 0.97% at slow, because the lvt pull-up keeps the
 ring's rail sensitivity low. With C_D returned to VDD, start-up stretches from 8.5 to 98.2 ns at slow, just inside
 the 100 ns limit. Both stay planted as listed misses. A reference filter tied to VDD is caught by supply pushing at

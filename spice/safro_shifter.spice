@@ -11,7 +11,7 @@ XPI INB IN VRING VRING sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd
 XNI INB IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * lvt input pair
-* 5x the load current at slow
+* about 5.6x the load's current at slow, drains at mid-supply
 XNA OUTB IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * matched to XNA
 XNO OUT INB VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
