@@ -39,7 +39,7 @@ cload out 0 30f
 .control
 set num_threads=1
 set step_volts = 0.05
-save p5 out vdd vsupply#branch vring_source#branch
+save p5 shifted out vdd vsupply#branch vring_source#branch
 
 foreach megahertz 100 250 200
   alterparam freq_mhz = $megahertz
@@ -100,6 +100,19 @@ foreach megahertz 100 250 200
   set down_$megahertz = "$&delay_down"
   set duty_$megahertz = "$&duty"
 
+  * shifter output swing over seven whole settled periods
+  if $megahertz <> 200
+    let swing_end = start + 7 * period
+    let swing = -1
+    meas tran swing pp v(shifted) from=$&start to=$&swing_end
+    if swing < 0
+      echo Error: measure swing failed at $megahertz MHz
+      quit 1
+    end
+    let swing_pct = swing / @vsupply[dc] * 100
+    set swing_$megahertz = "$&swing_pct"
+  end
+
   if $megahertz = 200
     * power before the step
     let window_end = 6 * period
@@ -158,6 +171,12 @@ echo "step_down_ps = $step_down_200"
 echo "delay_step_ps = $step_200"
 echo "power_uw = $power_200"
 echo "power_vring_uw = $power_ring_200"
+
+let out_swing = $swing_100
+if $swing_250 < $swing_100
+  let out_swing = $swing_250
+end
+echo "out_swing_pct = $&out_swing"
 .endc
 
 .end

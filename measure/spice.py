@@ -34,11 +34,22 @@ class Corner:
         self.vref = float(environment("SIGNOFF_VREF"))
 
 
+SUBCIRCUIT = re.compile(r"(?im)^\s*\.subckt\s+(\S+)")
+
+
+def schematics(netlist):
+    """The schematic files of the leaves that the signed-off netlist leaves out. A configuration of one drawn
+    block hands over that block alone, and the rest of the oscillator stays schematic."""
+    defined = {name.lower() for name in SUBCIRCUIT.findall(Path(netlist).read_text())}
+    return [ROOT / "spice" / f"{leaf}.spice" for leaf in LEAVES if leaf not in defined]
+
+
 def deck(corner, params, control, fixture=True):
     """A deck of the whole oscillator in its bench fixture, with the corner's models and the cells as signed off."""
     values = {"vdd": corner.vdd, "vref": corner.vref, "vc": 0.9, "start": 1, "ramp": 1e-9,
               "ripple": 0, "phase": 0, "kick": 0} | params
     lines = [f"* {corner.name}", f".include {corner.header}", f".include {corner.netlist}"]
+    lines += [f".include {path}" for path in schematics(corner.netlist)]
     if fixture:
         lines.append(f".include {ROOT / 'benches' / 'fixture.spice'}")
     lines += [".param " + " ".join(f"{name}={value:.9g}" for name, value in values.items()),

@@ -1,9 +1,10 @@
 * SAFRO five-stage N-starved ring
 
-.subckt safro_ring_stage IN OUT VRING VC VSS
-* 5/0.35 lvt, overdrive on a 1.0 V rail
-* The pull-up is lvt because pfet_01v8 reached only 173.0 MHz at slow and Vc = 1.4 V.
-XPULLUP OUT IN VRING VRING sky130_fd_pr__pfet_01v8_lvt w=5 l=0.35 ad=1.45 as=1.45 pd=10.58 ps=10.58
+.subckt safro_ring_stage IN OUT NEXT VRING VC VSS
+* 5.5/0.35 lvt, overdrive on a 1.0 V rail
+* The pull-up is lvt because pfet_01v8 reached only 173.0 MHz at slow and Vc = 1.4 V. It went from 5 to
+* 5.5 um to win back the top of the band at slow, which the bypass below costs.
+XPULLUP OUT IN VRING VRING sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.35 ad=1.595 as=1.595 pd=11.58 ps=11.58
 * 3 um, keeps the stack fast at Vc = 1.4 V
 XPULLDOWN OUT IN STARVED VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
@@ -12,11 +13,18 @@ XPULLDOWN OUT IN STARVED VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 
 * We use a short standard-Vt device so that Vc = 0.9 V sits close to threshold. Its current then
 * still grows steeply up to Vc = 1.4 V, which an lvt or long device could not give under the node load.
 XSTARVE STARVED VC VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
-* 0.42/8 floor, 19 to 57 MHz at Vc = 0.4 V
+* 0.42/8 floor, sets the bottom of the range at Vc = 0.4 V
 * The floor device is always on with its gate on VRING and keeps the ring running when the starving
-* device is below threshold. Note that at fast the lvt pull-up trips within about 0.3 V of VRING at
-* these small currents, so the ring nodes swing only 40 to 70% of VRING at 130 MHz and below.
+* device is below threshold.
 XFLOOR STARVED VRING VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* bypass of the starving path
+* NEXT is the following stage's output. While OUT rises, NEXT is still high, so the pull-down is not
+* starved and the stage trips only once IN has fallen near mid-rail rather than within a Vt of VRING.
+* Once OUT has fallen through the next stage's trip, NEXT rises and finishes the fall at full current.
+* Without it the nodes swung only 55% of VRING at 100 MHz at fast. Minimum size, because its overlap
+* with the pull-up while IN falls slows the rising edge.
+XBYPASS STARVED NEXT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends safro_ring_stage
 
 * copy of the shifter's input
@@ -37,11 +45,11 @@ XCOPYPAIR VSS IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 
 .ends safro_ring_dummy
 
 .subckt safro_ring VRING VC P1 P2 P3 P4 P5 VSS
-XSTAGE1 P1 P2 VRING VC VSS safro_ring_stage
-XSTAGE2 P2 P3 VRING VC VSS safro_ring_stage
-XSTAGE3 P3 P4 VRING VC VSS safro_ring_stage
-XSTAGE4 P4 P5 VRING VC VSS safro_ring_stage
-XSTAGE5 P5 P1 VRING VC VSS safro_ring_stage
+XSTAGE1 P1 P2 P3 VRING VC VSS safro_ring_stage
+XSTAGE2 P2 P3 P4 VRING VC VSS safro_ring_stage
+XSTAGE3 P3 P4 P5 VRING VC VSS safro_ring_stage
+XSTAGE4 P4 P5 P1 VRING VC VSS safro_ring_stage
+XSTAGE5 P5 P1 P2 VRING VC VSS safro_ring_stage
 
 * shifter copies on P1 to P4
 * P5 drives the real shifter.
