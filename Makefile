@@ -1,12 +1,15 @@
 # SAFRO builds and checks
 
 SHELL := /bin/bash
+.SECONDEXPANSION:
 .SHELLFLAGS := -eo pipefail -c
 PYTHON ?= python3
 CONFIG := signoff/safro.toml
 CORNER ?= tt
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+BLOCKS := $(basename $(notdir $(wildcard layout/*.tcl)))
 
-.PHONY: setup osc bench test unit signoff lock clean
+.PHONY: setup osc bench test unit signoff layout lock clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -21,6 +24,15 @@ bench: setup
 
 unit: setup
 	$(PYTHON) -m pytest -q tests
+
+# Each block's script draws it from the kit's device generators into build/layout/CELL/, which holds the
+# block's .mag, its generated device cells and a GDS copy for the pictures.
+layout: $(foreach block,$(BLOCKS),build/layout/$(block)/$(block).mag)
+
+build/layout/%.mag: layout/$$(notdir $$*).tcl
+	rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > magic.log 2>&1 < /dev/null
+	@grep -q '^<< end >>' $@ || { echo "layout: $< wrote no finished $(@F); see $(@D)/magic.log" >&2; exit 1; }
 
 # Only SIGNOFF PASS is signed off; OPEN means that every failure is on signoff/pending.
 signoff: setup

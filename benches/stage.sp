@@ -18,30 +18,39 @@ ehalf half 0 vring 0 0.5
 
 * pull-up stage, input low
 vlow low 0 0
-xup low up vring vc 0 safro_ring_stage
+xup low up low vring vc 0 safro_ring_stage
 vup up half 0
 
-* pull-down stage, input at VRING
-xdown vring down vring vc 0 safro_ring_stage
+* pull-down stage, input at VRING, bypass off
+xdown vring down low vring vc 0 safro_ring_stage
 vdown half down 0
 
-.save v(vring) i(vup) i(vdown)
+* pull-up near its threshold, |Vgs| = 0.27 VRING
+* Its own rail meter reads the pull-up alone, since the pull-down is on too at this input.
+enear near_input 0 vring 0 0.73
+vnear_meter vring near_rail 0
+xnear near_input near low near_rail vc 0 safro_ring_stage
+vnear near half 0
+
+.save v(vring) i(vup) i(vdown) i(vnear_meter)
 
 .control
 op
 let vring_v = 1e9
 let ipu_ua = 1e9
 let ipd_ua = 1e9
+let ipu_near_ua = 1e9
 let vring_v = v(vring)
 let ipu_ua = 1e6*i(vup)
 let ipd_ua = 1e6*i(vdown)
-if ( vring_v = 1e9 | ipu_ua = 1e9 | ipd_ua = 1e9 )
+let ipu_near_ua = 1e6*i(vnear_meter)
+if ( vring_v = 1e9 | ipu_ua = 1e9 | ipd_ua = 1e9 | ipu_near_ua = 1e9 )
   echo "Error: operating point failed"
   quit 1
 end
 
 * A stage with a dead device or a swapped terminal still solves, so the signs are checked too.
-if ( vring_v < 0.5 | ipu_ua <= 0 | ipd_ua <= 0 )
+if ( vring_v < 0.5 | ipu_ua <= 0 | ipd_ua <= 0 | ipu_near_ua <= 0 )
   echo "Error: stage currents or rail out of range"
   quit 1
 end
@@ -49,5 +58,6 @@ end
 echo "vring_v = $&vring_v"
 echo "ipu_ua = $&ipu_ua"
 echo "ipd_ua = $&ipd_ua"
+echo "ipu_near_ua = $&ipu_near_ua"
 .endc
 .end

@@ -6,9 +6,11 @@ import numpy as np
 
 from . import spice
 from .benches import BAND, average, steady, supply_power
-from .waves import MeasureError, band_values, column, crossings, figure, ratio_of_slopes, read_table
+from .waves import MeasureError, band_values, column, crossings, figure, ratio_of_slopes, read_table, transition_times
 
 CONTROLS = [round(0.4 + 0.1 * step, 1) for step in range(11)]
+# points where the rising edge's share of a node's transitions is printed
+RISE_SHARES = (0.9, 1.4)
 NODES = ["out", "xdut.vring", "xdut.p1", "xdut.p2", "xdut.p3", "xdut.p4", "xdut.p5", "i(vsupply)"]
 # settling from the all-equal state, then the periods a sweep point needs
 SETTLE = 150e-9
@@ -82,6 +84,9 @@ def tune():
         swings.append(node_swing)
         rails.append(rail.min())
         lines += [figure(f"f_vc{tag(vc)}_mhz", whole.frequency / 1e6), figure(f"duty_vc{tag(vc)}_pct", whole.duty * 100)]
+        if vc in RISE_SHARES:
+            rise, fall = transition_times(table["time"][inside], column(table, "xdut.p1")[inside], 0.1 * rail.mean(), 0.9 * rail.mean())
+            lines.append(figure(f"rise_share_vc{tag(vc)}_pct", rise / (rise + fall) * 100))
     band_duty = band_values(frequencies, duties, *BAND)
     lines += [figure("duty_min_pct", band_duty.min() * 100), figure("duty_max_pct", band_duty.max() * 100),
               figure("swing_min_pct", band_values(frequencies, swings, *BAND).min() * 100),

@@ -46,6 +46,23 @@ def crossings(time, value, level, rising=True):
     return time[index] + share * (time[index + 1] - time[index])
 
 
+def transition_times(time, value, low, high):
+    """Mean rise time from low to high and mean fall time from high to low, over the whole edges in the run."""
+    durations = []
+    for start_level, end_level, rising in ((low, high, True), (high, low, False)):
+        starts = crossings(time, value, start_level, rising)
+        ends = crossings(time, value, end_level, rising)
+        edges = []
+        for begin in starts:
+            later = ends[ends > begin]
+            if len(later) and not np.any((starts > begin) & (starts < later[0])):
+                edges.append(later[0] - begin)
+        if len(edges) < 2:
+            raise MeasureError(f"fewer than two whole {'rising' if rising else 'falling'} edges from {start_level:.3g} to {end_level:.3g}")
+        durations.append(float(np.mean(edges)))
+    return tuple(durations)
+
+
 def window(time, start, stop=None):
     stop = time[-1] if stop is None else stop
     if not time[0] <= start < stop <= time[-1]:

@@ -13,7 +13,8 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import benches, sweeps  # noqa: E402
-from measure.waves import Cycles, MeasureError, band_values, crossings, ratio_of_slopes, read_table, settled_start  # noqa: E402
+from measure.waves import (Cycles, MeasureError, band_values, crossings, ratio_of_slopes, read_table, settled_start,  # noqa: E402
+                           transition_times)
 
 CASES = ROOT / "tests" / "cases"
 VDD = 1.8
@@ -79,6 +80,21 @@ def test_window_outside_the_run_fails():
     time = grid(100e-9)
     with pytest.raises(MeasureError, match="outside the run"):
         Cycles(time, clock(time, 200e6, 0.5), VDD / 2, 30e-9, 150e-9)
+
+
+@pytest.mark.parametrize("rise, fall", [(50e-12, 400e-12), (400e-12, 50e-12)])
+def test_transition_times_tell_rise_from_fall(rise, fall):
+    time = grid(100e-9, 1e-12)
+    phase = np.mod(time, 5e-9)
+    # linear edges from 0 to 1: the 10 to 90% part of each takes 0.8 of the edge
+    wave = np.clip(np.where(phase < 2.5e-9, phase / rise, 1 - (phase - 2.5e-9) / fall), 0, 1)
+    assert transition_times(time, wave, 0.1, 0.9) == pytest.approx((0.8 * rise, 0.8 * fall), rel=1e-2)
+
+
+def test_transition_times_without_edges_fail():
+    time = grid(10e-9)
+    with pytest.raises(MeasureError, match="fewer than two"):
+        transition_times(time, np.full_like(time, 0.5), 0.1, 0.9)
 
 
 # rail settling
