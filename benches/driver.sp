@@ -63,13 +63,14 @@ foreach megahertz 100 250
   let duty = (out_fall - out_rise) / (out_next - out_rise) * 100
   set swing_$megahertz = "$&swing"
   set duty_$megahertz = "$&duty"
-  if $megahertz = 100
-    let swing_least = swing
-  else
-    if swing < swing_least
-      let swing_least = swing
-    end
-  end
+end
+
+* Each run opens a plot of its own, so the two swings come back from variables.
+let swing_slow = $swing_100
+let swing_fast = $swing_250
+let swing_least = swing_slow
+if swing_fast < swing_slow
+  let swing_least = swing_fast
 end
 
 echo "out_swing_pct = $&swing_least"

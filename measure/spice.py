@@ -44,17 +44,49 @@ def schematics(netlist):
     return [ROOT / "spice" / f"{leaf}.spice" for leaf in LEAVES if leaf not in defined]
 
 
-def deck(corner, params, control, fixture=True):
+def deck(corner, params, control):
     """A deck of the whole oscillator in its bench fixture, with the corner's models and the cells as signed off."""
     values = {"vdd": corner.vdd, "vref": corner.vref, "vc": 0.9, "start": 1, "ramp": 1e-9,
               "ripple": 0, "phase": 0, "kick": 0} | params
     lines = [f"* {corner.name}", f".include {corner.header}", f".include {corner.netlist}"]
     lines += [f".include {path}" for path in schematics(corner.netlist)]
-    if fixture:
-        lines.append(f".include {ROOT / 'benches' / 'fixture.spice'}")
+    lines.append(f".include {ROOT / 'benches' / 'fixture.spice'}")
     lines += [".param " + " ".join(f"{name}={value:.9g}" for name, value in values.items()),
               ".control", "set wr_singlescale", "set wr_vecnames", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+INCLUDE = re.compile(r"(?im)^\s*\.include\s+(\S+)\s*$")
+PARAMETERS = re.compile(r"(?im)^\s*\.param\s.*$")
+
+
+def bench_deck(corner, file, params, cells="signed"):
+    """A plain deck from benches/, trimmed to run here: the corner's models go in after its title line, its own
+    includes become absolute, and params replace the values of its .param lines. With cells="signed" its includes
+    of spice/ give way to the cells as signed off; with "schematic" they stay."""
+    source = ROOT / "benches" / file
+    text = source.read_text()
+    title, body = text.split("\n", 1)
+    spice_folder = (ROOT / "spice").resolve()
+
+    def include(match):
+        path = (source.parent / match[1]).resolve()
+        if cells == "signed" and path.parent == spice_folder:
+            return ""
+        return f".include {path}"
+
+    body = INCLUDE.sub(include, body)
+    values = {"vdd": corner.vdd, "vref": corner.vref} | params
+    missing = set(values) - {word.split("=")[0].strip().lower() for line in PARAMETERS.findall(body)
+                             for word in line.split()[1:] if "=" in word}
+    if missing:
+        raise MeasureError(f"{file} has no .param for {', '.join(sorted(missing))}")
+    for name, value in values.items():
+        body = re.sub(rf"(?im)^(\s*\.param\s.*?\b{name}\s*=\s*)\S+", rf"\g<1>{value:.9g}", body)
+    models = [f".include {corner.header}"]
+    if cells == "signed":
+        models += [f".include {corner.netlist}", *(f".include {path}" for path in schematics(corner.netlist))]
+    return "\n".join([title, *models, body])
 
 
 def run(corner, name, text, outputs=()):

@@ -181,35 +181,15 @@ def noise():
     vc, table = trim(corner)
     whole, _, _ = steady(table, corner.vdd)
 
-    # the ring's own charge per period, through an ammeter between rail and ring
-    blocks = [
-        "Vsupply vdd 0 {vdd}", "Vreference reference 0 {vref}", "Rreference reference vref 1k",
-        "Vcontrol vc 0 {vc}", "xrail vdd vref vring 0 safro_rail", "Vmeter vring ring_rail 0",
-        "xring ring_rail vc p1 p2 p3 p4 p5 0 safro_ring", "xshifter vdd ring_rail p5 shifted 0 safro_shifter",
-        "xdriver vdd shifted out 0 safro_driver", "Cload out 0 30f",
-        "xrail_wires vring 0 safro_wires_rail", "xring_wires p1 p2 p3 p4 p5 0 safro_wires_ring",
-        "xshifter_wires shifted 0 safro_wires_shifter", "xdriver_wires out 0 safro_wires_driver",
-        ".include " + str(spice.ROOT / "spice" / "wires.spice"), ".ic v(p1) = 0"]
-    control = ["save v(out) v(vring) i(vmeter)", f"tran 5p {TRIM_STOP:.6g} 0 5p", "wrdata charge.txt v(out) v(vring) i(vmeter)"]
-    text = spice.deck(corner, {"vc": vc}, control, fixture=False).replace(".control", "\n".join(blocks) + "\n.control", 1)
-    spice.run(corner, "charge", text, ["charge.txt"])
+    # the ring's own charge per period, from the current between rail and ring
+    spice.run(corner, "charge", spice.bench_deck(corner, "noise_charge.sp", {"vc": vc}), ["charge.txt"])
     charged = read_table(corner.folder / "charge.txt")
     charged["xdut.vring"] = column(charged, "vring")
     cycles, _, _ = steady(charged, corner.vdd)
     charge = average(charged, "i(vmeter)", cycles.rises[0], cycles.rises[-1]) * cycles.period / STAGES
 
-    # one stage at its switching point: input and output held there, noise current through a 1 ohm transresistance
-    stage = [
-        "Vsupply vdd 0 {vdd}", "Vreference reference 0 {vref}", "Rreference reference vref 1k",
-        "Vcontrol vc 0 {vc}", "xrail vdd vref vring 0 safro_rail",
-        "xself middle middle vring vc 0 safro_ring_stage",
-        "Vinput input 0 {middle} ac 1", "xstage input output vring vc 0 safro_ring_stage",
-        "Vsense output held 0", "Vhold held 0 {middle}", "Hsense noise_out 0 Vsense 1"]
-    control = ["option sparse", "op", "let middle = v(middle)", "alterparam middle = $&middle", "reset",
-               "noise v(noise_out) vinput dec 20 100k 100meg", "setplot noise1",
-               "wrdata noise.txt onoise_spectrum"]
-    text = spice.deck(corner, {"vc": vc, "middle": 0.5}, control, fixture=False).replace(".control", "\n".join(stage) + "\n.control", 1)
-    spice.run(corner, "stage_noise", text, ["noise.txt"])
+    # one stage at its switching point, on the schematic: a drawn ring is flat and has no stage of its own
+    spice.run(corner, "stage_noise", spice.bench_deck(corner, "noise_stage.sp", {"vc": vc}, cells="schematic"), ["noise.txt"])
     spectrum = read_table_plain(corner.folder / "noise.txt")
     density = float(np.interp(math.log10(OFFSET), np.log10(spectrum[:, 0]), spectrum[:, 1])) ** 2
     return [figure("vc_trim_v", vc), figure("f_trim_mhz", whole.frequency / 1e6),

@@ -244,3 +244,35 @@ def test_command_outside_signoff_fails():
     assert done.returncode == 1
     assert "SIGNOFF_DIR is not set" in done.stderr
     assert done.stdout == ""
+
+
+# plain decks trimmed by the command benches
+
+class FakeCorner:
+    name, vdd, vref = "tt", 1.8, 1.55
+
+    def __init__(self, folder):
+        self.header = folder / "header.spice"
+        self.netlist = folder / "cells.spice"
+        self.netlist.write_text(".subckt safro_ring VRING VC P1 P2 P3 P4 P5 VSS\n.ends\n")
+
+
+@pytest.mark.parametrize("cells", ["signed", "schematic"])
+def test_bench_deck_sets_params_and_swaps_the_cells(tmp_path, cells):
+    from measure import spice
+    text = spice.bench_deck(FakeCorner(tmp_path), "noise_charge.sp", {"vc": 0.8767}, cells=cells)
+    assert ".param vdd=1.8 vref=1.55 vc=0.8767" in text
+    assert f".include {spice.ROOT / 'benches' / 'wires.spice'}" in text
+    rail = f".include {spice.ROOT / 'spice' / 'safro_rail.spice'}"
+    ring = f".include {spice.ROOT / 'spice' / 'safro_ring.spice'}"
+    if cells == "signed":
+        # the netlist brings the ring, and the rail stays schematic
+        assert f".include {tmp_path / 'cells.spice'}" in text and rail in text and ring not in text
+    else:
+        assert ring in text and rail in text and "cells.spice" not in text
+
+
+def test_bench_deck_without_the_param_fails(tmp_path):
+    from measure import spice
+    with pytest.raises(MeasureError, match="no .param for middle_of_nowhere"):
+        spice.bench_deck(FakeCorner(tmp_path), "noise_stage.sp", {"middle_of_nowhere": 1})
