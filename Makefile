@@ -9,7 +9,7 @@ CORNER ?= tt
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCKS := $(basename $(notdir $(wildcard layout/*.tcl)))
 
-.PHONY: setup osc bench test unit signoff layout lock clean
+.PHONY: setup osc bench test unit signoff layout crossings mismatch lock clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -34,15 +34,33 @@ build/layout/%.mag: layout/$$(notdir $$*).tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > magic.log 2>&1 < /dev/null
 	@grep -q '^<< end >>' $@ || { echo "layout: $< wrote no finished $(@F); see $(@D)/magic.log" >&2; exit 1; }
 
-# Only SIGNOFF PASS is signed off; OPEN means that every failure is on signoff/pending.
-signoff: setup
+# Only SIGNOFF PASS is signed off; OPEN means that every failure is on signoff/pending. The drawn blocks'
+# own configurations run first, then the whole oscillator's.
+CONFIGS := $(filter-out signoff/safro.toml %.limits.toml,$(wildcard signoff/*.toml)) signoff/safro.toml
+signoff: setup layout
 	mkdir -p build
-	signoff run $(CONFIG) | tee build/signoff.log
-	@echo "signoff/pending, the figures not yet met and the parts not yet built:"
-	@cat signoff/pending
-	@tail -n 1 build/signoff.log | grep -Eq '^SIGNOFF (PASS|OPEN)'
+	failed=""; \
+	for config in $(CONFIGS); do \
+		log=build/signoff_$$(basename $$config .toml).log; \
+		signoff run $$config | tee $$log || true; \
+		tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || failed="$$failed $$config"; \
+	done; \
+	echo "signoff/pending, the figures not yet met and the parts not yet built:"; \
+	cat signoff/pending; \
+	if [ -n "$$failed" ]; then echo "sign-off failed:$$failed"; exit 1; fi
 
 test: unit signoff
+
+# Long runs outside CI, whose figures go into doc/crossings.rst. Slow and cold is the slow corner.
+CROSSINGS := slow,fast_hot_low,slow_rc_low,fast_rc_high
+crossings: setup layout
+	mkdir -p build
+	signoff sim sweeps/crossings.toml rail stage shifter driver osc startup --corner $(CROSSINGS) --samples 0 \
+		--out build/crossings | tee build/crossings.log
+
+mismatch: setup layout
+	mkdir -p build
+	signoff sim sweeps/mismatch.toml edges --corner tt,slow,fast --samples 30 --out build/mismatch | tee build/mismatch.log
 
 # copy of the locked limits, for developers with the shared folder beside the checkout
 lock:

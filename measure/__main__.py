@@ -22,6 +22,7 @@ COMMANDS = {
     "tune": lambda: sweeps.tune(),
     "clock": lambda: sweeps.clock(),
     "noise": lambda: sweeps.noise(),
+    "edges": lambda: sweeps.edges(),
 }
 
 

@@ -121,16 +121,34 @@ def secant(evaluate, target, starts=(0.9, 1.0), runs=TRIM_RUNS, tolerance=TRIM_T
                        ", ".join(f"{vc:.4f} V {f / 1e6:.4g} MHz" for vc, f in tried))
 
 
-def trim(corner, target=TARGET):
+def trim(corner, target=TARGET, starts=(0.9, 1.0), tolerance=TRIM_TOLERANCE):
     """Vc for the target frequency, and the table of the run that met it."""
     count = iter(range(TRIM_RUNS))
 
     def evaluate(vc):
-        name = f"trim{next(count)}"
+        name = f"trim{target / 1e6:g}_{next(count)}"
         table = transients(corner, name, [(f"{name}.txt", {"vc": vc}, TRIM_STOP, 5e-12)], NODES)[0]
         return steady(table, corner.vdd)[0].frequency, table
 
-    return secant(evaluate, target)
+    return secant(evaluate, target, starts, tolerance=tolerance)
+
+
+# Band edges for the long mismatch run: each sample is trimmed to within 1% of the edge, which is near
+# enough for duty and far cheaper than a whole tuning sweep.
+EDGE_STARTS = {100e6: (0.8, 0.9), 250e6: (1.0, 1.1)}
+EDGE_TOLERANCE = 1e-2
+
+
+def edges():
+    corner = spice.Corner()
+    lines = []
+    for target, starts in EDGE_STARTS.items():
+        vc, table = trim(corner, target, starts, EDGE_TOLERANCE)
+        whole, _, _ = steady(table, corner.vdd)
+        name = f"{target / 1e6:g}"
+        lines += [figure(f"vc_{name}_v", vc), figure(f"f_{name}_mhz", whole.frequency / 1e6),
+                  figure(f"duty_{name}_pct", whole.duty * 100)]
+    return lines
 
 
 RIPPLE = 50e-3
