@@ -32,9 +32,14 @@ def read_table(path):
 
 
 def column(table, name):
-    for key in (name.lower(), f"v({name.lower()})"):
-        if key in table:
-            return table[key]
+    """A column by its net name. A flat extraction joins the levels below the top instance with underscores
+    (xdut.xrail.vg becomes xdut.xrail_vg), so that spelling is taken too."""
+    top, _, below = name.lower().partition(".")
+    flattened = f"{top}.{below.replace('.', '_')}" if below else top
+    for key in dict.fromkeys((name.lower(), flattened)):
+        for spelling in (key, f"v({key})"):
+            if spelling in table:
+                return table[spelling]
     raise MeasureError(f"no column {name} among {', '.join(table)}")
 
 

@@ -13,7 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from measure import benches, sweeps  # noqa: E402
-from measure.waves import (Cycles, MeasureError, band_values, crossings, ratio_of_slopes, read_table, settled_start,  # noqa: E402
+from measure.waves import (Cycles, MeasureError, band_values, column, crossings, ratio_of_slopes, read_table, settled_start,  # noqa: E402
                            transition_times)
 
 CASES = ROOT / "tests" / "cases"
@@ -153,6 +153,13 @@ def test_slope_of_the_wrong_sign_fails():
 
 # files
 
+def test_a_missing_column_fails_in_either_spelling():
+    table = {"time": np.arange(3.0), "v(xdut.vring)": np.ones(3)}
+    with pytest.raises(MeasureError, match="no column xdut.xrail.vg"):
+        column(table, "xdut.xrail.vg")
+    assert column(table, "xdut.vring") is table["v(xdut.vring)"]
+
+
 def test_missing_and_garbled_files_fail(tmp_path):
     with pytest.raises(MeasureError, match="no such"):
         read_table(tmp_path / "absent.txt")
@@ -188,16 +195,17 @@ def test_supply_pushing_takes_the_spread_in_any_order(tmp_path, frequencies):
     assert float(figures["fsup_pct"]) == pytest.approx(4e6 / frequencies[1] * 100, rel=1e-3)
 
 
-def test_startup_counts_from_the_ramp_end(tmp_path):
+@pytest.mark.parametrize("gate_name", ["v(xdut.xrail.vg)", "v(xdut.xrail_vg)"])
+def test_startup_counts_from_the_ramp_end(tmp_path, gate_name):
     time = grid(300e-9)
     gate = np.full_like(time, 1.55)
     write(tmp_path / "startup_steady.txt", {"time": time, "v(out)": clock(time, 200e6, 0.5),
-                                            "v(xdut.vring)": np.ones_like(time), "v(xdut.xrail.vg)": gate})
+                                            "v(xdut.vring)": np.ones_like(time), gate_name: gate})
     # dead until 37 ns after the ramp, then at the steady period; the first edge crosses mid-rail 25 ps later
     start = benches.RAMP_END + 37e-9
     out = clock(time, 200e6, 0.5, delay=start)
     write(tmp_path / "startup_ramp.txt", {"time": time, "v(out)": out, "v(xdut.vring)": np.ones_like(time),
-                                          "v(xdut.xrail.vg)": gate + 0.02 * np.exp(-time / 30e-9)})
+                                          gate_name: gate + 0.02 * np.exp(-time / 30e-9)})
     figures = dict(line.split(" = ") for line in benches.startup(tmp_path, VDD))
     assert float(figures["t_start_ns"]) == pytest.approx(37.025, abs=0.002)
     assert float(figures["vg_dev_mv"]) == pytest.approx(20 * math.exp(-21 / 30), rel=1e-3)
