@@ -9,7 +9,7 @@ CORNER ?= tt
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCKS := $(basename $(notdir $(wildcard layout/*.tcl)))
 
-.PHONY: setup osc bench test unit signoff layout crossings mismatch lock clean
+.PHONY: setup osc bench test unit signoff layout pictures crossings mismatch lock clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -33,6 +33,10 @@ build/layout/%.mag: layout/$$(notdir $$*).tcl
 	rm -rf $(@D) && mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > magic.log 2>&1 < /dev/null
 	@grep -q '^<< end >>' $@ || { echo "layout: $< wrote no finished $(@F); see $(@D)/magic.log" >&2; exit 1; }
+
+# the committed layout pictures, doc/layout_CELL.png
+pictures: layout
+	for block in $(BLOCKS); do klayout -zz -r layout/picture.py -rd cell=$$block; done
 
 # Only SIGNOFF PASS is signed off; OPEN means that every failure is on signoff/pending. The drawn blocks'
 # own configurations run first, then the whole oscillator's.
