@@ -16,7 +16,7 @@ Rcontrol control vc 1k
 
 xdut vdd 0 vref vc out safro
 * The wire loads reach the top's inner nets by their flattened names.
-xwires xdut.vring xdut.p1 xdut.p2 xdut.p3 xdut.p4 xdut.p5 xdut.shifted out 0 safro_wires
+xwires xdut.vring xdut.p5 xdut.shifted out 0 safro_wires
 Cload out 0 30f
 
 * release from the all-equal state

@@ -20,7 +20,7 @@ vmeter vring ring_rail 0
 xring ring_rail vc p1 p2 p3 p4 p5 0 safro_ring
 xshifter vdd ring_rail p5 shifted 0 safro_shifter
 xdriver vdd shifted out 0 safro_driver
-xwires vring p1 p2 p3 p4 p5 shifted out 0 safro_wires
+xwires vring p5 shifted out 0 safro_wires
 cload out 0 30f
 
 .ic v(p1) = 0

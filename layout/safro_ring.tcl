@@ -66,13 +66,13 @@ set gap 0.5
 set channel 2.75
 set column_pitch 2.42
 set y_ntop 18.2
-set y_pulldown [expr {$y_ntop - 2.13}]
+set y_pulldown [expr {$y_ntop - 3.13}]
 set y_bypass [expr {$y_ntop + $gap + 0.84}]
-set y_starve [expr {$y_ntop - 4.26 - $gap - 1.28}]
-set y_floor [expr {$y_starve - 1.28 - $gap - 4.715}]
-set y_vc [expr {$y_starve - 0.77}]
+set y_starve [expr {$y_ntop - 6.26 - $gap - 1.43}]
+set y_floor [expr {$y_starve - 1.43 - $gap - 4.715}]
+set y_vc [expr {$y_starve - 0.92}]
 set y_pbot [expr {$y_ntop + $channel}]
-set y_ptop [expr {$y_pbot + 4.06}]
+set y_ptop [expr {$y_pbot + 5.06}]
 set y_copyup [expr {$y_ptop + 1.655}]
 set y_nwell [expr {$y_ptop + 3.31 + 0.265}]
 set y_copydown [expr {$y_nwell + 0.3 + 0.84}]
@@ -132,15 +132,15 @@ proc stage {stage xs} {
     set x_in [expr {$xs - 0.6}]
     set x_lane [expr {$xs + 1.27}]
 
-    device xpullup$stage pfet_01v8_lvt $xs [expr {$y_pbot + 2.03}] 0 w 2.75 {*}$pullup
-    device xpulldown$stage nfet_01v8 $xn $y_pulldown 0 w 3 {*}$pulldown
+    device xpullup$stage pfet_01v8_lvt $xs [expr {$y_pbot + 2.53}] 0 w 3.75 {*}$pullup
+    device xpulldown$stage nfet_01v8 $xn $y_pulldown 0 w 5 {*}$pulldown
     device xbypass$before nfet_01v8 [expr {$xs + 0.66}] $y_bypass 0 w 0.42 l 0.15 nf 1 topc 1 botc 0 viadrn 0
-    device xstarve$stage nfet_01v8 $xn $y_starve 0 w 1.3 l 0.15 nf 1 topc 0 botc 1 viadrn 0
+    device xstarve$stage nfet_01v8 $xn $y_starve 0 w 1.6 l 0.15 nf 1 topc 0 botc 1 viadrn 0
     device xfloor$stage nfet_01v8 [expr {$xs + 0.595}] $y_floor 90 w 0.42 l 8 nf 1 topc 1 botc 0 viasrc 0
 
     # pull-up sources to the VRING ring sides
-    rect locali [expr {$xs - 1.295}] [expr {$y_pbot + 1.8}] [expr {$xs - 0.555}] [expr {$y_pbot + 2.6}]
-    rect locali [expr {$xs + 0.555}] [expr {$y_pbot + 1.8}] [expr {$xs + 1.295}] [expr {$y_pbot + 2.6}]
+    rect locali [expr {$xs - 1.295}] [expr {$y_pbot + 2.3}] [expr {$xs - 0.555}] [expr {$y_pbot + 3.1}]
+    rect locali [expr {$xs + 0.555}] [expr {$y_pbot + 2.3}] [expr {$xs + 1.295}] [expr {$y_pbot + 3.1}]
 
     # OUT from the pull-up drain to the pull-down drain, the bypass gate on the way
     via1 $xs [expr {$y_pbot + 1.1}]
@@ -171,7 +171,7 @@ proc stage {stage xs} {
     via2 $x_lane $starved($before)
 
     # VC from the starve gate, up to its met3 line
-    rect metal1 [expr {$x_in - 0.13}] [expr {$y_starve - 0.885}] [expr {$xn + 0.145}] [expr {$y_starve - 0.655}]
+    rect metal1 [expr {$x_in - 0.13}] [expr {$y_starve - 1.035}] [expr {$xn + 0.145}] [expr {$y_starve - 0.805}]
     via1 $x_in $y_vc
     via2 $x_in $y_vc
 
@@ -230,10 +230,10 @@ foreach stage $order {
 # End dummies, every terminal on the body net: the pfet's strips up to its ring strap and
 # its gates to its lower ring side, the nfet's gate and strips to its ring.
 foreach side {left right} xd [list $x_dummy_left $x_dummy_right] {
-    device xdummyp$side pfet_01v8_lvt $xd [expr {$y_pbot + 2.03}] 0 w 2.75 {*}$dummy
-    device xdummyn$side nfet_01v8 [expr {$xd + 0.22}] $y_pulldown 0 w 3 l 0.15 nf 1 topc 1 botc 0
+    device xdummyp$side pfet_01v8_lvt $xd [expr {$y_pbot + 2.53}] 0 w 3.75 {*}$dummy
+    device xdummyn$side nfet_01v8 [expr {$xd + 0.22}] $y_pulldown 0 w 5 l 0.15 nf 1 topc 1 botc 0
     foreach dx {-0.755 -0.115 0.525} {
-        rect metal1 [expr {$xd + $dx}] [expr {$y_pbot + 3.5}] [expr {$xd + $dx + 0.23}] $y_ptop
+        rect metal1 [expr {$xd + $dx}] [expr {$y_pbot + 4.5}] [expr {$xd + $dx + 0.23}] $y_ptop
     }
     rect locali [expr {$xd - 0.475}] [expr {$y_pbot - 0.085}] [expr {$xd + 0.475}] [expr {$y_pbot + 0.6}]
     rect metal1 [expr {$xd - 0.475}] [expr {$y_pbot + 0.40}] [expr {$xd + 0.475}] [expr {$y_pbot + 0.63}]

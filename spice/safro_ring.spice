@@ -1,18 +1,19 @@
 * SAFRO five-stage N-starved ring
 
 .subckt safro_ring_stage IN OUT NEXT VRING VC VSS
-* 5.5/0.35 lvt, overdrive on a 1.0 V rail
-* The pull-up is lvt because pfet_01v8 reached only 173.0 MHz at slow and Vc = 1.4 V. It went from 5 to
-* 5.5 um to win back the top of the band at slow, which the bypass below costs.
-XPULLUP OUT IN VRING VRING sky130_fd_pr__pfet_01v8_lvt w=5.5 l=0.35 ad=1.595 as=1.595 pd=11.58 ps=11.58
-* 3 um, keeps the stack fast at Vc = 1.4 V
-XPULLDOWN OUT IN STARVED VSS sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 7.5/0.35 lvt, overdrive on a 1.0 V rail
+* The pull-up is lvt because pfet_01v8 reached only 173.0 MHz at slow and Vc = 1.4 V. The pull-up,
+* pull-down and starving device were all widened once the drawn ring's wires came out at about 8 fF a
+* node against the 2.5 fF estimate, so that the top of the band at slow keeps its margin after extraction.
+XPULLUP OUT IN VRING VRING sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.35 ad=2.175 as=2.175 pd=15.58 ps=15.58
+* 5 um, keeps the stack fast at Vc = 1.4 V
+XPULLDOWN OUT IN STARVED VSS sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * starving path
-* 1.3/0.15 for 300 MHz at slow and Vc = 1.4 V
+* 1.6/0.15 for the top of the band at slow and Vc = 1.4 V
 * We use a short standard-Vt device so that Vc = 0.9 V sits close to threshold. Its current then
 * still grows steeply up to Vc = 1.4 V, which an lvt or long device could not give under the node load.
-XSTARVE STARVED VC VSS VSS sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18
+XSTARVE STARVED VC VSS VSS sky130_fd_pr__nfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 * 0.42/8 floor, sets the bottom of the range at Vc = 0.4 V
 * The floor device is always on with its gate on VRING and keeps the ring running when the starving
 * device is below threshold.
