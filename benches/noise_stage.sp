@@ -3,8 +3,9 @@
 .include ../spice/safro_rail.spice
 .include ../spice/safro_ring.spice
 
-* vc is the trim to 200 MHz, set by the noise command; middle is found by the op below
-.param vdd=1.8 vref=1.55 vc=0.9 middle=0.5
+* vc is the trim to 200 MHz and next_high the level of NEXT (0 or 1), both set by the noise command;
+* middle is found by the op below
+.param vdd=1.8 vref=1.55 vc=0.9 middle=0.5 next_high=0
 
 vsupply vdd 0 {vdd}
 vreference reference 0 {vref}
@@ -18,9 +19,11 @@ xself middle middle middle vring vc 0 safro_ring_stage
 
 * stage under test
 * Input and output are held at the switching point, and the output's noise current reaches noise_out
-* through a 1 ohm transresistance.
+* through a 1 ohm transresistance. In the ring NEXT is low while OUT falls and high while it rises, so
+* the command runs both.
 vinput input 0 {middle} ac 1
-xstage input output held vring vc 0 safro_ring_stage
+enext next 0 vring 0 {next_high}
+xstage input output next vring vc 0 safro_ring_stage
 vsense output held 0
 vhold held 0 {middle}
 hsense noise_out 0 vsense 1

@@ -206,10 +206,15 @@ def noise():
     cycles, _, _ = steady(charged, corner.vdd)
     charge = average(charged, "i(vmeter)", cycles.rises[0], cycles.rises[-1]) * cycles.period / STAGES
 
-    # one stage at its switching point, on the schematic: a drawn ring is flat and has no stage of its own
-    spice.run(corner, "stage_noise", spice.bench_deck(corner, "noise_stage.sp", {"vc": vc}, cells="schematic"), ["noise.txt"])
-    spectrum = read_table_plain(corner.folder / "noise.txt")
-    density = float(np.interp(math.log10(OFFSET), np.log10(spectrum[:, 0]), spectrum[:, 1])) ** 2
+    # one stage at its switching point, on the schematic: a drawn ring is flat and has no stage of its own.
+    # The falling and the rising edge each take about half the period, so their densities are averaged.
+    densities = []
+    for next_high in (0, 1):
+        deck = spice.bench_deck(corner, "noise_stage.sp", {"vc": vc, "next_high": next_high}, cells="schematic")
+        spice.run(corner, f"stage_noise_{next_high}", deck, ["noise.txt"])
+        spectrum = read_table_plain(corner.folder / "noise.txt")
+        densities.append(float(np.interp(math.log10(OFFSET), np.log10(spectrum[:, 0]), spectrum[:, 1])) ** 2)
+    density = float(np.mean(densities))
     return [figure("vc_trim_v", vc), figure("f_trim_mhz", whole.frequency / 1e6),
             figure("noise_current_pa_rthz", math.sqrt(density) * 1e12), figure("node_charge_fc", charge * 1e15),
             figure("pn_1mhz_dbc", phase_noise(density, charge))]
