@@ -1,11 +1,13 @@
 Design review
 =============
 
-The plan was reviewed before any circuit was drawn, and a second reading of the plan and the specification
-added two cases. This table keeps each finding with the case that fails, what we changed, and the bench or run
-that shows it now. Figures are from the schematic with estimated wire loads unless a row says otherwise, and each
-names its run. "Sign-off run" means ``make test`` (``signoff run signoff/safro.toml``) on the commit that carries
-this table.
+The plan was reviewed before any circuit was drawn, a second reading of the plan and the specification added
+two cases, and a second round (findings 11 to 15) read the revised plan after the first cut. The stage change
+that closed the swing was reviewed once more before it was adopted (rows C to E). This table keeps each finding
+with the case that fails, what we changed, and the bench or run that shows it now. Each figure names its run and
+says whether it comes from the schematic or from extracted blocks. "Sign-off run" means ``make test`` on the
+commit that carries this table, in which ``signoff run signoff/safro.toml`` simulates the ring, shifter and
+driver extracted and the rail as its schematic, with the wiring between blocks estimated in benches/wires.spice.
 
 .. list-table::
    :header-rows: 1
@@ -116,3 +118,86 @@ this table.
      - The start-up bench starts from the unpowered operating point (VDD at 0 V, the reference and Vc settled)
        with only 1 mV on P1, and ramps the supply over 20 ns. Only the separate steady run is kicked.
      - startup at every corner.
+   * - 11
+     - The plan's swing levers (node capacitance, the pull-up's W/L or L, the floor device) all move one ratio,
+       the pull-up's current per node capacitance, so the 80% swing at fast costs the top of the band at slow.
+     - Serious
+     - Each stage gained a bypass of its starving path: an nfet_01v8 0.42/0.15 from the starved node to VSS,
+       gated by the following stage's output. While a stage's output rises the bypass is still on, so the stage
+       trips near mid-rail, and once the next stage has tripped the bypass finishes the fall at full current.
+       The least swing in the band is SWING_FIGURES (tune in the sign-off run, extracted ring). The stage bench
+       prints the pull-up's current near threshold (ipu_near_ua, \|Vgs\| = 0.27 VRING) beside its full current
+       (ipu_ua), and tune prints the rise share at Vc = 0.9 and 1.4 V. The failure note on the swing keeps the
+       attempt and its figures.
+     - swing at every corner; ring_swing on the drawn ring (signoff/safro_ring.toml); the crossings; stage bench.
+   * - 12
+     - Once the top is drawn and listed alone, the model's block runs would fall back to schematics while its
+       whole run uses the flat extracted top, so the two disagree by about 7%.
+     - Serious
+     - Not built yet. The model and its bench come with the drawn top; the rule that every block run uses the
+       whole run's netlist stands in the plan, and model_agreement stays in signoff/pending.
+     - model_agreement (pending).
+   * - 13
+     - Blocks that tap the substrate are shorted through it in extraction, so a top without one block's VSS strap
+       passes LVS and every row.
+     - Serious
+     - Not built yet. The top cell is drawn in the next step, with isosub (81/53) over every block but one and the
+       missing strap as its planted fault. Each drawn block here ties its own devices to VSS through its own
+       substrate ring and is judged alone.
+     - top_layout (pending).
+   * - 14
+     - The flat extraction renames xdut.xrail.vg to xdut.xrail_vg, so start-up finds no gate column on the drawn
+       top.
+     - Serious
+     - The measurement code takes either spelling (a unit test for each). The start-up deck still saves the
+       hierarchical name, which is right while the rail is a schematic; it changes with the drawn top.
+     - tests/test_measure.py (both spellings); startup on the drawn top (pending).
+   * - 15
+     - Under a layout fault, only nets labelled in the top keep their names, so .ic, save and the rail column fail
+       and a fault counts as caught whatever it does.
+     - Minor
+     - The top's labels come with the drawn top. The layout fault planted here (a pull-up length typed 0.53 for
+       0.35 in layout/safro_ring.tcl) is judged in the ring's own configuration, where LVS fails on the device
+       size and no simulation is needed.
+     - The ring_pullup_length fault in signoff/safro_ring.toml.
+   * - C
+     - After extraction, the top of the band at slow and Vc = 1.4 V fell to 246.5 MHz with the first drawn ring
+       (the stage-change review's run on a draft ring, shifter and driver extracted): the ring's wiring came to
+       about 7.7 fF a node against the 2.5 fF estimate, and the plan's 300 MHz schematic target covers only a
+       17% drop.
+     - Serious
+     - The pull-up went to 7.5/0.35, the pull-down to 5/0.15 and the starving device to 1.6/0.15. The starving
+       device's width adds nothing to the ring nodes, and the wider pull-up and pull-down lift the top at slow
+       more than the middle of the band at tt. With the drawn blocks the top at slow is TOP_SLOW and Vc = 0.9 V at
+       tt gives TT_MID (sign-off run).
+     - tune_high at slow and function_typical at tt, extracted.
+   * - D
+     - The noise bench held the stage's NEXT input at mid-rail, a state the ring never has: NEXT is low while
+       the output falls and high while it rises.
+     - Minor
+     - The stage runs with NEXT low and with NEXT high, and the two noise densities are averaged, since each
+       edge takes about half the period. The estimate is NOISE_FIGURE at tt (sign-off run).
+     - noise at tt (stretch row phase_noise).
+   * - E
+     - In the drawn ring P5 carries 5.9 fF of wiring against 8.4 to 8.5 fF on P1 to P4 (extracted ring, build of
+       the commit that carries this table), because P5 reaches no shifter copy.
+     - Minor
+     - The shifter's own input wiring brings P5 to within about 3% of the others (about 2.4 fF in the drawn
+       shifter), provided the top places the shifter against P5's met3 port, 7 um inside the ring's right edge.
+       The fixture estimates that route at 1 fF.
+     - benches/wires.spice; the drawn top (pending).
+   * - F
+     - Duty under mismatch has the least margin at the band's edges, where the skewed complement trips on the
+       ring's slowest edge.
+     - Minor
+     - ``make mismatch`` trims each of 30 samples to 100 and 250 MHz at tt, slow and fast and records the duty
+       there in doc/crossings.rst, outside CI. MISMATCH_SUMMARY
+     - make mismatch (sweeps/mismatch.toml); duty_*_mismatch with 10 samples at tt in CI.
+   * - G
+     - The specification asks for each block's shortest bench at the crossings that its ranges allow before the
+       corners count as closed.
+     - Minor
+     - ``make crossings`` runs the rail, stage, shifter, driver, osc and startup benches at slow and cold, fast and
+       hot at 1.62 V, and ss and ff with the opposite R and C (sweeps/crossings.toml). Every binding row of those
+       benches holds there; the figures are in doc/crossings.rst.
+     - make crossings, outside CI.

@@ -33,12 +33,40 @@ run). The floor flattens the curve below 0.7 V, so the Kvco ratio is 20 at tt ag
 Ring-node swing at fast
 -----------------------
 
-At fast the ring nodes swing only 54.9% of VRING at the bottom of the band (tune, sign-off run), against the
-specification's 80%. With a few uA of starved current, the strong lvt pull-up of the next stage trips while its
-input is still within about 0.3 V of VRING, so each node turns round before it reaches ground. At 203 MHz the
-swing is full again. The fix must weaken the pull-up near its threshold or raise the starved current at the bottom
-of the band without losing 250 MHz at slow. No attempt aimed at this limit is recorded yet, and it is open in
-signoff/pending.
+At fast the ring nodes swung only 54.9% of VRING at the bottom of the band (tune in the first cut's sign-off run),
+against the specification's 80%. With a few uA of starved current, the strong lvt pull-up of the next stage trips
+while its input is still within about 0.3 V of VRING, so each node turns round before it reaches ground. At
+203 MHz the swing was full again. Node capacitance, the pull-up's W/L or L and the floor device all move one ratio,
+the pull-up's current per node capacitance, so none of them could close the swing without losing the top of the
+band at slow.
+
+Attempt 1 of 3, adopted: each stage gained a bypass of its starving path, an nfet_01v8 0.42/0.15 from the starved
+node to VSS gated by the following stage's output. While a stage's output rises, that gate is still high, so the
+pull-down fights the pull-up unstarved and the stage trips near mid-rail; once the output has fallen through the
+next stage's trip, the bypass finishes the fall at full current. The pull-up went from 5 to 5.5 um to win back the
+top of the band at slow. On the schematic (scratch decks of the whole oscillator with the estimated wire loads,
+not kept) the least node swing at the bottom of the band came to 100 to 102% of VRING at ff (70 C at 1.98 and
+1.62 V, low and high R and C), ff at 0 C, sf, fs, tt and ss, and 303.9 MHz at slow and Vc = 1.4 V. The tune bench at
+fast (one ``signoff sim`` run, schematic ring, schematic shifter and driver) gave a least swing in the band of
+102.1% and 483.8 MHz at Vc = 1.4 V.
+
+Top of the band at slow after extraction
+----------------------------------------
+
+With the first drawn ring (pull-up 5.5/0.35, pull-down 3/0.15, starving device 1.3/0.15) the ring configuration's
+tune bench gave 234.4 MHz at slow and Vc = 1.4 V (``signoff run signoff/safro_ring.toml`` on that draft, with the
+fixture's old 2.5 fF ring estimates still added), and the stage-change review measured 246.5 MHz with the draft
+ring, shifter and driver all extracted. The limit is 250 MHz. The drawn ring's wiring came to about 7.7 fF a
+node, three times the 2.5 fF estimate, because the copies of the shifter's input and the crossings of the fold
+each bring a wire of their own. Five full-length node tracks, tried first, cost 12 to 13 fF a node and gave
+208 MHz (ring configuration, draft layout, not kept).
+
+Scratch decks of the whole oscillator with 5 fF added to every node (not kept) showed that widening the
+starving device alone lifts Vc = 0.9 V at tt about as much as Vc = 1.4 V at slow, because it adds nothing to the
+ring nodes but speeds both. Widening the pull-up and pull-down as well lifts the top at slow more than the
+middle at tt. The ring now has a 7.5/0.35 pull-up, a 5/0.15 pull-down and a 1.6/0.15 starving device, and the
+drawn ring with these sizes gives 272.0 MHz at slow and Vc = 1.4 V and 201.1 MHz at tt and Vc = 0.9 V (one
+``signoff sim`` run of tune at slow and of osc at tt, ring, shifter and driver extracted, commit 2c23d1b).
 
 Shifter skew sized for the wrong ring duty
 ------------------------------------------
