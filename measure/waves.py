@@ -26,8 +26,11 @@ def read_table(path):
     if len(rows) < 2 or any(len(row) != len(names) for row in rows):
         raise MeasureError(f"{path}: {len(rows)} rows, or rows that don't match the header's {len(names)} columns")
     data = np.array(rows)
-    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) <= 0):
-        raise MeasureError(f"{path}: a value is not finite, or time does not increase")
+    if not np.all(np.isfinite(data)) or np.any(np.diff(data[:, 0]) < 0):
+        raise MeasureError(f"{path}: a value is not finite, or time goes back")
+
+    # ngspice can write one time point several times where it cuts its step at a source's breakpoint
+    data = data[np.concatenate(([True], np.diff(data[:, 0]) > 0))]
     return {name.lower(): data[:, column] for column, name in enumerate(names)}
 
 

@@ -160,6 +160,21 @@ def test_a_missing_column_fails_in_either_spelling():
     assert column(table, "xdut.vring") is table["v(xdut.vring)"]
 
 
+def test_repeated_time_points_are_read_once(tmp_path):
+    path = tmp_path / "repeated.txt"
+    path.write_text("time v(out)\n0 0\n1e-9 0.5\n1e-9 0.5\n1e-9 0.5\n2e-9 1\n")
+    table = read_table(path)
+    assert list(table["time"]) == [0, 1e-9, 2e-9]
+    assert list(table["v(out)"]) == [0, 0.5, 1]
+
+
+def test_time_that_goes_back_fails(tmp_path):
+    path = tmp_path / "backwards.txt"
+    path.write_text("time v(out)\n0 0\n2e-9 0.5\n1e-9 1\n")
+    with pytest.raises(MeasureError, match="time goes back"):
+        read_table(path)
+
+
 def test_missing_and_garbled_files_fail(tmp_path):
     with pytest.raises(MeasureError, match="no such"):
         read_table(tmp_path / "absent.txt")
