@@ -201,3 +201,12 @@ driver extracted and the rail as its schematic, with the wiring between blocks e
        hot at 1.62 V, and ss and ff with the opposite R and C (sweeps/crossings.toml). Every binding row of those
        benches holds there; the figures are in doc/crossings.rst.
      - make crossings, outside CI.
+   * - H
+     - The noise bench wrote its netlists as strings inside Python, where a reader can't run or check them as
+       decks.
+     - Minor
+     - The charge run and the stage at its switching point are plain decks (benches/noise_charge.sp and
+       benches/noise_stage.sp). The command only trims them (the corner's models, the signed-off cells, the
+       trimmed Vc) and reads what they write. The stage deck keeps the ring's schematic, because the drawn ring
+       is flat and has no stage subcircuit, and the charge deck runs the cells as signed off.
+     - noise at tt; tests/test_measure.py (the trim of a deck, and a missing parameter that fails).

@@ -101,8 +101,7 @@ Planted faults that the short benches miss
 ------------------------------------------
 
 Two slips in the rail are not caught by the rows that we aimed them at (figures from the faults stage of the
-sign-off run). With the follower's body on VSS, VRING
-drops by about 0.12 V, yet supply pushing only rises from 0.38 to 0.97% at slow, because the lvt pull-up keeps the
-ring's rail sensitivity low. With C_D returned to VDD, start-up stretches from 8.5 to 98.2 ns at slow, just inside
-the 100 ns limit. Both stay planted as listed misses. A reference filter tied to VDD is caught by supply pushing at
-every corner (16 to 29%).
+sign-off run). With the follower's body on VSS, VRING drops by about 0.12 V, yet supply pushing only rises from
+0.41 to 0.96% at slow, because the lvt pull-up keeps the ring's rail sensitivity low. With C_D returned to VDD,
+start-up stretches from 8.3 to 78.1 ns at slow, inside the 100 ns limit. Both stay planted as listed misses. A
+reference filter tied to VDD is caught by supply pushing at every corner (12.4 to 25.9%).

@@ -1,0 +1,142 @@
+Crossings and long mismatch runs
+================================
+
+The signed corners (tt, slow and fast) put every range at one of its ends together. Before the corners count as
+closed, each block's shortest bench also runs where the ranges cross: slow and cold, fast and hot at the low
+supply, and the kit's passives at the opposite end from its transistors. These runs and the long mismatch run are
+make targets outside CI, and this page keeps their figures, misses included.
+
+Crossings
+---------
+
+``make crossings`` builds the layouts and runs ``signoff sim sweeps/crossings.toml`` with the rail, stage,
+shifter, driver, osc and startup benches. That configuration includes signoff/safro.toml, so the ring, shifter and
+driver are extracted and the rail is its schematic, and adds three corners. All temperatures are 0 C on ss and
+70 C on ff, with VREF at 1.55 V.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - process
+     - VDD (V)
+     - R and C
+   * - slow (slow and cold)
+     - ss
+     - 1.62
+     - high
+   * - fast_hot_low
+     - ff
+     - 1.62
+     - low
+   * - slow_rc_low
+     - ss
+     - 1.62
+     - low
+   * - fast_rc_high
+     - ff
+     - 1.98
+     - high
+
+The figures below are from one ``make crossings`` run on commit 2c23d1b (ring 7.5/5/1.6, P5 to shifter estimated
+at 2 fF; a later commit lowered that estimate to 1 fF and was not run here).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow
+     - fast_hot_low
+     - slow_rc_low
+     - fast_rc_high
+   * - osc: frequency at Vc = 0.9 V (MHz)
+     - 130.0
+     - 276.9
+     - 129.5
+     - 278.0
+   * - osc: OUT swing (% of VDD)
+     - 104.8
+     - 103.1
+     - 104.8
+     - 102.3
+   * - osc: OUT duty at Vc = 0.9 V (%)
+     - 51.0
+     - 45.0
+     - 51.0
+     - 46.2
+   * - osc: supply power (mW)
+     - 0.106
+     - 0.256
+     - 0.110
+     - 0.342
+   * - startup: start after the ramp (ns)
+     - 8.1
+     - 2.4
+     - 6.8
+     - 1.1
+   * - rail: VRING (V)
+     - 0.984
+     - 1.061
+     - 0.981
+     - 1.067
+   * - rail: VRING over 1.62 to 1.98 V (mV)
+     - 3.52
+     - 3.48
+     - 3.50
+     - 3.50
+   * - rail: follower's VDS margin (mV)
+     - 548
+     - 452
+     - 548
+     - 810
+   * - rail: settling after the ramp (ns)
+     - 53.3
+     - 41.9
+     - 38.2
+     - 57.8
+   * - stage: pull-up at \|Vgs\| = VRING (uA)
+     - 122.8
+     - 246.5
+     - 122.2
+     - 249.0
+   * - stage: pull-up at \|Vgs\| = 0.27 VRING (uA)
+     - 0.018
+     - 9.76
+     - 0.018
+     - 9.87
+   * - shifter: OUT duty at 100 / 250 MHz (%)
+     - 59.8 / 52.3
+     - 48.0 / 45.7
+     - 59.8 / 52.3
+     - 48.4 / 46.6
+   * - shifter: delay step under a 50 mV supply step (ps)
+     - 32.4
+     - 13.6
+     - 32.4
+     - 6.0
+   * - shifter: its own output swing (% of VDD)
+     - 100.8
+     - 100.5
+     - 100.8
+     - 100.3
+   * - driver: OUT swing (% of VDD)
+     - 106.1
+     - 103.5
+     - 106.1
+     - 102.5
+
+Every binding row of these benches holds at every crossing: the driver and the whole oscillator swing rail to
+rail, the oscillator starts within 8.1 ns of the ramp's end, and the windows agree. The frequency at Vc = 0.9 V
+lies outside 100 to 250 MHz at the ff crossings (277 and 278 MHz), which is expected, since the specification
+holds that figure at tt only; ``signoff sim`` with ``--corner`` judges the row at every corner it names and prints
+it as missed there. The shifter and stage benches hold VRING with a bench source and have no resistor or MIM, so
+their ss figures do not move with R and C. The stretch rows of our own miss where they missed at the signed
+corners: the follower's line figure (3.5 mV against a 3 mV goal), the shifter's delay step at slow (32.4 ps
+against 12 ps) and its duty at 100 MHz at slow (59.8% against 46 to 54%), and its duty at 250 MHz at fast and
+1.62 V (45.7% against 46%). None of these is a limit of the specification. The ripple row, which the delay step
+feeds, runs in CI at slow with the drawn shifter and driver (the README's table).
+
+Mismatch at the band's edges
+----------------------------
+
+MISMATCH_TEXT
