@@ -139,4 +139,39 @@ feeds, runs in CI at slow with the drawn shifter and driver (the README's table)
 Mismatch at the band's edges
 ----------------------------
 
-MISMATCH_TEXT
+``make mismatch`` runs ``signoff sim sweeps/mismatch.toml edges`` with 30 mismatch samples at each of tt, slow
+and fast, on the extracted ring, shifter and driver. In every sample the edges command trims Vc until the
+oscillator runs within 1% of 100 MHz and then of 250 MHz, and prints OUT's duty there. This is where duty has the
+least margin, because the shifter's skewed complement trips on the ring's slowest edge and an offset in its trip
+point moves OUT's edge most. The run started on commit 2c23d1b. The P5 wire estimate went from 2 to 1 fF (commit
+106a27d) while the first eight tt samples ran, so their trims used 2 fF in some or all runs and every other
+sample used 1 fF.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - duty at 100 MHz, least to greatest (%)
+     - mean and sigma (%)
+     - duty at 250 MHz, least to greatest (%)
+     - mean and sigma (%)
+   * - tt
+     - 44.95 to 56.38
+     - 51.34, 2.72
+     - 45.79 to 49.92
+     - 47.86, 0.98
+   * - slow
+     - 44.87 to 57.32
+     - 52.00, 2.76
+     - 43.67 to 47.31
+     - 45.52, 1.03
+   * - fast
+     - 44.19 to 54.78
+     - 49.63, 2.66
+     - 43.77 to 49.45
+     - 46.67, 1.35
+
+Every one of the 180 figures lies within the specification's 42 to 58%, so no sample called for a mend. The
+margin is thin at slow, where one sample reaches 57.3% at 100 MHz and another 43.7% at 250 MHz. The spread at
+100 MHz is about 2.7 times the one at 250 MHz, as expected where the ring's falling edge is slowest, and the
+trimmed Vc moves by only about 10 mV between samples.

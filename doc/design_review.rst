@@ -5,8 +5,8 @@ The plan was reviewed before any circuit was drawn, a second reading of the plan
 two cases, and a second round (findings 11 to 15) read the revised plan after the first cut. The stage change
 that closed the swing was reviewed once more before it was adopted (rows C to E). This table keeps each finding
 with the case that fails, what we changed, and the bench or run that shows it now. Each figure names its run and
-says whether it comes from the schematic or from extracted blocks. "Sign-off run" means ``make test`` on the
-commit that carries this table, in which ``signoff run signoff/safro.toml`` simulates the ring, shifter and
+says whether it comes from the schematic or from extracted blocks. "Sign-off run" means the CI run (``bash .ci/run``, which runs
+``make test``) of commit f7b26ff on a clean clone, in which ``signoff run signoff/safro.toml`` simulates the ring, shifter and
 driver extracted and the rail as its schematic, with the wiring between blocks estimated in benches/wires.spice.
 
 .. list-table::
@@ -25,8 +25,8 @@ driver extracted and the rail as its schematic, with the wiring between blocks e
      - The follower's body is tied to its source (isolated p-well, deep n-well on VRING), which lifts VRING to
        about 1.02 V at tt. The first cut kept pfet_01v8 (8/0.15). On the whole circuit at slow, Vc = 1.4 V, it ran
        at 173.0 MHz (a one-off ``signoff sim`` of the osc deck at Vc = 1.4 V), under both the plan's 300 MHz and the
-       specification's 250 MHz, so the pull-up is now pfet_01v8_lvt 5/0.35, which reaches 304.1 MHz there in the
-       sign-off run.
+       specification's 250 MHz, so the pull-up is pfet_01v8_lvt, now 7.5/0.35 (row C), which reaches 273.2 MHz
+       there with the drawn ring, shifter and driver in the sign-off run.
      - tune at slow (f_vc1p4_mhz), and the stage bench's pull-up current at \|Vgs\| = VRING (stretch row
        pullup_overdrive).
    * - 2
@@ -35,14 +35,14 @@ driver extracted and the rail as its schematic, with the wiring between blocks e
      - Serious
      - Follower of six 10/1 fingers (L = 1 um, W L = 60 um²) and the lvt pull-up's overdrive. The follower still
        moves VRING by 3.5 mV at every corner (rail bench in the sign-off run), over the plan's 3 mV budget, because its gds/gm is
-       about 0.01 at L = 1 um. Supply pushing is 0.30, 0.38 and 0.23% at tt, slow and fast in the sign-off run.
+       about 0.01 at L = 1 um. Supply pushing is 0.33, 0.41 and 0.24% at tt, slow and fast in the sign-off run.
      - supply at every corner, printing VRING at each supply; stretch row rail_line.
    * - 3
      - At Vc = 0.4 V the starving device is below threshold, so the bottom of the range spreads widely between
        corners, and a slow corner's period can outlast a fixed window.
      - Serious
      - Each stage has an always-on floor device (nfet_01v8 0.42/8, gate on VRING) beside the starving
-       device, so the ring runs at Vc = 0.4 V at 18.6, 37.5 and 56.3 MHz (slow, tt, fast; tune in the sign-off run). The tune bench runs a
+       device, so the ring runs at Vc = 0.4 V at 11.3, 17.3 and 16.9 MHz (slow, tt, fast; tune in the sign-off run). The tune bench runs a
        short scout at every point, sizes each window to 12 settled periods after 150 ns, and reruns a point once
        with a longer window if the scout saw too few edges.
      - tune at every corner, printing every point's frequency.
@@ -52,8 +52,8 @@ driver extracted and the rail as its schematic, with the wiring between blocks e
      - Serious
      - R_F C_F = 10.8 ns (991 ohm, 10.9 pF), with C_F about 22 times the follower's Cox W L. The start-up bench
        takes its settled period from a separate steady run and prints VG's deviation at the end of the ramp and
-       100 ns later (stretch row startup_gate). The sign-off run gave 24.8, 23.7 and 25.6 mV at the end of
-       the ramp and 0.21, 0.47 and 0.06 mV 100 ns later.
+       100 ns later (stretch row startup_gate). The sign-off run gave 24.6, 23.6 and 25.4 mV at the end of
+       the ramp and 0.20, 0.45 and 0.06 mV 100 ns later (tt, slow, fast).
      - startup at every corner (t_start_ns, vg_dev_mv, vg_dev100_mv); rail bench (t_settle_ns).
    * - 5
      - A duty correction placed after the regenerating shifter acts on 150 ps edges and moves duty by under 1%.
@@ -61,7 +61,7 @@ driver extracted and the rail as its schematic, with the wiring between blocks e
      - The skew sits in the shifter's complement inverter on VRING (pfet_01v8_lvt 4/0.35 against nfet_01v8
        0.42/0.4), and the driver's first stage is nearly balanced. The real ring node came out at 49 to 56% duty
        (ring runs during the first cut, not kept) rather than the 55 to 60% the plan expected, so the first skew over-corrected and was reduced. OUT's duty
-       in the band lies in 46.4 to 55.7% over the three corners (tune in the sign-off run).
+       in the band lies in 45.5 to 52.1% over the three corners (tune in the sign-off run).
      - tune duty at every corner and over 10 mismatch samples; shifter bench at 100 and 250 MHz printing both
        path delays (stretch rows shifter_duty_100 and shifter_duty_250).
    * - 6
@@ -72,9 +72,9 @@ driver extracted and the rail as its schematic, with the wiring between blocks e
        edges, and reports the worst phase. The shifter's lvt pair device passes 5.6 times its cross-coupled load's current at slow (a one-off DC
        operating point of the two devices alone at ss and 0 C, gates on VRING = 1.00 V and VSS, VDD 1.62 V,
        both drains at 0.81 V). The worst
-       deviation is 1.14% at slow, where one edge still moves by 19.2 ps for a 50 mV step (shifter bench in the
-       sign-off run, VRING held at 1.05 V), over
-       the plan's 12 ps budget.
+       deviation is 1.77% at slow, where one edge moves by 32.4 ps for a 50 mV step through the drawn shifter and
+       driver (shifter bench in the sign-off run, VRING held at 1.05 V), over the plan's 12 ps budget; with the
+       schematic shifter and driver the step was 19.2 ps and the deviation 1.14% (first cut's sign-off run).
      - clock at every corner (period_dev_pct, worst_phase_ns); stretch row shifter_delay_step.
    * - 7
      - Bench start-up can pass or fail falsely: uic leaves VG unsettled, the all-equal DC point pulls VRING low,
@@ -94,7 +94,7 @@ driver extracted and the rail as its schematic, with the wiring between blocks e
    * - 9
      - One ring edge of about 40 fC moves a 5 pF decoupler by 8 mV.
      - Minor
-     - C_D is 9.1 pF. The ring's own edges move VRING by 0.75 to 1.56 mV peak to peak at 200 MHz (clock in the
+     - C_D is 9.1 pF. The ring's own edges move VRING by 0.85 to 1.37 mV peak to peak at 200 MHz (clock in the
        sign-off run).
      - clock's vring_pp_mv (stretch row rail_ring_edges).
    * - 10
@@ -107,10 +107,10 @@ driver extracted and the rail as its schematic, with the wiring between blocks e
        shifter to the driver) would leave sign-off once all four blocks are drawn, and a 30 um P5 wire adds 6 fF
        to one ring node.
      - Serious
-     - Not built yet. The top keeps every block's estimated wire loads until a drawn and extracted top cell
-       exists. The shifter is planned against the last stage so that P5 carries 1 fF more than P1 to P4
-       (3.5 against 2.5 fF, the estimates in spice/wires.spice), within the 5% matching. The drawn top stays in signoff/pending.
-     - spice/wires.spice in every whole-circuit bench; top layout (pending).
+     - The ring, shifter and driver are drawn and run extracted in every row. Their own wire estimates are gone,
+       and the wiring between blocks (VRING 30 fF, P5 to the shifter 1 fF, the shifter to the driver 2 fF, the
+       driver to the output pin 4 fF) stands in benches/wires.spice, outside the top cell, until the top is drawn.
+     - benches/wires.spice in every whole-circuit bench; the drawn top (pending).
    * - B
      - A start-up bench that kicks the ring with a large .ic skips the slow growth from the all-equal state and
        passes even when the ring would not start in time.
@@ -125,7 +125,7 @@ driver extracted and the rail as its schematic, with the wiring between blocks e
      - Each stage gained a bypass of its starving path: an nfet_01v8 0.42/0.15 from the starved node to VSS,
        gated by the following stage's output. While a stage's output rises the bypass is still on, so the stage
        trips near mid-rail, and once the next stage has tripped the bypass finishes the fall at full current.
-       The least swing in the band is SWING_FIGURES (tune in the sign-off run, extracted ring). The stage bench
+       The least swing in the band is 104.7, 107.3 and 102.0% of VRING at tt, slow and fast (tune in the sign-off run, extracted ring), and 104.8, 107.2 and 102.1% in the ring's own configuration. The stage bench
        prints the pull-up's current near threshold (ipu_near_ua, \|Vgs\| = 0.27 VRING) beside its full current
        (ipu_ua), and tune prints the rise share at Vc = 0.9 and 1.4 V. The failure note on the swing keeps the
        attempt and its figures.
@@ -168,15 +168,15 @@ driver extracted and the rail as its schematic, with the wiring between blocks e
      - Serious
      - The pull-up went to 7.5/0.35, the pull-down to 5/0.15 and the starving device to 1.6/0.15. The starving
        device's width adds nothing to the ring nodes, and the wider pull-up and pull-down lift the top at slow
-       more than the middle of the band at tt. With the drawn blocks the top at slow is TOP_SLOW and Vc = 0.9 V at
-       tt gives TT_MID (sign-off run).
+       more than the middle of the band at tt. With the drawn blocks the top at slow is 273.2 MHz and Vc = 0.9 V at
+       tt gives 202.0 MHz (sign-off run).
      - tune_high at slow and function_typical at tt, extracted.
    * - D
      - The noise bench held the stage's NEXT input at mid-rail, a state the ring never has: NEXT is low while
        the output falls and high while it rises.
      - Minor
      - The stage runs with NEXT low and with NEXT high, and the two noise densities are averaged, since each
-       edge takes about half the period. The estimate is NOISE_FIGURE at tt (sign-off run).
+       edge takes about half the period. The estimate is -104.9 dBc/Hz at tt (sign-off run).
      - noise at tt (stretch row phase_noise).
    * - E
      - In the drawn ring P5 carries 5.9 fF of wiring against 8.4 to 8.5 fF on P1 to P4 (extracted ring, build of
@@ -191,7 +191,8 @@ driver extracted and the rail as its schematic, with the wiring between blocks e
        ring's slowest edge.
      - Minor
      - ``make mismatch`` trims each of 30 samples to 100 and 250 MHz at tt, slow and fast and records the duty
-       there in doc/crossings.rst, outside CI. MISMATCH_SUMMARY
+       there in doc/crossings.rst, outside CI. All 180 figures lie in 43.7 to 57.3% (slow the widest), inside the
+       specification's 42 to 58%, so no sample called for a mend.
      - make mismatch (sweeps/mismatch.toml); duty_*_mismatch with 10 samples at tt in CI.
    * - G
      - The specification asks for each block's shortest bench at the crossings that its ranges allow before the

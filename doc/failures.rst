@@ -1,7 +1,9 @@
 Design failures
 ===============
 
-Each entry gives what failed, why, and what we did about it. Figures are from the schematic.
+Each entry gives what failed, why, and what we did about it, and each figure names its run. "The sign-off run"
+is the CI run of commit f7b26ff on a clean clone, with the ring, shifter and driver extracted and the rail as its
+schematic; the first cut's sign-off run had every block as its schematic.
 
 pfet_01v8 pull-up too slow at slow
 ----------------------------------
@@ -26,9 +28,10 @@ Ring with an lvt pull-up nearly stops at Vc = 0.4 V
 With the lvt pull-up, the pull-up's off-state leakage came close to the starving current at Vc = 0.4 V, so at tt
 and fast the ring gave no three periods in 38 us (bench-rail decks of the ring alone). Each stage now has an
 always-on nfet_01v8 0.42/8 with its gate on VRING beside the starving device, and the starving device became a
-short nfet_01v8 1.3/0.15 so that Vc = 0.9 V sits near its threshold and the top of the range still reaches
-304 MHz at slow. The ring runs at Vc = 0.4 V at 18.6, 37.5 and 56.3 MHz at slow, tt and fast (tune, sign-off
-run). The floor flattens the curve below 0.7 V, so the Kvco ratio is 20 at tt against the stretch goal of 2.
+short nfet_01v8 1.3/0.15 so that Vc = 0.9 V sits near its threshold and the top of the range still reached
+304 MHz at slow. The ring ran at Vc = 0.4 V at 18.6, 37.5 and 56.3 MHz at slow, tt and fast (tune in the first
+cut's sign-off run). The floor flattens the curve below 0.7 V, so the Kvco ratio was 20 at tt against the stretch
+goal of 2.
 
 Ring-node swing at fast
 -----------------------
@@ -91,11 +94,20 @@ Shifter and driver delay step at slow
 
 A 50 mV supply step moves OUT's rising edge by 19.2 ps at slow against the plan's 12 ps budget (shifter bench,
 VRING held at 1.05 V, one ``signoff sim`` run of the bench at slow; an earlier run with VRING at 1.00 V gave
-25.3 ps). The rising edge is slow because the cross-coupled pull-up must
+25.3 ps). The drawn shifter and driver add wiring on the slow rising node, and the step grew to 32.4 ps, which
+takes the ripple row to 1.77% at slow against the 2% limit (CI run of commit f7b26ff). The rising edge is slow because the cross-coupled pull-up must
 lift OUT while the pair's other side is only slowly released by the falling complement, and the driver's
 high-trip first stage adds its own supply dependence. A larger output stage, a larger pair with stronger loads,
 a balanced first stage, and a chain of three VRING inverters each helped by 4 ps or less, or broke the duty
 budget. The ripple row is the specification's limit, and the clock bench reports it at every corner.
+
+A time point written twice voids a sweep
+---------------------------------------
+
+One of the ten mismatch samples of the tune bench at tt gave no figure in a CI run (commit f7b26ff): at the
+50 ns breakpoint of the supply's ripple source ngspice wrote the same time point seven times, and the waveform
+reader refused the table because time did not increase. The reader now keeps the first of such repeated points
+and still fails on time that goes back, with a unit test for each.
 
 Planted faults that the short benches miss
 ------------------------------------------
