@@ -44,13 +44,17 @@ def schematics(netlist):
     return [ROOT / "spice" / f"{leaf}.spice" for leaf in LEAVES if leaf not in defined]
 
 
+def signed_cells(corner):
+    """Includes of the corner's models, the signed-off netlist and the schematics of the leaves it lacks."""
+    return [f".include {corner.header}", f".include {corner.netlist}",
+            *(f".include {path}" for path in schematics(corner.netlist))]
+
+
 def deck(corner, params, control):
     """A deck of the whole oscillator in its bench fixture, with the corner's models and the cells as signed off."""
     values = {"vdd": corner.vdd, "vref": corner.vref, "vc": 0.9, "start": 1, "ramp": 1e-9,
               "ripple": 0, "phase": 0, "kick": 0} | params
-    lines = [f"* {corner.name}", f".include {corner.header}", f".include {corner.netlist}"]
-    lines += [f".include {path}" for path in schematics(corner.netlist)]
-    lines.append(f".include {ROOT / 'benches' / 'fixture.spice'}")
+    lines = [f"* {corner.name}", *signed_cells(corner), f".include {ROOT / 'benches' / 'fixture.spice'}"]
     lines += [".param " + " ".join(f"{name}={value:.9g}" for name, value in values.items()),
               ".control", "set wr_singlescale", "set wr_vecnames", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
@@ -83,9 +87,7 @@ def bench_deck(corner, file, params, cells="signed"):
         raise MeasureError(f"{file} has no .param for {', '.join(sorted(missing))}")
     for name, value in values.items():
         body = re.sub(rf"(?im)^(\s*\.param\s.*?\b{name}\s*=\s*)\S+", rf"\g<1>{value:.9g}", body)
-    models = [f".include {corner.header}"]
-    if cells == "signed":
-        models += [f".include {corner.netlist}", *(f".include {path}" for path in schematics(corner.netlist))]
+    models = signed_cells(corner) if cells == "signed" else [f".include {corner.header}"]
     return "\n".join([title, *models, body])
 
 
