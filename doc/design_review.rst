@@ -6,7 +6,7 @@ two cases, and a second round (findings 11 to 15) read the revised plan after th
 that closed the swing was reviewed once more before it was adopted (rows C to E). This table keeps each finding
 with the case that fails, what we changed, and the bench or run that shows it now. Each figure names its run and
 says whether it comes from the schematic or from extracted blocks. "Sign-off run" means the CI run (``bash .ci/run``, which runs
-``make test``) of commit f7b26ff on a clean clone, in which ``signoff run signoff/safro.toml`` simulates the ring, shifter and
+``make test``) of commit 611fbd9 on a clean clone, in which ``signoff run signoff/safro.toml`` simulates the ring, shifter and
 driver extracted and the rail as its schematic, with the wiring between blocks estimated in benches/wires.spice.
 
 .. list-table::

@@ -2,7 +2,7 @@ Design failures
 ===============
 
 Each entry gives what failed, why, and what we did about it, and each figure names its run. "The sign-off run"
-is the CI run of commit f7b26ff on a clean clone, with the ring, shifter and driver extracted and the rail as its
+is the CI run of commit 611fbd9 on a clean clone, with the ring, shifter and driver extracted and the rail as its
 schematic; the first cut's sign-off run had every block as its schematic.
 
 pfet_01v8 pull-up too slow at slow
@@ -95,7 +95,7 @@ Shifter and driver delay step at slow
 A 50 mV supply step moves OUT's rising edge by 19.2 ps at slow against the plan's 12 ps budget (shifter bench,
 VRING held at 1.05 V, one ``signoff sim`` run of the bench at slow; an earlier run with VRING at 1.00 V gave
 25.3 ps). The drawn shifter and driver add wiring on the slow rising node, and the step grew to 32.4 ps, which
-takes the ripple row to 1.77% at slow against the 2% limit (CI run of commit f7b26ff). The rising edge is slow because the cross-coupled pull-up must
+takes the ripple row to 1.77% at slow against the 2% limit (sign-off run). The rising edge is slow because the cross-coupled pull-up must
 lift OUT while the pair's other side is only slowly released by the falling complement, and the driver's
 high-trip first stage adds its own supply dependence. A larger output stage, a larger pair with stronger loads,
 a balanced first stage, and a chain of three VRING inverters each helped by 4 ps or less, or broke the duty

@@ -44,8 +44,8 @@ nodes swung only about half of VRING at the bottom of the band at fast.
 The ring, the shifter and the driver are drawn (layout/) and every figure below runs on their extracted netlists
 (capacitance only), with the rail still its schematic and the wiring between blocks estimated in
 benches/wires.spice. The figures are from one CI run (`bash .ci/run` on a clean clone, which runs `make test`) of
-commit f7b26ff on 2026-12-25. Corners are tt (1.80 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff,
-1.98 V, 70 C, low R and C), with VREF at 1.55 V.
+commit 611fbd9 on 2026-12-25, which took 1178 s on 8 cores. Corners are tt (1.80 V, 27 C), slow (ss, 1.62 V,
+0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C), with VREF at 1.55 V.
 
 | figure | bench | tt | slow | fast | specification |
 |---|---|---|---|---|---|
@@ -63,13 +63,13 @@ commit f7b26ff on 2026-12-25. Corners are tt (1.80 V, 27 C), slow (ss, 1.62 V, 0
 | largest over smallest Kvco, Vc 0.5 to 1.3 V | tune | 22.0 | | | 2 or less (stretch) |
 
 The swing runs above 100% because each node overshoots the rails slightly on its fast edges. The duty over the
-locked 10 mismatch samples at tt lay between 45.9 and 55.7% in the nine samples that gave a figure; the sixth
-failed to read because ngspice wrote one time point several times, which the measurement now accepts (the
-failure note on it tells more). The ripple row is the tightest: at slow a 50 mV supply step moves one OUT edge
-by 32.4 ps through the drawn shifter and driver (shifter bench), so the deviation reaches 1.77% of the period.
+locked 10 mismatch samples at tt lies between 45.9 and 55.7%. The ripple row is the tightest: at slow a 50 mV
+supply step moves one OUT edge by 32.4 ps through the drawn shifter and driver (shifter bench), so the deviation
+reaches 1.77% of the period.
 
 Each drawn block also passes its own configuration (signoff/CELL.toml): zero DRC errors in KLayout and Magic, an
-LVS match, and one row on the block alone at every corner, all in the same CI run.
+LVS match, and one row on the block alone at every corner, all in the same CI run. The ring's configuration also
+plants a layout slip, a pull-up length typed 0.53 for 0.35 in its script, and LVS catches it.
 
 | block | layout | size (um) | row of its own | tt | slow | fast |
 |---|---|---|---|---|---|---|
