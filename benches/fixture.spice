@@ -1,6 +1,5 @@
 * Sources, oscillator and load shared by the whole-circuit benches
 
-.include ../spice/safro.spice
 .include wires.spice
 
 * supply with its ramp and ripple, 1 ohm

@@ -4,6 +4,7 @@
 .include ../spice/safro_ring.spice
 .include ../spice/safro_shifter.spice
 .include ../spice/safro_driver.spice
+.include ../spice/safro.spice
 .include fixture.spice
 
 .param vdd=1.8 vref=1.55 vc=0.9 start=1 ramp=1n ripple=0 phase=0 kick=0

@@ -4,6 +4,7 @@
 .include ../spice/safro_ring.spice
 .include ../spice/safro_shifter.spice
 .include ../spice/safro_driver.spice
+.include ../spice/safro.spice
 .include fixture.spice
 
 * The ramp starts from the unpowered operating point with the reference settled, and the ring's only imbalance is

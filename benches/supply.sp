@@ -4,6 +4,7 @@
 .include ../spice/safro_ring.spice
 .include ../spice/safro_shifter.spice
 .include ../spice/safro_driver.spice
+.include ../spice/safro.spice
 .include fixture.spice
 
 * The supply is set here to 1.62, 1.80 and 1.98 V in turn at every corner, so the deck overrides vdd.

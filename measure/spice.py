@@ -8,6 +8,7 @@ from pathlib import Path
 from .waves import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
+TOP = "safro"
 LEAVES = ("safro_rail", "safro_ring", "safro_shifter", "safro_driver")
 
 # ngspice goes on after many of these, so any one voids the run.
@@ -38,10 +39,13 @@ SUBCIRCUIT = re.compile(r"(?im)^\s*\.subckt\s+(\S+)")
 
 
 def schematics(netlist):
-    """The schematic files of the leaves that the signed-off netlist leaves out. A configuration of one drawn
-    block hands over that block alone, and the rest of the oscillator stays schematic."""
+    """The schematic files of the cells that the signed-off netlist leaves out. A configuration of one drawn
+    block hands over that block alone, and the rest of the oscillator stays schematic. The drawn top comes
+    flat, with every leaf inside it."""
     defined = {name.lower() for name in SUBCIRCUIT.findall(Path(netlist).read_text())}
-    return [ROOT / "spice" / f"{leaf}.spice" for leaf in LEAVES if leaf not in defined]
+    if TOP in defined:
+        return []
+    return [ROOT / "spice" / f"{cell}.spice" for cell in (*LEAVES, TOP) if cell not in defined]
 
 
 def signed_cells(corner):
@@ -50,11 +54,12 @@ def signed_cells(corner):
             *(f".include {path}" for path in schematics(corner.netlist))]
 
 
-def deck(corner, params, control):
-    """A deck of the whole oscillator in its bench fixture, with the corner's models and the cells as signed off."""
+def deck(corner, params, control, lines=()):
+    """A deck of the whole oscillator in its bench fixture, with the corner's models and the cells as signed off.
+    lines are the bench's own elements around the fixture."""
     values = {"vdd": corner.vdd, "vref": corner.vref, "vc": 0.9, "start": 1, "ramp": 1e-9,
               "ripple": 0, "phase": 0, "kick": 0} | params
-    lines = [f"* {corner.name}", *signed_cells(corner), f".include {ROOT / 'benches' / 'fixture.spice'}"]
+    lines = [f"* {corner.name}", *signed_cells(corner), f".include {ROOT / 'benches' / 'fixture.spice'}", *lines]
     lines += [".param " + " ".join(f"{name}={value:.9g}" for name, value in values.items()),
               ".control", "set wr_singlescale", "set wr_vecnames", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"
