@@ -1,6 +1,5 @@
 * Sources, oscillator and load shared by the whole-circuit benches
 
-.include wires.spice
 
 * supply with its ramp and ripple, 1 ohm
 Vsupply supply_dc 0 pwl(0 {start * vdd} 1n {start * vdd} {1n + ramp} {vdd})
@@ -14,8 +13,6 @@ Vcontrol control 0 pwl(0 {vc} 1n {vc})
 Rcontrol control vc 1k
 
 xdut vdd 0 vref vc out safro
-* The wire loads reach the top's inner nets by their flattened names.
-xwires xdut.vring xdut.p5 xdut.shifted out 0 safro_wires
 Cload out 0 30f
 
 * release from the all-equal state

@@ -4,7 +4,6 @@
 .include ../spice/safro_ring.spice
 .include ../spice/safro_shifter.spice
 .include ../spice/safro_driver.spice
-.include wires.spice
 
 * vc is the trim to 200 MHz, set by the noise command
 .param vdd=1.8 vref=1.55 vc=0.9
@@ -20,7 +19,6 @@ vmeter vring ring_rail 0
 xring ring_rail vc p1 p2 p3 p4 p5 0 safro_ring
 xshifter vdd ring_rail p5 shifted 0 safro_shifter
 xdriver vdd shifted out 0 safro_driver
-xwires vring p5 shifted out 0 safro_wires
 cload out 0 30f
 
 .ic v(p1) = 0

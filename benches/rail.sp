@@ -1,4 +1,4 @@
-* safro_rail: rail level, line and load regulation, supply-ramp start-up
+* safro_rail: rail level, line and load regulation, supply-ramp start-up, R_F noise
 .param vdd=1.8 vref=1.55
 .include ../spice/safro_rail.spice
 
@@ -6,18 +6,25 @@
 * The supply ramps from 0 V in the transient only. op and dc take the dc values.
 vsupply supply 0 dc {vdd} pwl(0 0 1n 0 21n {vdd})
 rsupply supply vdd 1
-vreference reference 0 dc {vref}
+vreference reference 0 dc {vref} ac 1
 rreference reference vref 1k
 
 xrail vdd vref vring 0 safro_rail
 
 * ring load
+* At Vc = 1.4 V the ring and the shifter draw a mean 149 uA from VRING at fast and 73 uA at slow
+* (osc deck copied with Vc = 1.4 V and 0 V sense sources between the rail and those two blocks,
+* mean over 100 to 300 ns, signoff sim at fast and slow with the drawn ring, shifter and driver),
+* so the rail is loaded with 150 uA. Line regulation stays at its earlier 40 uA.
 * The sink ramps with the supply, because a ring on a dead rail draws nothing.
-iload vring 0 dc 40u pwl(0 0 1n 0 21n 40u)
+iload vring 0 dc 150u pwl(0 0 1n 0 21n 150u)
 
 .save v(supply) v(vring) v(xrail.vg)
 
 .control
+
+* KLU breaks .noise.
+option sparse
 
 * operating point
 * Line and load figures are a few millivolts, so DC runs tighten reltol well below that.
@@ -35,7 +42,9 @@ set vg_settled = "$&v(xrail.vg)"
 echo "vring_v = $&vring_v"
 
 * line regulation at 40 uA
+alter iload dc = 40u
 dc vsupply 1.62 1.98 0.36
+alter iload dc = 150u
 let vring_line_mv = 1e9
 let vring_line_mv = 1000*(v(vring)[1] - v(vring)[0])
 if ( vring_line_mv = 1e9 )
@@ -44,8 +53,8 @@ if ( vring_line_mv = 1e9 )
 end
 echo "vring_line_mv = $&vring_line_mv"
 
-* load regulation
-dc iload 20u 60u 40u
+* load regulation, 40 to 150 uA
+dc iload 40u 150u 110u
 let vring_load_mv = 1e9
 let vring_load_mv = 1000*(v(vring)[1] - v(vring)[0])
 if ( vring_load_mv = 1e9 )
@@ -112,6 +121,51 @@ if ( vg_dev_mv = 1e9 | vg_dev100_mv = 1e9 )
 end
 echo "vg_dev_mv = $&vg_dev_mv"
 echo "vg_dev100_mv = $&vg_dev100_mv"
+
+* R_F noise at 1 kHz
+* C_F is about 15 Mohm at 1 kHz, so R_F and the bench's 1 kohm carry no current: VG shows the
+* noise of both in series, VREF that of the 1 kohm alone. R_F's density over 4kT R_F is then
+* (S_vg / S_vref - 1) x 1 kohm / R_F, with no temperature in it, and R_F is the DC output
+* resistance at VG less the 1 kohm. It falls to 0 when the netlist's poly resistors are silent.
+* Densities are printed in nV/rtHz.
+* The .save list above would leave tf nothing to keep.
+save all
+tf v(xrail.vg) vreference
+let rf_ohm = 1e9
+let rf_ohm = output_impedance_at_v(xrail.vg) - 1000
+if ( rf_ohm > 1e8 | rf_ohm < 100 )
+  echo "Error: R_F from the transfer function out of range"
+  quit 1
+end
+set rf_value = "$&rf_ohm"
+echo "rf_ohm = $rf_value"
+
+* Each noise run leaves its spectrum one plot before the current one.
+noise v(xrail.vg) vreference dec 10 100 10k
+setplot previous
+let density = 0
+if ( abs(frequency[10] - 1000) < 1 )
+  let density = onoise_spectrum[10]
+end
+set density_vg = "$&density"
+noise v(vref) vreference dec 10 100 10k
+setplot previous
+let density = 0
+if ( abs(frequency[10] - 1000) < 1 )
+  let density = onoise_spectrum[10]
+end
+set density_vref = "$&density"
+if ( $density_vg <= 0 | $density_vref <= 0 )
+  echo "Error: noise runs missing the 1 kHz point"
+  quit 1
+end
+
+let rf_noise_nv = 1e9*sqrt(abs($density_vg^2 - $density_vref^2))
+let rf_thermal_nv = 1e9*$density_vref*sqrt($rf_value/1000)
+let rf_noise_ratio = ($density_vg^2/$density_vref^2 - 1)*1000/$rf_value
+echo "rf_noise_nv = $&rf_noise_nv"
+echo "rf_thermal_nv = $&rf_thermal_nv"
+echo "rf_noise_ratio = $&rf_noise_ratio"
 
 .endc
 .end

@@ -1,9 +1,5 @@
 * SAFRO supply pushing at Vc = 0.9 V
 
-.include ../spice/safro_rail.spice
-.include ../spice/safro_ring.spice
-.include ../spice/safro_shifter.spice
-.include ../spice/safro_driver.spice
 .include ../spice/safro.spice
 .include fixture.spice
 

@@ -199,8 +199,10 @@ def noise():
     vc, table = trim(corner)
     whole, _, _ = steady(table, corner.vdd)
 
-    # the ring's own charge per period, from the current between rail and ring
-    spice.run(corner, "charge", spice.bench_deck(corner, "noise_charge.sp", {"vc": vc}), ["charge.txt"])
+    # The ring's own charge per period, from the current between rail and ring. The drawn top is flat and has
+    # no such branch, so this run takes the rail and ring as schematics and leaves out the ring's wiring.
+    spice.run(corner, "charge", spice.bench_deck(corner, "noise_charge.sp", {"vc": vc}, cells="schematic"),
+              ["charge.txt"])
     charged = read_table(corner.folder / "charge.txt")
     charged["xdut.vring"] = column(charged, "vring")
     cycles, _, _ = steady(charged, corner.vdd)

@@ -15,18 +15,21 @@ XCFILTER6 VG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * follower
 * The body is the source, in an isolated p-well inside a deep n-well on VRING, to remove the body effect.
-* Six 10/1 fingers, the most W L that C_F allows
-XFOLLOWER1 VDD VG VRING VRING sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XFOLLOWER2 VDD VG VRING VRING sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XFOLLOWER3 VDD VG VRING VRING sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XFOLLOWER4 VDD VG VRING VRING sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XFOLLOWER5 VDD VG VRING VRING sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-XFOLLOWER6 VDD VG VRING VRING sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* Six 10/1 fingers, the most W L that C_F allows. Junction areas are the drawn ones: every drain
+* strip is shared, and so is every source strip but the two outer ones.
+XFOLLOWER1 VDD VG VRING VRING sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=1.45 as=2.9 pd=10.29 ps=20.58
+XFOLLOWER2 VDD VG VRING VRING sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XFOLLOWER3 VDD VG VRING VRING sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XFOLLOWER4 VDD VG VRING VRING sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XFOLLOWER5 VDD VG VRING VRING sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XFOLLOWER6 VDD VG VRING VRING sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=1.45 as=2.9 pd=10.29 ps=20.58
 
 * deep n-well to substrate
-* Sized for an estimated 16 um x 16 um deep n-well around the follower. The p-well to deep n-well
-* junction has both sides on VRING, so it is left out.
-XWELL VSS VRING sky130_fd_pr__model__parasitic__diode_ps2dn area=256 perim=64
+* No XWELL here: Magic extracts no diode from a deep n-well (the kit's Magic technology makes ps2dn
+* only from its photodiode layer), so the device failed LVS with 0 in the layout and 1 here. The
+* drawn well, 12.4 um x 15.2 um (188.48 um2, 55.2 um), reaches the simulations as its extracted
+* capacitance to VSS instead, and its leakage of a few fA is left out. The p-well to deep n-well
+* junction has both sides on VRING.
 
 * decoupler
 * 9.1 pF, 40 fC edge under 5 mV

@@ -285,7 +285,6 @@ def test_bench_deck_sets_params_and_swaps_the_cells(tmp_path, cells):
     from measure import spice
     text = spice.bench_deck(FakeCorner(tmp_path), "noise_charge.sp", {"vc": 0.8767}, cells=cells)
     assert ".param vdd=1.8 vref=1.55 vc=0.8767" in text
-    assert f".include {spice.ROOT / 'benches' / 'wires.spice'}" in text
     rail = f".include {spice.ROOT / 'spice' / 'safro_rail.spice'}"
     ring = f".include {spice.ROOT / 'spice' / 'safro_ring.spice'}"
     if cells == "signed":
@@ -293,6 +292,16 @@ def test_bench_deck_sets_params_and_swaps_the_cells(tmp_path, cells):
         assert f".include {tmp_path / 'cells.spice'}" in text and rail in text and ring not in text
     else:
         assert ring in text and rail in text and "cells.spice" not in text
+
+
+def test_a_flat_top_needs_no_schematic(tmp_path):
+    from measure import spice
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt safro VDD VSS VREF VC OUT\n.ends\n")
+    assert spice.schematics(netlist) == []
+    netlist.write_text(".subckt safro_ring VRING VC P1 P2 P3 P4 P5 VSS\n.ends\n")
+    names = [path.name for path in spice.schematics(netlist)]
+    assert names == ["safro_rail.spice", "safro_shifter.spice", "safro_driver.spice", "safro.spice"]
 
 
 def test_bench_deck_without_the_param_fails(tmp_path):

@@ -1,0 +1,184 @@
+# safro: the rail below, the ring, shifter and driver in a row above it, straight wires between
+
+foreach block {safro_rail safro_ring safro_shifter safro_driver} {
+    addpath ../$block
+}
+load safro
+
+proc um {value} { return [format %.3fum $value] }
+
+proc rect {layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    paint $layer
+}
+
+proc place {cell x y} {
+    box 0 0 0 0
+    getcell $cell child 0 0 parent [um $x] [um $y]
+}
+
+# via1 and via2 centred on a point, metal stretched along y for the directional enclosure
+proc via1 {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.19}] [expr {$x + 0.13}] [expr {$y + 0.19}]
+    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.19}] [expr {$x + 0.13}] [expr {$y + 0.19}]
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via3 {x y} {
+    rect metal3 [expr {$x - 0.19}] [expr {$y - 0.16}] [expr {$x + 0.19}] [expr {$y + 0.16}]
+    rect metal4 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
+    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+}
+
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
+    rect metal3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
+    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+}
+
+# a row of vias along x, for the supply straps
+proc via1_row {x1 x2 y} {
+    for {set x [expr {$x1 + 0.3}]} {$x <= $x2 - 0.3} {set x [expr {$x + 0.6}]} { via1 $x $y }
+}
+
+proc via2_row {x1 x2 y} {
+    for {set x [expr {$x1 + 0.35}]} {$x <= $x2 - 0.35} {set x [expr {$x + 0.7}]} { via2 $x $y }
+}
+
+proc label_net {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+}
+
+proc pin {name index layer x1 y1 x2 y2} {
+    box values [um $x1] [um $y1] [um $x2] [um $y2]
+    label $name c $layer
+    port make $index
+}
+
+# blocks
+# The shifter's input sits level with P5's track, and the driver's input level with the
+# shifter's output, so both signal wires are straight.
+set y_p5 19.575
+set x_shifter 19.9
+set y_shifter [expr {$y_p5 - 3.0}]
+set x_driver [expr {$x_shifter + 8.4 + 1.5}]
+set y_driver [expr {$y_shifter + 4.43 - 3.3}]
+place safro_ring 0 0
+place safro_shifter $x_shifter $y_shifter
+place safro_driver $x_driver $y_driver
+
+# The rail's ports all sit on its top edge, with VRING under the ring's left end.
+set y_rail_top -8.0
+set x_rail -17.7
+place safro_rail $x_rail [expr {$y_rail_top - 97.4}]
+
+# P5 along its own track to the shifter
+# The vias land on the shifter's own input stub.
+set x_p5 [expr {$x_shifter + 0.15}]
+rect metal3 12.07 [expr {$y_p5 - 0.17}] [expr {$x_p5 + 0.19}] [expr {$y_p5 + 0.17}]
+via2 $x_p5 $y_p5
+via1 $x_p5 $y_p5
+
+# shifter output to the driver
+set y_shifted [expr {$y_shifter + 4.43}]
+set x_turn [expr {$x_driver - 0.6}]
+rect metal2 [expr {$x_shifter + 8.1}] [expr {$y_shifted - 0.13}] [expr {$x_turn + 0.13}] [expr {$y_shifted + 0.13}]
+via1 $x_turn $y_shifted
+rect metal1 [expr {$x_turn - 0.13}] [expr {$y_shifted - 0.145}] [expr {$x_driver + 0.3}] [expr {$y_shifted + 0.145}]
+label_net shifted metal2 [expr {$x_shifter + 8.5}] [expr {$y_shifted - 0.13}] [expr {$x_shifter + 9.0}] [expr {$y_shifted + 0.13}]
+
+# OUT to the right edge, in met3 over the VDD drop
+set y_out [expr {$y_driver + 3.85}]
+set x_edge_right [expr {$x_driver + 6.21 + 3.0}]
+via2 [expr {$x_driver + 6.06}] $y_out
+rect metal3 [expr {$x_driver + 5.87}] [expr {$y_out - 0.17}] $x_edge_right [expr {$y_out + 0.17}]
+
+# VC from the ring's left edge to the left edge
+set x_edge_left $x_rail
+rect metal3 $x_edge_left 8.92 0.725 9.26
+
+# VDD from the shifter and driver rails up to a bus over the driver
+set y_vdd_bus 27.2
+set x_vdd_drop [expr {$x_edge_right - 1.5}]
+set x_vdd [expr {$x_shifter + 7.0}]
+rect metal2 $x_vdd [expr {$y_shifter + 6.02}] [expr {$x_vdd + 0.8}] [expr {$y_vdd_bus + 0.8}]
+via1_row $x_vdd [expr {$x_vdd + 0.8}] [expr {$y_shifter + 6.26}]
+rect metal2 [expr {$x_driver + 4.0}] [expr {$y_driver + 7.92}] [expr {$x_driver + 4.8}] [expr {$y_vdd_bus + 0.8}]
+via1_row [expr {$x_driver + 4.0}] [expr {$x_driver + 4.8}] [expr {$y_driver + 8.16}]
+rect metal2 $x_vdd $y_vdd_bus $x_vdd_drop [expr {$y_vdd_bus + 0.8}]
+
+# VDD from the rail in met4 above its top edge, then up the right side in met2
+set y_vdd_run [expr {$y_rail_top + 1.5}]
+set x_vdd_rail [expr {$x_rail + 11.2}]
+rect metal2 [expr {$x_vdd_rail - 1.0}] [expr {$y_rail_top - 1.0}] [expr {$x_vdd_rail + 1.0}] [expr {$y_vdd_run + 0.5}]
+foreach x [list $x_vdd_rail [expr {$x_vdd_drop - 0.5}]] {
+    via2_row [expr {$x - 0.7}] [expr {$x + 0.7}] $y_vdd_run
+    via3 [expr {$x - 0.25}] $y_vdd_run
+    via3 [expr {$x + 0.25}] $y_vdd_run
+}
+rect metal3 [expr {$x_vdd_rail - 0.7}] [expr {$y_vdd_run - 0.3}] [expr {$x_vdd_rail + 0.7}] [expr {$y_vdd_run + 0.3}]
+rect metal3 [expr {$x_vdd_drop - 1.2}] [expr {$y_vdd_run - 0.3}] [expr {$x_vdd_drop + 0.2}] [expr {$y_vdd_run + 0.3}]
+rect metal4 [expr {$x_vdd_rail - 0.7}] [expr {$y_vdd_run - 0.5}] [expr {$x_vdd_drop + 0.2}] [expr {$y_vdd_run + 0.5}]
+rect metal2 [expr {$x_vdd_drop - 1.0}] [expr {$y_vdd_run - 0.5}] $x_vdd_drop [expr {$y_vdd_bus + 0.8}]
+
+# VSS bus under the row, strapped to each block's ground rail
+set y_vss_bus -4.0
+rect metal2 0.7 $y_vss_bus [expr {$x_driver + 2.0}] [expr {$y_vss_bus + 1.0}]
+rect metal1 1.0 [expr {$y_vss_bus + 0.1}] 18.6 -1.9
+via1_row 1.0 18.6 [expr {$y_vss_bus + 0.5}]
+rect metal2 [expr {$x_shifter + 0.6}] $y_vss_bus [expr {$x_shifter + 1.6}] [expr {$y_shifter + 0.44}]
+via1_row [expr {$x_shifter + 0.6}] [expr {$x_shifter + 1.6}] [expr {$y_shifter + 0.24}]
+rect metal2 [expr {$x_driver + 1.0}] $y_vss_bus [expr {$x_driver + 2.0}] [expr {$y_driver + 0.44}]
+via1_row [expr {$x_driver + 1.0}] [expr {$x_driver + 2.0}] [expr {$y_driver + 0.24}]
+
+# the rail's ground up to the bus
+set x_vss_rail [expr {$x_rail + 34.56}]
+rect metal3 [expr {$x_vss_rail - 1.5}] [expr {$y_rail_top - 1.0}] [expr {$x_vss_rail + 1.5}] [expr {$y_vss_bus + 1.0}]
+via2_row [expr {$x_vss_rail - 1.5}] [expr {$x_vss_rail + 1.5}] [expr {$y_vss_bus + 0.5}]
+
+# VRING into the ring's left end, and over the ring to the shifter
+set x_vring -3.0
+set y_vring_top 41.0
+rect metal2 [expr {$x_vring - 0.5}] 25.71 2.73 26.09
+rect metal2 [expr {$x_vring - 0.5}] [expr {$y_rail_top - 1.0}] [expr {$x_vring + 0.5}] [expr {$y_vring_top + 0.5}]
+set x_drop [expr {$x_shifter + 0.5}]
+rect metal2 [expr {$x_vring - 0.5}] [expr {$y_vring_top - 0.5}] [expr {$x_drop + 0.2}] [expr {$y_vring_top + 0.5}]
+rect metal2 [expr {$x_drop - 0.2}] [expr {$y_shifter + 6.26}] [expr {$x_drop + 0.2}] [expr {$y_vring_top + 0.5}]
+via1 $x_drop [expr {$y_shifter + 6.26}]
+label_net vring metal2 [expr {$x_vring - 0.5}] 30.0 [expr {$x_vring + 0.5}] 31.0
+
+# the follower's gate, under its flat name
+set x_gate [expr {$x_rail + 3.65}]
+label_net xrail_vg metal2 [expr {$x_gate - 0.25}] [expr {$y_rail_top - 1.0}] [expr {$x_gate + 0.25}] $y_rail_top
+
+# the reference
+set x_vref [expr {$x_rail + 1.8}]
+rect metal2 [expr {$x_vref - 0.5}] [expr {$y_rail_top - 1.0}] [expr {$x_vref + 0.5}] [expr {$y_rail_top + 2.0}]
+
+# ring nodes, named in this cell so that they keep their names in any extraction
+foreach node {1 2 3 4 5} x {8.63 9.05 15.09 16.91 12.07} y {20.775 18.375 20.775 18.375 19.575} {
+    label_net p$node metal3 $x [expr {$y - 0.17}] [expr {$x + 0.4}] [expr {$y + 0.17}]
+}
+
+# Each block but the rail sits on its own substrate, so a block whose ground strap is
+# missing is an open in LVS and not a short through the substrate.
+rect isosub 0.0 -2.3 19.7 40.0
+rect isosub [expr {$x_shifter - 0.2}] [expr {$y_shifter - 0.2}] [expr {$x_shifter + 8.6}] [expr {$y_shifter + 6.7}]
+rect isosub [expr {$x_driver - 0.2}] [expr {$y_driver - 0.2}] [expr {$x_driver + 6.41}] [expr {$y_driver + 8.6}]
+
+# ports in the subcircuit's order
+pin VDD 1 metal2 [expr {$x_vdd_drop - 1.0}] $y_vdd_bus $x_vdd_drop [expr {$y_vdd_bus + 0.8}]
+pin VSS 2 metal2 0.7 $y_vss_bus 1.7 [expr {$y_vss_bus + 1.0}]
+pin VREF 3 metal2 [expr {$x_vref - 0.5}] [expr {$y_rail_top + 1.0}] [expr {$x_vref + 0.5}] [expr {$y_rail_top + 2.0}]
+pin VC 4 metal3 $x_edge_left 8.92 [expr {$x_edge_left + 0.4}] 9.26
+pin OUT 5 metal3 [expr {$x_edge_right - 0.4}] [expr {$y_out - 0.16}] $x_edge_right [expr {$y_out + 0.16}]
+
+select top cell
+drc check
+drc catchup
+puts "drc: [drc list count total]"
+writeall force
+gds write safro.gds
+quit -noprompt
