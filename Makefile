@@ -34,9 +34,18 @@ build/layout/%.mag: layout/$$(notdir $$*).tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > magic.log 2>&1 < /dev/null
 	@grep -q '^<< end >>' $@ || { echo "layout: $< wrote no finished $(@F); see $(@D)/magic.log" >&2; exit 1; }
 
+# the top cell places the drawn blocks
+build/layout/safro/safro.mag: $(foreach block,$(filter-out safro,$(BLOCKS)),build/layout/$(block)/$(block).mag)
+
 # the committed layout pictures, doc/layout_CELL.png
 pictures: layout
 	for block in $(BLOCKS); do klayout -zz -r layout/picture.py -rd cell=$$block; done
+
+# the datasheet's plots doc/plot_*.png from a sign-off run, e.g. make plots RUN="CI run of commit abc1234"
+.PHONY: plots
+PLOT_FOLDER ?= build/signoff/safro
+plots: setup
+	$(PYTHON) doc/plots.py --folder $(PLOT_FOLDER) $(if $(RUN),--run "$(RUN)")
 
 # Only SIGNOFF PASS is signed off; OPEN means that every failure is on signoff/pending. The drawn blocks'
 # own configurations run first, then the whole oscillator's.

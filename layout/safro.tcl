@@ -179,6 +179,8 @@ select top cell
 drc check
 drc catchup
 puts "drc: [drc list count total]"
-writeall force
+
+# Only the top is saved: the blocks belong to their own folders.
+save safro
 gds write safro.gds
 quit -noprompt
