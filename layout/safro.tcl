@@ -134,7 +134,7 @@ rect metal2 [expr {$x_driver + 1.0}] $y_vss_bus [expr {$x_driver + 2.0}] [expr {
 via1_row [expr {$x_driver + 1.0}] [expr {$x_driver + 2.0}] [expr {$y_driver + 0.24}]
 
 # the rail's ground up to the bus
-set x_vss_rail [expr {$x_rail + 34.56}]
+set x_vss_rail [expr {$x_rail + 30.4}]
 rect metal3 [expr {$x_vss_rail - 1.5}] [expr {$y_rail_top - 1.0}] [expr {$x_vss_rail + 1.5}] [expr {$y_vss_bus + 1.0}]
 via2_row [expr {$x_vss_rail - 1.5}] [expr {$x_vss_rail + 1.5}] [expr {$y_vss_bus + 0.5}]
 

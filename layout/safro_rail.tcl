@@ -71,9 +71,10 @@ place xcdecouple_side cap_mim_m3_1 $cx(4) [expr {($ry(1) + $ry(2)) / 2}] {*}$uni
 place xcdecouple_top cap_mim_m3_1 $cx(3) $ry(3) {*}$unit nx 3 ny 1
 
 # VSS bottom plate, one met3 sheet under every unit, up to the VSS port
+# The column up to the port keeps 1.34 um from the top row's MIM layer, clear of the plate's edge.
 rect metal3 0 0.6 $right [expr {$ry(2) + 15.2}]
 rect metal3 [expr {$cx(2) - 15.93}] [expr {$ry(2) + 15.2}] $right [expr {$ry(3) + 15.2}]
-rect metal3 [expr {$cx(2) - 15.93}] [expr {$ry(3) + 15.2}] [expr {$cx(2) - 12.93}] $top
+rect metal3 [expr {$cx(2) - 20.09}] [expr {$ry(2) + 15.2}] [expr {$cx(2) - 17.09}] $top
 
 # VG on the C_F top plates: stubs up to a met4 bar in the gap under the top row
 # Each array also brings its bottom plates up to met4 in straps that end on its edges, so the
@@ -168,7 +169,7 @@ sky130::mcon_draw
 rect metal1 [expr {$xb + 1.12}] [expr {$pad_top - 0.3}] [expr {$xb + 2.1}] [expr {$pad_top + 0.3}]
 via1 [expr {$xb + 1.245}] $pad_top
 via2 [expr {$xb + 1.245}] $pad_top
-rect metal3 [expr {$xb + 0.9}] [expr {$pad_top - 0.4}] [expr {$cx(2) - 15.5}] [expr {$pad_top + 0.4}]
+rect metal3 [expr {$xb + 0.9}] [expr {$pad_top - 0.4}] [expr {$cx(2) - 17.09}] [expr {$pad_top + 0.4}]
 
 # inner net VG, named for the benches but no port
 box values [um [expr {$x_vg - 0.25}]] [um [expr {$top - 1}]] [um [expr {$x_vg + 0.25}]] [um $top]
@@ -178,7 +179,7 @@ label VG c metal2
 pin VDD 1 metal2 [expr {$xf - 1}] [expr {$top - 2}] [expr {$xf + 1}] $top
 pin VREF 2 metal2 [expr {$xr - 0.5}] [expr {$top - 2}] [expr {$xr + 0.5}] $top
 pin VRING 3 metal2 [expr {$x_vring - 1}] [expr {$top - 2}] [expr {$x_vring + 1}] $top
-pin VSS 4 metal3 [expr {$cx(2) - 15.93}] [expr {$top - 1.6}] [expr {$cx(2) - 12.93}] $top
+pin VSS 4 metal3 [expr {$cx(2) - 20.09}] [expr {$top - 1.6}] [expr {$cx(2) - 17.09}] $top
 
 select top cell
 writeall force
