@@ -62,7 +62,7 @@ signoff: setup layout
 	cat signoff/pending; \
 	if [ -n "$$failed" ]; then echo "sign-off failed:$$failed"; exit 1; fi
 
-test: unit signoff
+test: unit signoff model-check
 
 # Long runs outside CI, whose figures go into doc/crossings.rst. Slow and cold is the slow corner.
 CROSSINGS := slow,fast_hot_low,slow_rc_low,fast_rc_high
@@ -74,6 +74,23 @@ crossings: setup layout
 mismatch: setup layout
 	mkdir -p build
 	signoff sim sweeps/mismatch.toml edges --corner tt,slow,fast --samples 30 --out build/mismatch | tee build/mismatch.log
+
+# The model over the tuning range in 10 mV steps and a 20 us rippled record at 200 MHz, each corner fitted by a
+# model bench run of its own, for doc/model.rst. The long runs go on when the bench's row misses, and the target
+# then still fails with the bench's verdict.
+.PHONY: long model-check
+LONG_CORNERS ?= tt,slow,fast
+long: setup layout
+	mkdir -p build
+	status=0; \
+	signoff sim $(CONFIG) model --corner $(LONG_CORNERS) --samples 0 $(if $(LONG_JOBS),-j $(LONG_JOBS)) --out build/long \
+		| tee build/long.log || status=$$?; \
+	$(PYTHON) -m measure.model long build/long build/long $(LONG_CORNERS); \
+	exit $$status
+
+# the model of the last sign-off run against that run's supply and clock benches at tt, after make signoff
+model-check: setup
+	$(PYTHON) -m measure.model check build/signoff/safro tt
 
 # copy of the locked limits, for developers with the shared folder beside the checkout
 lock:

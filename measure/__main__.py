@@ -3,7 +3,7 @@
 import sys
 from pathlib import Path
 
-from . import benches, spice, sweeps
+from . import baseline, benches, model, spice, sweeps
 from .waves import MeasureError
 
 
@@ -23,6 +23,8 @@ COMMANDS = {
     "clock": lambda: sweeps.clock(),
     "noise": lambda: sweeps.noise(),
     "edges": lambda: sweeps.edges(),
+    "baseline": lambda: baseline.baseline(),
+    "model": lambda: model.bench(),
 }
 
 

@@ -1,0 +1,276 @@
+Real-number model
+=================
+
+model/safro_vco.sv is a real-number SystemVerilog model of the whole oscillator, for simulations of the
+accelerator around it. It takes the control voltage and the supply as reals and gives OUT as a logic clock. Its
+frequency follows
+
+.. code-block:: text
+
+   f(vc, vdd)     = f_ring(vc) (1 + k_rail (VRING(vc, vdd) - VRING0))
+   VRING(vc, vdd) = rail_idle - rail_drop ln(1 + f_ring(vc) / rail_knee) + rail_line (vdd - rail_vdd)
+   t_out(vdd)     = t_out0 (1 + k_out (vdd - 1.8 V))
+
+f_ring is the ring's own frequency with its rail held at VRING0, interpolated as a natural cubic spline in ln f
+over a table of Vc. VRING0 is 1.001 V, the tt rail (osc bench at tt, vring_v, run of commit 15ee448), and it is
+the same number at every corner, so a corner's own rail enters through the rail term. VRING falls with the log of
+the ring's load because the follower runs near threshold and the ring's current goes with its frequency.
+
+The ring toggles every half period of f, which is worked out from vc and vdd at the start of each half. Each
+toggle reaches OUT t_out(vdd) later, with vdd taken at the toggle. A steady supply therefore moves the frequency
+only through the rail, while a supply step of dv moves the next OUT edge by t_out0 k_out dv. That edge shift,
+not the ring, sets most of the period deviation under supply ripple.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - type
+     - unit
+   * - vc
+     - input var real
+     - V
+   * - vdd
+     - input var real
+     - V
+   * - out
+     - output logic
+     -
+
+Vc outside the table (0.4 to 1.4 V) is clamped to its ends. OUT has a 50% duty cycle by construction, and the
+model carries no noise, no start-up and no temperature of its own (each corner has its own fit).
+
+Fitted numbers
+--------------
+
+The model bench writes the fitted numbers into safro_vco_params.svh in its run folder, which the model includes,
+so the model file never changes between corners. To build it against one corner's fit:
+
+.. code-block:: text
+
+   iverilog -g2012 -I build/long/spec/model/tt -o safro_vco.vvp model/safro_vco.sv model/safro_vco_tb.sv
+   vvp -n safro_vco.vvp +vc=0.9 +vdd=1.8 +stop=200e-9 +ripple=0.05
+
+.. list-table::
+   :header-rows: 1
+
+   * - name
+     - unit
+     - taken from
+   * - table_vc, table_ln_f, table_curve
+     - V, ln Hz, 1/V²
+     - the held ring at Vc = 0.4 to 1.4 V in 0.1 V steps without 0.9 V, and the spline's second derivatives
+   * - vring0
+     - V
+     - the fixed tt rail, 1.001 V
+   * - k_rail
+     - 1/V
+     - the held ring at VRING0 and VRING0 + 30 mV, at Vc = 0.8 and 1.0 V, averaged
+   * - rail_idle, rail_drop, rail_knee
+     - V, V, Hz
+     - the free rail at Vc = 0.4, 1.0 and 1.4 V at the corner's supply, against f_ring there
+   * - rail_line, rail_vdd
+     - V/V, V
+     - the free rail at Vc = 1.0 V at 1.62, 1.80 and 1.98 V, and the corner's supply
+   * - t_out0, k_out
+     - s, 1/V
+     - the same three runs: the delay from P5 crossing half the rail to OUT crossing half the supply in the same
+       direction, rising and falling edges averaged, with a straight line through the three supplies
+
+The testbench model/safro_vco_tb.sv takes vc, vdd and stop, and for the ripple its peak-to-peak size, frequency,
+phase and edge time (ripple, ripple_frequency, phase, ripple_edge). It prints every rising edge of OUT.
+
+Model bench
+-----------
+
+``python3 -m measure model`` runs at each corner through the sign-off command. Every transistor run uses the
+netlist that the sign-off command hands over, so on the drawn top the table, k_rail and the free runs all come
+from the same flat extraction as the whole run. The rail is held through a 1 Ω bench source on the top's inner
+net xdut.vring. The bench starts three ngspice processes:
+
+.. list-table::
+   :header-rows: 1
+
+   * - process
+     - runs
+   * - model_scout
+     - the held ring at the 10 table points, 400 ns each, for a first period
+   * - model_held
+     - the 10 table points and the 2 raised-rail points, from 30 ns on for six periods
+   * - model_free
+     - the free rail at Vc = 0.4, 1.0 and 1.4 V, Vc = 1.0 V at the two other supplies, and the whole oscillator at
+       Vc = 0.9 V, each from 150 ns on for six periods
+
+Frequencies are taken over the whole OUT periods after the rail has settled, from the second rising edge on. The
+step is 1/400 of a period, as in the tuning sweep. The bench then runs the fitted model in Icarus at the corner's
+supply at every 0.1 V of Vc, and at Vc = 0.9 V at 1.62, 1.80 and 1.98 V for its pushing. f_err_pct compares the
+model with the whole oscillator at Vc = 0.9 V, a point the table skips, so it covers the interpolation, the rail's
+load and the rail term together.
+
+Results
+-------
+
+These figures are from one ``make long CONFIG=build/model_work.toml LONG_JOBS=2`` run, where build/model_work.toml includes
+signoff/safro.toml and adds the model bench, on the working tree over commit 42388b9 (the drawn top, flat
+extraction). The model files were not yet committed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - whole oscillator at Vc = 0.9 V (MHz)
+     - 201.24
+     - 130.11
+     - 277.77
+   * - model at Vc = 0.9 V (MHz)
+     - 198.74
+     - 125.84
+     - 276.35
+   * - f_err_pct (3% at most)
+     - 1.24
+     - 3.28
+     - 0.51
+   * - VRING of the whole run, and of the model (V)
+     - 1.0009, 1.0005
+     - 0.9889, 0.9888
+     - 1.0149, 1.0142
+   * - k_rail at 0.8 and 1.0 V, and their mean (1/V)
+     - 1.11, 1.74, 1.43
+     - 1.49, 2.01, 1.75
+     - 0.67, 1.50, 1.09
+   * - t_out0 (ps), k_out (1/V)
+     - 567, -0.381
+     - 764, -0.395
+     - 445, -0.340
+   * - model pushing, 1.62 to 1.98 V (%)
+     - 0.40
+     - 0.51
+     - 0.30
+   * - model at Vc = 0.4 and 1.4 V (MHz)
+     - 15.7, 378.2
+     - 10.1, 293.8
+     - 15.3, 451.8
+
+The model's rail follows the whole run's to within 0.8 mV at every corner. The agreement misses its 3% limit at
+slow, where the model runs 3.28% low. At slow the held ring bends sharply between 0.8 and 1.0 V (53.8 to
+211.5 MHz), and the spline through the table under-reads that bend at 0.9 V. k_rail adds to the miss there. It is
+the mean of 1.49 and 2.01 /V, which need not be the slope at 0.9 V, and the rail sits 12 mV under VRING0.
+
+The agreement is only weakly sensitive to k_rail, because at Vc = 0.9 V the drawn rail stays within 14 mV of
+VRING0 at all three corners. The rail term is 2.1% of f at slow and 1.4% at fast. The same includes run in Icarus with k_rail set to zero
+or negated give these errors at Vc = 0.9 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - k_rail
+     - tt
+     - slow
+     - fast
+   * - as fitted
+     - -1.24%
+     - -3.28%
+     - -0.51%
+   * - zero
+     - -1.17%
+     - -1.17%
+     - -1.92%
+   * - negated
+     - -1.10%
+     - +0.94%
+     - -3.32%
+
+A negated k_rail misses at fast only, by 0.32 points, and a zero k_rail passes everywhere. The model check below is
+what catches either.
+
+Model check
+-----------
+
+``make model-check`` runs after ``make signoff`` and reads that run's folder build/signoff/safro/. At tt it
+compares the model of the model bench's include with the supply and clock benches of the same run. It takes the
+rows' figures from spec/values.csv and the supply bench's frequencies at each supply from its log, and fails when
+any of them is missing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - comparison
+     - must hold
+     - reason
+   * - supply pushing against supply.fsup_pct
+     - within half of the bench's figure
+     - the model takes k_rail as the mean of 0.8 and 1.0 V and the line slope at 1.0 V, so it reads a fifth or so
+       high, and a zero k_rail must still fail
+   * - frequency change from 1.62 to 1.98 V
+     - the same sign as the supply bench's
+     - pushing alone is blind to a negated k_rail
+   * - period deviation under the ripple against clock.period_dev_pct
+     - 0.5 to 1.2 times the bench's
+     - the model moves an edge by the output stage's settled delay only. In the transistors each ripple edge also
+       kicks VRING through the follower and can reach the shifter mid-switch, so the model reads low
+
+For the ripple the model is trimmed to 200 MHz by its own equation and run with 50 mV peak to peak at 20 MHz with
+0.2 ns edges, over 20 phases 0.25 ns apart, as the clock bench does. A run of the supply, clock and model benches
+at tt on the same working tree (``signoff sim build/model_work.toml supply clock model --corner tt``) gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - model
+     - transistors
+   * - supply pushing (%)
+     - 0.402
+     - 0.328
+   * - frequency change from 1.62 to 1.98 V (%)
+     - +0.402
+     - +0.328
+   * - period deviation under the ripple (%)
+     - 0.432
+     - 0.646
+
+With k_rail set to zero the pushing and sign checks fail, and with k_rail negated the sign check fails.
+
+Long runs
+---------
+
+``make long`` runs the model bench at tt, slow and fast (``LONG_CORNERS`` picks fewer) into build/long, then the
+model over Vc = 0.4 to 1.4 V in 10 mV steps and a 20 us record at 200 MHz under the same ripple at each corner's
+supply. build/long/model_kvco.csv keeps the sweep and build/long/model_long.txt the summary. The target fails
+with the bench's verdict after the long figures are written. The spur is the 20 MHz component of the edges'
+phase, taken as the deviation of the edge times from a straight line. From the run above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - Kvco at Vc = 0.5, 0.7, 0.9, 1.1, 1.3 V (MHz/V)
+     - 12.7, 413, 890, 324, 153
+     - 0.0, 172, 801, 289, 130
+     - 68.6, 747, 891, 325, 160
+   * - greatest Kvco (MHz/V), at Vc (V)
+     - 919, 0.86
+     - 805, 0.91
+     - 1034, 0.81
+   * - Vc for 200 MHz (V)
+     - 0.901
+     - 0.999
+     - 0.822
+   * - period deviation over the 20 us record (%)
+     - 0.38
+     - 0.53
+     - 0.26
+   * - spur at 20 MHz offset (dBc)
+     - -47.5
+     - -44.6
+     - -50.6
+
+At slow the ring's table is flat from 0.4 to 0.5 V (9.36 and 9.41 MHz), and the natural spline dips there by
+0.7 kHz at one 10 mV step, so the model's Kvco at 0.5 V reads -0.03 MHz/V. The model bench takes about
+2 minutes on one core at each corner (tt 125 s, slow 117 s, fast 138 s, single-corner runs on the same tree).

@@ -1,0 +1,101 @@
+"""The baseline: SAFRO's own ring, shifter and driver straight on VDD, for the supply rejection side by side."""
+
+import math
+
+import numpy as np
+
+from . import spice
+from .benches import SUPPLIES, steady
+from .sweeps import PHASE_STEP, RIPPLE, RIPPLE_STOP, TARGET, TRIM_RUNS, TRIM_STOP, secant, vectors
+from .waves import Cycles, MeasureError, column, figure, read_table
+
+# The ring's rail is tied to the bench's supply node, behind the same 1 ohm as the rest of the oscillator.
+# That puts the follower's drain and source on one node, so the follower carries no current and there is
+# no rail. The tie now feeds the rail's bleed (about 17 uA at 1.8 V) and holds the decoupler on VDD, where
+# 9.1 pF behind 1 ohm is a 9 ps pole and does not filter the ripple's 0.2 ns edges.
+TIE = ["Vtie vdd xdut.vring 0"]
+NODES = ["out", "xdut.vring", "i(vsupply)"]
+
+# The trim starts where the ring on VDD runs near 200 MHz. Below about 0.65 V the floor device alone sets
+# the frequency, which then barely moves with Vc and would stall the search, so the search stays above it.
+STARTS = (0.8, 0.85)
+BOUNDS = (0.65, 1.1)
+
+
+def transients(corner, name, runs):
+    """One ngspice process on the tied deck, one transient per run: (file, params, stop, step)."""
+    control = [f"save {vectors(NODES)}"]
+    for file, params, stop, step in runs:
+        control += [f"alterparam {key}={value:.9g}" for key, value in params.items()]
+        control += ["reset", f"tran {step:.4g} {stop:.6g} 0 {step:.4g}", f"wrdata {file} {vectors(NODES)}", "destroy all"]
+    spice.run(corner, name, spice.deck(corner, runs[0][1], control, TIE), [run[0] for run in runs])
+    return [read_table(corner.folder / run[0]) for run in runs]
+
+
+def trim(corner):
+    count = iter(range(TRIM_RUNS))
+
+    def evaluate(vc):
+        name = f"baseline_trim_{next(count)}"
+        table = transients(corner, name, [(f"{name}.txt", {"vc": vc}, TRIM_STOP, 5e-12)])[0]
+        return steady(table, corner.vdd)[0].frequency, table
+
+    return secant(evaluate, TARGET, STARTS, bounds=BOUNDS)
+
+
+def tag(level):
+    return f"{level:.2f}".replace(".", "p")
+
+
+def supply_pushing(frequencies):
+    """Spread of frequency over the supplies, as a share of the frequency at 1.80 V. frequencies maps each
+    level of SUPPLIES to its frequency."""
+    if sorted(frequencies) != sorted(SUPPLIES):
+        raise MeasureError(f"frequencies at {sorted(frequencies)} V, not at {list(SUPPLIES)} V")
+    values = list(frequencies.values())
+    if not min(values) > 0:
+        raise MeasureError("a frequency is not positive")
+    return (max(values) - min(values)) / frequencies[1.80]
+
+
+def period_deviation(table, vdd, start, period):
+    """Peak-to-peak deviation of OUT's periods from start on, over the unrippled period."""
+    cycles = Cycles(table["time"], column(table, "out"), vdd / 2, start, least=6)
+    return float((cycles.periods.max() - cycles.periods.min()) / period)
+
+
+def worst_phase(deviations, phases):
+    """The largest deviation and the ripple phase that gave it."""
+    if len(deviations) != len(phases) or not len(deviations):
+        raise MeasureError("a phase sweep needs one deviation per phase, and at least one")
+    worst = int(np.argmax(deviations))
+    return float(deviations[worst]), float(phases[worst])
+
+
+def baseline():
+    corner = spice.Corner()
+    vc, table = trim(corner)
+    whole, _, _ = steady(table, corner.vdd)
+    lines = [figure("vc_trim_v", vc), figure("f_trim_mhz", whole.frequency / 1e6)]
+
+    # supply pushing at the trimmed Vc
+    # The trimmed run already stands for the corner's own supply where that is one of the three.
+    frequencies = {level: whole.frequency for level in SUPPLIES if math.isclose(level, corner.vdd)}
+    others = [level for level in SUPPLIES if level not in frequencies]
+    runs = [(f"baseline_{tag(level)}.txt", {"vc": vc, "vdd": level}, TRIM_STOP, 5e-12) for level in others]
+    for level, supplied in zip(others, transients(corner, "baseline_supply", runs)):
+        frequencies[level] = steady(supplied, level)[0].frequency
+    lines += [figure(f"f_{tag(level)}_mhz", frequencies[level] / 1e6) for level in SUPPLIES]
+    lines.append(figure("fsup_pct", supply_pushing(frequencies) * 100))
+
+    # ripple phase sweep at 200 MHz
+    # The rail here is VDD itself and carries the ripple, so the rail-settling test of steady() cannot
+    # pass. Each rippled run is measured from the unrippled run's settled start instead, which is the
+    # same start-up with the same deck.
+    phases = [step * PHASE_STEP for step in range(round(1 / TARGET / PHASE_STEP))]
+    runs = [(f"baseline_ripple_{step}.txt", {"vc": vc, "ripple": RIPPLE, "phase": phase}, RIPPLE_STOP, 5e-12)
+            for step, phase in enumerate(phases)]
+    deviations = [period_deviation(rippled, corner.vdd, whole.rises[0], whole.period)
+                  for rippled in transients(corner, "baseline_ripple", runs)]
+    deviation, phase = worst_phase(deviations, phases)
+    return lines + [figure("period_dev_pct", deviation * 100), figure("worst_phase_ns", phase * 1e9)]
