@@ -47,15 +47,19 @@ PLOT_FOLDER ?= build/signoff/safro
 plots: setup
 	$(PYTHON) doc/plots.py --folder $(PLOT_FOLDER) $(if $(RUN),--run "$(RUN)")
 
-# Only SIGNOFF PASS is signed off; OPEN means that every failure is on signoff/pending. The drawn blocks'
-# own configurations run first, then the whole oscillator's.
+# Only SIGNOFF PASS is signed off; OPEN means that every failure is on signoff/pending. Every configuration
+# runs at once, the whole oscillator's beside the drawn blocks' own, and each log is printed when all are done.
 CONFIGS := $(filter-out signoff/safro.toml %.limits.toml,$(wildcard signoff/*.toml)) signoff/safro.toml
 signoff: setup layout
 	mkdir -p build
+	for config in $(CONFIGS); do \
+		signoff run $$config > build/signoff_$$(basename $$config .toml).log 2>&1 & \
+	done; \
+	wait
 	failed=""; \
 	for config in $(CONFIGS); do \
 		log=build/signoff_$$(basename $$config .toml).log; \
-		signoff run $$config | tee $$log || true; \
+		cat $$log; \
 		tail -n 1 $$log | grep -Eq '^SIGNOFF (PASS|OPEN)' || failed="$$failed $$config"; \
 	done; \
 	echo "signoff/pending, the figures not yet met and the parts not yet built:"; \

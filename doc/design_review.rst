@@ -88,9 +88,15 @@ driver extracted and the rail as its schematic, with the wiring between blocks e
      - With each corner's own rail as the model's reference, the rail term vanishes and a model with k_rail of
        the wrong sign still agrees.
      - Minor
-     - Not built yet. The model bench will fix VRING0 at the tt rail, skip Vc = 0.9 V in its table and
-       interpolate in log f. The row stands in signoff/pending.
-     - model_agreement (pending).
+     - The model bench fixes VRING0 at the tt rail (1.001 V), skips Vc = 0.9 V in its table and compares the
+       model with the whole drawn top at 0.9 V. The drawn rail stays within 14 mV of VRING0 at every corner, so
+       the rail term is only 1 to 2% of f and a zero or negated k_rail moves the agreement by about as much (hand
+       runs of the model in Icarus with k_rail changed). The comparison that catches it is the model's pushing
+       against the supply bench, on the sign of the change as well as its size. The interpolation is a cubic in
+       f rather than in ln f (see the failure notes).
+     - model_agreement at every corner; ``make model-check`` after the sign-off run; the planted sign flip
+       tests/faults/k_rail_sign.patch, which tests/test_model.py applies to a copy of the model and which fails
+       that comparison.
    * - 9
      - One ring edge of about 40 fC moves a 5 pF decoupler by 8 mV.
      - Minor
@@ -134,32 +140,35 @@ driver extracted and the rail as its schematic, with the wiring between blocks e
      - Once the top is drawn and listed alone, the model's block runs would fall back to schematics while its
        whole run uses the flat extracted top, so the two disagree by about 7%.
      - Serious
-     - Not built yet. The model and its bench come with the drawn top; the rule that every block run uses the
-       whole run's netlist stands in the plan, and model_agreement stays in signoff/pending.
-     - model_agreement (pending).
+     - signoff/safro.toml lists the drawn top alone, so the model bench's netlist is the flat extracted top. Its
+       table and k_rail come from that top with VRING held through a 1 ohm bench source at the bench's own net
+       xdut.vring, and VRING against load and supply from the same top left free.
+     - model_agreement at every corner.
    * - 13
      - Blocks that tap the substrate are shorted through it in extraction, so a top without one block's VSS strap
        passes LVS and every row.
      - Serious
-     - Not built yet. The top cell is drawn in the next step, with isosub (81/53) over every block but one and the
-       missing strap as its planted fault. Each drawn block here ties its own devices to VSS through its own
-       substrate ring and is judged alone.
-     - top_layout (pending).
+     - The top (layout/safro.tcl) marks isosub (81/53) over the ring, the shifter and the driver, and only the
+       rail taps the common substrate. Its planted fault leaves out the driver's ground strap, and LVS of the top
+       then finds the driver's VSS as a net of its own.
+     - LVS of signoff/safro_top.toml; its fault tests/faults/driver_ground_strap.patch.
    * - 14
      - The flat extraction renames xdut.xrail.vg to xdut.xrail_vg, so start-up finds no gate column on the drawn
        top.
      - Serious
-     - The measurement code takes either spelling (a unit test for each). The start-up deck still saves the
-       hierarchical name, which is right while the rail is a schematic; it changes with the drawn top.
-     - tests/test_measure.py (both spellings); startup on the drawn top (pending).
+     - The measurement code takes either spelling (a unit test for each), and the start-up deck saves the
+       flattened name xdut.xrail_vg, which the top also labels on metal.
+     - tests/test_measure.py (both spellings); startup at every corner on the drawn top.
    * - 15
      - Under a layout fault, only nets labelled in the top keep their names, so .ic, save and the rail column fail
        and a fault counts as caught whatever it does.
      - Minor
-     - The top's labels come with the drawn top. The layout fault planted here (a pull-up length typed 0.53 for
-       0.35 in layout/safro_ring.tcl) is judged in the ring's own configuration, where LVS fails on the device
-       size and no simulation is needed.
-     - The ring_pullup_length fault in signoff/safro_ring.toml.
+     - The top labels vring, p1 to p5, shifted and xrail_vg on metal. The faults that patch a layout and
+       simulate a row (filter_on_vdd, follower_body_on_vss, decoupler_on_vdd, starve_lvt) are drawn in layout and
+       schematic alike, so the extraction still matches, and each fault's log shows its row on a value (for
+       example supply pushing 25.98% at slow under filter_on_vdd, function_typical 274.45 MHz at tt under
+       starve_lvt, in the faults stage of the sign-off run).
+     - The faults of signoff/safro.toml; the layout faults of signoff/safro_ring.toml and signoff/safro_top.toml.
    * - C
      - After extraction, the top of the band at slow and Vc = 1.4 V fell to 246.5 MHz with the first drawn ring
        (the stage-change review's run on a draft ring, shifter and driver extracted): the ring's wiring came to

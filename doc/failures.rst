@@ -117,3 +117,41 @@ sign-off run). With the follower's body on VSS, VRING drops by about 0.12 V, yet
 0.41 to 0.96% at slow, because the lvt pull-up keeps the ring's rail sensitivity low. With C_D returned to VDD,
 start-up stretches from 8.3 to 78.1 ns at slow, inside the 100 ns limit. Both stay planted as listed misses. A
 reference filter tied to VDD is caught by supply pushing at every corner (12.4 to 25.9%).
+
+Model interpolation misses at slow
+----------------------------------
+
+The first model interpolated the ring's held table as a natural cubic spline in ln f, as the plan has it. Against
+the whole drawn oscillator at Vc = 0.9 V it erred by 1.24, 3.28 and 0.51% at tt, slow and fast (model bench,
+one ``make long`` run on the working tree over commit 42388b9), so model_agreement missed at slow. At slow the
+starving device crosses its threshold between 0.8 and 1.0 V, where the held ring goes from 53.8 to 211.5 MHz
+and runs at 132.4 MHz at 0.9 V (a deck of the held top at slow, run by hand and not kept). A cubic in ln f
+bends over too early there and gave 128.6 MHz, and the rail term's k_rail, the mean of 0.8 and 1.0 V, adds
+about half a percent. Interpolating the same table in f itself keeps the spline monotone at all three corners and
+gave 2.00, 1.66 and 1.42% (``signoff sim signoff/safro.toml model`` at tt, slow and fast on commit 61d20b9), so
+the model now interpolates in f. Extra table points at 0.85 and 0.95 V would also have closed it, but they leave
+0.9 V between two near points and the agreement would no longer test the interpolation.
+
+via3 drawn at its cut size
+--------------------------
+
+The top's first VDD route went up to met4 through vias painted 0.2 um square, the size of the cut. Magic draws
+a contact with its border, 0.32 um for via3, and wrote no cut for the smaller square, so LVS of the top found the
+follower's drain apart from VDD. The vias are now drawn at 0.32 um.
+
+Top cell built before its blocks
+--------------------------------
+
+On a clean copy ``make layout`` built the top first, found none of its blocks, and ``writeall force`` then wrote
+empty stand-ins for them and overwrote a block's .mag. The top now depends on every block's .mag in the
+Makefile, and its script saves only itself.
+
+P5 carries more wiring than the other ring nodes
+------------------------------------------------
+
+In the drawn top P5 carries 9.42 fF of wiring against 8.41 to 8.70 fF on P1 to P4 (extraction of the top on
+commit 42388b9), 10% over their mean, where the plan asks for 5%. P5 leaves its met3 track 7 um inside the
+ring's right edge and runs alongside P3's and P4's tracks to the shifter, and the real shifter's input carries
+more wiring than the copies that load P1 to P4. Taking the run up to met4 made it worse (9.75 fF, coupled to the
+tracks below), and moving the shifter 0.6 um closer with the vias landing on its own input brought it from 9.46
+to 9.42 fF. It stays open; the duty rows, which P5's edge shape sets, hold at every corner with it.
