@@ -136,6 +136,74 @@ against 12 ps) and its duty at 100 MHz at slow (59.8% against 46 to 54%), and it
 1.62 V (45.7% against 46%). None of these is a limit of the specification. The ripple row, which the delay step
 feeds, runs in CI at slow with the drawn shifter and driver (the README's table).
 
+Crossings on the drawn top
+--------------------------
+
+Once the rail and the top were drawn, ``make crossings`` ran again on commit 625e123, whose circuits, layouts and
+benches equal those of the sign-off run of commit 61d20b9. The osc and start-up benches now run on the top's flat
+extraction, and the rail, stage, shifter and driver benches on their blocks' schematics (signoff/safro.toml lists
+the top alone, and the drawn blocks' own figures come from their own configurations).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow
+     - fast_hot_low
+     - slow_rc_low
+     - fast_rc_high
+   * - osc: frequency at Vc = 0.9 V (MHz)
+     - 130.1
+     - 277.1
+     - 129.6
+     - 278.3
+   * - osc: OUT swing (% of VDD)
+     - 105.2
+     - 103.3
+     - 105.2
+     - 102.4
+   * - osc: OUT duty at Vc = 0.9 V (%)
+     - 51.3
+     - 45.4
+     - 51.4
+     - 46.3
+   * - osc: supply power (mW)
+     - 0.104
+     - 0.252
+     - 0.109
+     - 0.337
+   * - startup: start after the ramp (ns)
+     - 7.6
+     - 1.7
+     - 6.4
+     - 0.4
+   * - rail: VRING at 150 uA (V)
+     - 0.912
+     - 0.980
+     - 0.911
+     - 0.985
+   * - rail: VRING over 1.62 to 1.98 V (mV)
+     - 3.52
+     - 3.48
+     - 3.50
+     - 3.50
+   * - shifter: OUT duty at 100 / 250 MHz (%)
+     - 59.2 / 53.0
+     - 48.0 / 46.0
+     - 59.2 / 53.0
+     - 48.2 / 46.4
+   * - shifter: delay step under a 50 mV supply step (ps)
+     - 19.2
+     - 8.2
+     - 19.2
+     - 3.5
+
+Every binding row holds at every crossing. As before, the frequency at Vc = 0.9 V lies outside 100 to 250 MHz
+at the ff crossings, which the specification allows because it holds that figure at tt only, and ``signoff
+sim`` prints the row as missed there, so the make target ends with an error. The rail bench now loads the rail
+with 150 uA, the ring's largest mean current at fast and Vc = 1.4 V, so its VRING figures are lower than in the
+table above, which loaded it with 40 uA.
+
 Mismatch at the band's edges
 ----------------------------
 

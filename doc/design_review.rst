@@ -7,7 +7,9 @@ that closed the swing was reviewed once more before it was adopted (rows C to E)
 with the case that fails, what we changed, and the bench or run that shows it now. Each figure names its run and
 says whether it comes from the schematic or from extracted blocks. "Sign-off run" means the CI run (``bash .ci/run``, which runs
 ``make test``) of commit 611fbd9 on a clean clone, in which ``signoff run signoff/safro.toml`` simulates the ring, shifter and
-driver extracted and the rail as its schematic, with the wiring between blocks estimated in benches/wires.spice.
+driver extracted and the rail as its schematic, with the wiring between blocks estimated in the benches. "The top's
+sign-off run" is ``make test`` on commit 61d20b9, in which every row runs on the whole drawn top, extracted. The
+datasheet gives every row from the latter.
 
 .. list-table::
    :header-rows: 1
@@ -113,10 +115,10 @@ driver extracted and the rail as its schematic, with the wiring between blocks e
        shifter to the driver) would leave sign-off once all four blocks are drawn, and a 30 um P5 wire adds 6 fF
        to one ring node.
      - Serious
-     - The ring, shifter and driver are drawn and run extracted in every row. Their own wire estimates are gone,
-       and the wiring between blocks (VRING 30 fF, P5 to the shifter 1 fF, the shifter to the driver 2 fF, the
-       driver to the output pin 4 fF) stands in benches/wires.spice, outside the top cell, until the top is drawn.
-     - benches/wires.spice in every whole-circuit bench; the drawn top (pending).
+     - Every block and the top are drawn, and signoff/safro.toml lists the top alone, so every row runs on its
+       flat extraction with the wires between the blocks, and the benches' wire estimates are gone. In the top's
+       sign-off run the frequency at tt and Vc = 0.9 V is 201.3 MHz against 202.0 MHz with the estimates.
+     - Every row of signoff/safro.toml; signoff/safro_top.toml (DRC, LVS and the frequency at tt on the top).
    * - B
      - A start-up bench that kicks the ring with a large .ic skips the slow growth from the all-equal state and
        passes even when the ring would not start in time.
@@ -167,7 +169,7 @@ driver extracted and the rail as its schematic, with the wiring between blocks e
        simulate a row (filter_on_vdd, follower_body_on_vss, decoupler_on_vdd, starve_lvt) are drawn in layout and
        schematic alike, so the extraction still matches, and each fault's log shows its row on a value (for
        example supply pushing 25.98% at slow under filter_on_vdd, function_typical 274.45 MHz at tt under
-       starve_lvt, in the faults stage of the sign-off run).
+       starve_lvt, in the faults stage of the top's sign-off run).
      - The faults of signoff/safro.toml; the layout faults of signoff/safro_ring.toml and signoff/safro_top.toml.
    * - C
      - After extraction, the top of the band at slow and Vc = 1.4 V fell to 246.5 MHz with the first drawn ring
@@ -191,10 +193,12 @@ driver extracted and the rail as its schematic, with the wiring between blocks e
      - In the drawn ring P5 carries 5.9 fF of wiring against 8.4 to 8.5 fF on P1 to P4 (extracted ring, build of
        the commit that carries this table), because P5 reaches no shifter copy.
      - Minor
-     - The shifter's own input wiring brings P5 to within about 3% of the others (about 2.4 fF in the drawn
-       shifter), provided the top places the shifter against P5's met3 port, 7 um inside the ring's right edge.
-       The fixture estimates that route at 1 fF.
-     - benches/wires.spice; the drawn top (pending).
+     - The top places the shifter against the ring's right edge, level with P5's track, and runs P5 on in met3.
+       In the top's extraction P5 carries 9.42 fF against 8.41 to 8.70 fF on P1 to P4, 10% over their mean and
+       not within the plan's 5%, because the route runs 7 um alongside P3's and P4's tracks and the shifter's own
+       input carries more wiring than its copies. The failure note keeps what was tried, and the duty rows hold
+       at every corner with it.
+     - The top's extraction (signoff/safro_top.toml); duty at every corner; signoff/pending (p5_wiring).
    * - F
      - Duty under mismatch has the least margin at the band's edges, where the skewed complement trips on the
        ring's slowest edge.

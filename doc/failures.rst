@@ -102,7 +102,7 @@ a balanced first stage, and a chain of three VRING inverters each helped by 4 ps
 budget. The ripple row is the specification's limit, and the clock bench reports it at every corner.
 
 A time point written twice voids a sweep
----------------------------------------
+----------------------------------------
 
 One of the ten mismatch samples of the tune bench at tt gave no figure in a CI run (commit f7b26ff): at the
 50 ns breakpoint of the supply's ripple source ngspice wrote the same time point seven times, and the waveform

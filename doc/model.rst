@@ -11,8 +11,9 @@ frequency follows
    VRING(vc, vdd) = rail_idle - rail_drop ln(1 + f_ring(vc) / rail_knee) + rail_line (vdd - rail_vdd)
    t_out(vdd)     = t_out0 (1 + k_out (vdd - 1.8 V))
 
-f_ring is the ring's own frequency with its rail held at VRING0, interpolated as a natural cubic spline in ln f
-over a table of Vc. VRING0 is 1.001 V, the tt rail (osc bench at tt, vring_v, run of commit 15ee448), and it is
+f_ring is the ring's own frequency with its rail held at VRING0, interpolated as a natural cubic spline in f
+over a table of Vc. A spline in ln f, as first planned, bent over too early at slow, where the starving device
+crosses its threshold between 0.8 and 1.0 V (doc/failures.rst). VRING0 is 1.001 V, the tt rail (osc bench at tt, vring_v, run of commit 15ee448), and it is
 the same number at every corner, so a corner's own rail enters through the rail term. VRING falls with the log of
 the ring's load because the follower runs near threshold and the ring's current goes with its frequency.
 
@@ -57,8 +58,8 @@ so the model file never changes between corners. To build it against one corner'
    * - name
      - unit
      - taken from
-   * - table_vc, table_ln_f, table_curve
-     - V, ln Hz, 1/V²
+   * - table_vc, table_f, table_curve
+     - V, Hz, Hz/V²
      - the held ring at Vc = 0.4 to 1.4 V in 0.1 V steps without 0.9 V, and the spline's second derivatives
    * - vring0
      - V
@@ -110,9 +111,9 @@ load and the rail term together.
 Results
 -------
 
-These figures are from one ``make long CONFIG=build/model_work.toml LONG_JOBS=2`` run, where build/model_work.toml includes
-signoff/safro.toml and adds the model bench, on the working tree over commit 42388b9 (the drawn top, flat
-extraction). The model files were not yet committed.
+These figures are from one ``make long`` run on commit 625e123, whose model, bench and circuits equal those of
+the sign-off run of commit 61d20b9 (the drawn top, flat extraction), and the sign-off run gave the same
+model_agreement figures.
 
 .. list-table::
    :header-rows: 1
@@ -126,17 +127,17 @@ extraction). The model files were not yet committed.
      - 130.11
      - 277.77
    * - model at Vc = 0.9 V (MHz)
-     - 198.74
-     - 125.84
-     - 276.35
+     - 197.22
+     - 127.95
+     - 273.81
    * - f_err_pct (3% at most)
-     - 1.24
-     - 3.28
-     - 0.51
+     - 2.00
+     - 1.66
+     - 1.42
    * - VRING of the whole run, and of the model (V)
-     - 1.0009, 1.0005
-     - 0.9889, 0.9888
-     - 1.0149, 1.0142
+     - 1.0009, 1.0008
+     - 0.9889, 0.9882
+     - 1.0149, 1.0147
    * - k_rail at 0.8 and 1.0 V, and their mean (1/V)
      - 1.11, 1.74, 1.43
      - 1.49, 2.01, 1.75
@@ -154,14 +155,13 @@ extraction). The model files were not yet committed.
      - 10.1, 293.8
      - 15.3, 451.8
 
-The model's rail follows the whole run's to within 0.8 mV at every corner. The agreement misses its 3% limit at
-slow, where the model runs 3.28% low. At slow the held ring bends sharply between 0.8 and 1.0 V (53.8 to
-211.5 MHz), and the spline through the table under-reads that bend at 0.9 V. k_rail adds to the miss there. It is
-the mean of 1.49 and 2.01 /V, which need not be the slope at 0.9 V, and the rail sits 12 mV under VRING0.
+The model's rail follows the whole run's to within 0.7 mV at every corner, and the model runs low at every
+corner, most at tt. The first model, with the spline in ln f and otherwise the same, erred by 1.24, 3.28 and
+0.51% (one ``make long`` run on the working tree over commit 42388b9), so it missed at slow.
 
 The agreement is only weakly sensitive to k_rail, because at Vc = 0.9 V the drawn rail stays within 14 mV of
-VRING0 at all three corners. The rail term is 2.1% of f at slow and 1.4% at fast. The same includes run in Icarus with k_rail set to zero
-or negated give these errors at Vc = 0.9 V:
+VRING0 at all three corners. The rail term is 2.1% of f at slow and 1.4% at fast. The first model's includes
+(spline in ln f), run in Icarus with k_rail set to zero or negated, gave these errors at Vc = 0.9 V:
 
 .. list-table::
    :header-rows: 1
@@ -213,8 +213,8 @@ any of them is missing.
        kicks VRING through the follower and can reach the shifter mid-switch, so the model reads low
 
 For the ripple the model is trimmed to 200 MHz by its own equation and run with 50 mV peak to peak at 20 MHz with
-0.2 ns edges, over 20 phases 0.25 ns apart, as the clock bench does. A run of the supply, clock and model benches
-at tt on the same working tree (``signoff sim build/model_work.toml supply clock model --corner tt``) gave:
+0.2 ns edges, over 20 phases 0.25 ns apart, as the clock bench does. ``make model-check`` after the sign-off run
+of commit 61d20b9 gave:
 
 .. list-table::
    :header-rows: 1
@@ -241,7 +241,8 @@ Long runs
 model over Vc = 0.4 to 1.4 V in 10 mV steps and a 20 us record at 200 MHz under the same ripple at each corner's
 supply. build/long/model_kvco.csv keeps the sweep and build/long/model_long.txt the summary. The target fails
 with the bench's verdict after the long figures are written. The spur is the 20 MHz component of the edges'
-phase, taken as the deviation of the edge times from a straight line. From the run above:
+phase, taken as the deviation of the edge times from a straight line. From the ``make long`` run on commit
+625e123:
 
 .. list-table::
    :header-rows: 1
@@ -251,13 +252,13 @@ phase, taken as the deviation of the edge times from a straight line. From the r
      - slow
      - fast
    * - Kvco at Vc = 0.5, 0.7, 0.9, 1.1, 1.3 V (MHz/V)
-     - 12.7, 413, 890, 324, 153
-     - 0.0, 172, 801, 289, 130
-     - 68.6, 747, 891, 325, 160
+     - 11.6, 432, 892, 325, 154
+     - 1.3, 183, 801, 301, 131
+     - 64.3, 748, 891, 321, 160
    * - greatest Kvco (MHz/V), at Vc (V)
-     - 919, 0.86
-     - 805, 0.91
-     - 1034, 0.81
+     - 908, 0.87
+     - 801, 0.90
+     - 1002, 0.80
    * - Vc for 200 MHz (V)
      - 0.901
      - 0.999
@@ -271,6 +272,5 @@ phase, taken as the deviation of the edge times from a straight line. From the r
      - -44.6
      - -50.6
 
-At slow the ring's table is flat from 0.4 to 0.5 V (9.36 and 9.41 MHz), and the natural spline dips there by
-0.7 kHz at one 10 mV step, so the model's Kvco at 0.5 V reads -0.03 MHz/V. The model bench takes about
-2 minutes on one core at each corner (tt 125 s, slow 117 s, fast 138 s, single-corner runs on the same tree).
+The model's frequency rises at every 10 mV step at every corner. The model bench takes about 2 minutes on one
+core at each corner (127, 122 and 143 s at tt, slow and fast in the sign-off run of commit 61d20b9).

@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 CONFIGURATIONS = ["safro", "safro_top", "safro_rail", "safro_ring", "safro_shifter", "safro_driver"]
 CORNERS = ["tt", "slow", "fast"]
-NETLISTS = {"layout": "extracted", "schematic": "schematic"}
+NETLISTS = {"layout": "extracted", "configured": "extracted top", "schematic": "schematic"}
 
 
 def configuration(path):
@@ -78,7 +78,8 @@ def table(name, rows, found):
         unit = next(iter(where.values()))[1]
         netlists = {NETLISTS.get(netlist, netlist) for _, _, netlist in where.values()}
         stretch = " (stretch)" if row.get("stretch") else ""
-        lines += [f"   * - {row_name}{stretch}", f"     - {row.get('about', '')}",
+        about = row.get("about", "").replace("|", "\\|")
+        lines += [f"   * - {row_name}{stretch}", f"     - {about}",
                   f"     - {limit(row)} {unit}".rstrip(), *(f"     - {corner_cell(by_corner[corner])}" for corner in CORNERS),
                   f"     - {margin(row, every):.3g}", f"     - {', '.join(sorted(netlists))}"]
     return lines

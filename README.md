@@ -1,8 +1,9 @@
 # SAFRO
 
 SAFRO is a supply-hardened, current-starved ring VCO on SKY130 for the core clock of a small RISC-V accelerator.
-It tunes over 100 to 250 MHz and sits on the same 1.8 V rail as the processor's switching logic. A plain inverter
-ring on that rail follows its ripple, so SAFRO runs its ring from a rail of its own: an nfet_01v8_lvt source
+It tunes over 100 to 250 MHz and sits on the same 1.8 V rail as the processor's switching logic. The same ring
+straight on that rail moves by up to 3.6% over the supply range, so SAFRO runs its ring from a rail of its own,
+which cuts that to 0.41% at worst: an nfet_01v8_lvt source
 follower, whose gate sits on a filtered 1.55 V reference, makes VRING (about 1.0 V), and the logic rail reaches
 the ring only through the follower's output conductance. A cross-coupled level shifter brings the ring's swing back
 to 1.8 V, and an inverter chain drives the 30 fF clock load.
@@ -41,47 +42,74 @@ nodes swung only about half of VRING at the bottom of the band at fast.
 
 ## Results
 
-The ring, the shifter and the driver are drawn (layout/) and every figure below runs on their extracted netlists
-(capacitance only), with the rail still its schematic and the wiring between blocks estimated in
-benches/wires.spice. The figures are from one CI run (`bash .ci/run` on a clean clone, which runs `make test`) of
-commit 611fbd9 on 2026-12-25, which took 1178 s on 8 cores. Corners are tt (1.80 V, 27 C), slow (ss, 1.62 V,
-0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C), with VREF at 1.55 V.
+The whole oscillator is drawn (layout/), and every row runs on the top cell's flat extraction (capacitance only),
+with every block and the wires between them. The figures are from one sign-off run (`make test`, which CI runs)
+of commit 61d20b9 on 2026-12-25. Corners are tt (1.80 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff,
+1.98 V, 70 C, low R and C), with VREF at 1.55 V. doc/datasheet.rst gives every row with its limit and margin.
 
 | figure | bench | tt | slow | fast | specification |
 |---|---|---|---|---|---|
-| frequency at Vc = 0.9 V (MHz) | osc | 202.0 | 130.6 | 278.6 | 100 to 250 at tt |
-| frequency at Vc = 0.4 V (MHz) | tune | 17.3 | 11.3 | 16.9 | 100 or less |
-| frequency at Vc = 1.4 V (MHz) | tune | 363.9 | 273.2 | 445.2 | 250 or more |
+| frequency at Vc = 0.9 V (MHz) | osc | 201.3 | 130.1 | 277.8 | 100 to 250 at tt |
+| frequency at Vc = 0.4 V (MHz) | tune | 17.2 | 11.2 | 16.8 | 100 or less |
+| frequency at Vc = 1.4 V (MHz) | tune | 362.7 | 272.1 | 443.9 | 250 or more |
 | supply pushing, 1.62 to 1.98 V (%) | supply | 0.33 | 0.41 | 0.24 | 2 or less |
-| period deviation under 50 mV ripple at 200 MHz (%) | clock | 0.74 | 1.77 | 0.35 | 2 or less |
-| OUT duty across the band, least and greatest (%) | tune | 47.9, 51.4 | 45.5, 52.1 | 46.7, 49.8 | 42 to 58 |
+| period deviation under 50 mV ripple at 200 MHz (%) | clock | 0.65 | 1.53 | 0.32 | 2 or less |
+| OUT duty across the band, least and greatest (%) | tune | 48.2, 51.5 | 46.2, 52.4 | 46.8, 49.7 | 42 to 58 |
 | ring-node swing across the band, least (% of VRING) | tune | 104.7 | 107.3 | 102.0 | 80 or more |
 | lowest VRING across the tuning range (V) | tune | | 0.955 | | 0.78 or more at slow |
-| start-up after a 20 ns ramp (ns) | startup | 2.6 | 8.3 | 0.4 | 100 or less |
-| supply power at 200 MHz (mW) | clock | 0.195 | 0.155 | 0.267 | 0.4 or less at tt |
-| phase noise at 1 MHz, estimate from .noise (dBc/Hz) | noise | -104.9 | | | -90 or less (stretch) |
+| start-up after a 20 ns ramp (ns) | startup | 2.1 | 7.6 | 3.5 | 100 or less |
+| supply power at 200 MHz (mW) | clock | 0.192 | 0.152 | 0.263 | 0.4 or less at tt |
+| model against transistors at Vc = 0.9 V (%) | model | 2.00 | 1.66 | 1.42 | 3 or less |
+| phase noise at 1 MHz, estimate from .noise (dBc/Hz) | noise | -103.0 | | | -90 or less (stretch) |
 | largest over smallest Kvco, Vc 0.5 to 1.3 V | tune | 22.0 | | | 2 or less (stretch) |
 
-The swing runs above 100% because each node overshoots the rails slightly on its fast edges. The duty over the
-locked 10 mismatch samples at tt lies between 45.9 and 55.7%. The ripple row is the tightest: at slow a 50 mV
-supply step moves one OUT edge by 32.4 ps through the drawn shifter and driver (shifter bench), so the deviation
-reaches 1.77% of the period.
+Every row of the specification is met at every corner, and the duty over the locked 10 mismatch samples at tt lies
+between 46.2 and 55.3%. The swing runs above 100% because each node overshoots the rails slightly on its fast
+edges. The ripple row is the tightest: at slow a 50 mV supply step moves one OUT edge through the shifter and
+driver by 25.9 ps (shifter bench on the drawn shifter), and the deviation reaches 1.53% of the period.
 
-Each drawn block also passes its own configuration (signoff/CELL.toml): zero DRC errors in KLayout and Magic, an
-LVS match, and one row on the block alone at every corner, all in the same CI run. The ring's configuration also
-plants a layout slip, a pull-up length typed 0.53 for 0.35 in its script, and LVS catches it.
+### Supply rejection
 
-| block | layout | size (um) | row of its own | tt | slow | fast |
+The baseline bench runs the same drawn ring, shifter and driver with the ring's rail tied straight to VDD behind
+the same 1 ohm, trims it to 200 MHz and measures it as the supply and clock benches do. SAFRO's pushing is taken
+at Vc = 0.9 V, the baseline's at 200 MHz.
+
+| figure | tt | slow | fast |
+|---|---|---|---|
+| supply pushing, SAFRO (%) | 0.33 | 0.41 | 0.24 |
+| supply pushing, ring on VDD (%) | 1.35 | 3.62 | 1.32 |
+| ratio | 4.1 | 8.8 | 5.4 |
+| period deviation under the ripple, SAFRO (%) | 0.65 | 1.53 | 0.32 |
+| period deviation under the ripple, ring on VDD (%) | 1.43 | 3.14 | 1.10 |
+| ratio | 2.2 | 2.1 | 3.5 |
+
+The rail takes out most of the pushing. Under ripple the gain is smaller, because the shifter and driver sit on
+VDD in both circuits and their delay against the supply sets most of the deviation.
+
+### Blocks
+
+Each drawn block and the top pass their own configuration (signoff/CELL.toml) in the same run: zero DRC errors in
+KLayout and Magic, an LVS match, and one row on the block alone at every corner.
+
+| cell | layout | size (um) | row of its own | tt | slow | fast |
 |---|---|---|---|---|---|---|
+| safro_rail | layout/safro_rail.tcl | 131.04 x 97.40 | VRING under the ring's largest current, 150 uA (V) | | 0.912 | |
 | safro_ring | layout/safro_ring.tcl | 19.49 x 42.06 | ring-node swing across the band, least (% of VRING) | 104.8 | 107.2 | 102.1 |
 | safro_shifter | layout/safro_shifter.tcl | 8.40 x 6.53 | shifter output swing at 100 and 250 MHz (% of VDD) | 100.6 | 100.8 | 100.3 |
 | safro_driver | layout/safro_driver.tcl | 6.21 x 8.40 | OUT swing into 30 fF at 100 and 250 MHz (% of VDD) | 103.7 | 106.1 | 102.5 |
+| safro | layout/safro.tcl | 131.04 x 146.90 | frequency at Vc = 0.9 V (MHz) | 201.3 | | |
 
-Not built yet, and listed in signoff/pending: the rail's layout and the drawn top cell (so the wiring between
-blocks is still an estimate), the real-number model with its agreement row and its fault, and the datasheet.
-Two planted faults in the rail are listed misses (the rows they aim at move, but stay inside their limits).
-The runs at the range crossings and the 30-sample mismatch runs at the band's edges are make targets outside CI,
-and doc/crossings.rst keeps their figures.
+Faults planted in copies of the project check that the checks can fail. The ring's pull-up length typed 0.53 for
+0.35 in its script and the driver's ground strap left out of the top are LVS failures. A reference filter tied to
+VDD fails supply pushing, and starving devices drawn and written as lvt run the ring above the band at tt. Two
+rail slips (the follower's p-well tapped to VSS, C_D returned to VDD) move their rows but stay inside the limits,
+and signoff/pending lists them as misses. The model's own planted slip, the rail term's sign flipped, fails the
+comparison of its pushing with the supply bench (tests/test_model.py).
+
+Still open, and listed in signoff/pending: those two fault misses. Beside them, P5 carries 10% more wiring than the
+other ring nodes in the drawn top (doc/failures.rst). The runs at the range crossings, the 30-sample mismatch runs
+at the band's edges and the model's long records are make targets outside CI, recorded in doc/crossings.rst and
+doc/model.rst.
 
 ## Using it
 
@@ -95,8 +123,8 @@ Two commands do all the set-up on a fresh machine (they install the Python packa
 The project needs `signoff`, the sign-off command installed on this machine, which runs every bench at every
 corner and judges each figure against the specification. Its last line is the verdict, and only SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failure is listed in signoff/pending, which `make test` prints.
-`make test` runs `signoff run` on each configuration in signoff/, the drawn blocks' first, and fails on any other
-verdict. While designing, `make bench BENCH=tune CORNER=slow` runs one bench at one corner.
+`make test` runs `signoff run` on every configuration in signoff/ at once, prints their logs, fails on any other
+verdict, and then compares the model with the supply and clock benches (`make model-check`). While designing, `make bench BENCH=tune CORNER=slow` runs one bench at one corner.
 
 | command | what it does |
 |---|---|
@@ -104,28 +132,39 @@ verdict. While designing, `make bench BENCH=tune CORNER=slow` runs one bench at 
 | `make pictures` | the layout pictures doc/layout_CELL.png, from the built GDS (layout/picture.py) |
 | `make crossings` | each block's shortest bench at the range crossings (sweeps/crossings.toml), outside CI |
 | `make mismatch` | duty at 100 and 250 MHz over 30 mismatch samples at tt, slow and fast (sweeps/mismatch.toml), outside CI |
+| `make long` | the model over the tuning range in 10 mV steps and a 20 us rippled record at each corner, outside CI |
+| `make model-check` | the model of the last sign-off run against its supply and clock benches at tt (part of `make test`) |
+| `make plots RUN="..."` | the datasheet's plots doc/plot_*.png from the last sign-off run (doc/plots.py) |
+| `python3 doc/tables.py --run "..."` | the datasheet's tables doc/datasheet_tables.rst from the last sign-off run |
 
 ## Blocks
 
 | cell | ports | schematic | layout |
 |---|---|---|---|
-| safro_rail | VDD VREF VRING VSS | spice/safro_rail.spice | not drawn yet |
+| safro_rail | VDD VREF VRING VSS | spice/safro_rail.spice | layout/safro_rail.tcl |
 | safro_ring | VRING VC P1 P2 P3 P4 P5 VSS | spice/safro_ring.spice | layout/safro_ring.tcl |
 | safro_shifter | VDD VRING IN OUT VSS | spice/safro_shifter.spice | layout/safro_shifter.tcl |
 | safro_driver | VDD IN OUT VSS | spice/safro_driver.spice | layout/safro_driver.tcl |
-| safro (top) | VDD VSS VREF VC OUT | spice/safro.spice | not drawn yet |
+| safro (top) | VDD VSS VREF VC OUT | spice/safro.spice | layout/safro.tcl |
 
 The ring's five stages sit in one row in the order 1 5 2 4 3, with a dummy device at each end, the four copies of
 the shifter's input in a row above, one n-well on VRING and a substrate ring on VSS. The shifter draws its input
-pair and its cross-coupled loads as mirrored pairs. Each script is one short Magic file that places the kit's
+pair and its cross-coupled loads as mirrored pairs. The rail puts C_F and C_D as MIM arrays on one VSS bottom
+plate, with the follower in an isolated p-well inside a deep n-well on VRING and the bleed's guard ring as its only
+substrate tap. The top places the rail below and the ring, shifter and driver in a row above it, with P5 and the
+shifter's output on straight wires, and it marks the substrate under the ring, shifter and driver as isolated
+(81/53) so that a missing ground strap is an open. Each script is one short Magic file that places the kit's
 generated devices and paints the wires between them.
 
+![safro](doc/layout_safro.png)
+![safro_rail](doc/layout_safro_rail.png)
 ![safro_ring](doc/layout_safro_ring.png)
 ![safro_shifter](doc/layout_safro_shifter.png)
 ![safro_driver](doc/layout_safro_driver.png)
 
-Benches are plain ngspice decks in benches/, with the estimated wiring between the blocks in benches/wires.spice.
-The tuning sweep, the trim to 200 MHz with its ripple sweep, the phase-noise estimate and the band-edge trims are
-Python commands in measure/, which also reads the waveforms of the other benches; its tests are in tests/.
+Benches are plain ngspice decks in benches/. The tuning sweep, the trim to 200 MHz with its ripple sweep, the
+phase-noise estimate, the band-edge trims, the model bench and the baseline bench are Python commands in measure/,
+which also reads the waveforms of the other benches; its tests are in tests/. model/safro_vco.sv is the
+real-number model, described in doc/model.rst.
 doc/design_review.rst keeps the design review's findings and what covers each, doc/failures.rst the design
 failures met so far, and doc/crossings.rst the runs outside CI.
