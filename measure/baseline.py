@@ -6,7 +6,7 @@ import numpy as np
 
 from . import spice
 from .benches import SUPPLIES, steady
-from .sweeps import PHASE_STEP, RIPPLE, RIPPLE_STOP, TARGET, TRIM_RUNS, TRIM_STOP, secant, vectors
+from .sweeps import PHASE_STEP, RIPPLE, RIPPLE_STOP, TARGET, TRIM_RUNS, TRIM_STOP, secant, transients
 from .waves import Cycles, MeasureError, column, figure, read_table
 
 # The ring's rail is tied to the bench's supply node, behind the same 1 ohm as the rest of the oscillator.
@@ -16,20 +16,14 @@ from .waves import Cycles, MeasureError, column, figure, read_table
 TIE = ["Vtie vdd xdut.vring 0"]
 NODES = ["out", "xdut.vring", "i(vsupply)"]
 
+# The baseline's rows come last in a sign-off run, when most cores are free again, so its ripple sweep is shared
+# over three ngspice processes.
+RIPPLE_PROCESSES = 3
+
 # The trim starts where the ring on VDD runs near 200 MHz. Below about 0.65 V the floor device alone sets
 # the frequency, which then barely moves with Vc and would stall the search, so the search stays above it.
 STARTS = (0.8, 0.85)
 BOUNDS = (0.65, 1.1)
-
-
-def transients(corner, name, runs):
-    """One ngspice process on the tied deck, one transient per run: (file, params, stop, step)."""
-    control = [f"save {vectors(NODES)}"]
-    for file, params, stop, step in runs:
-        control += [f"alterparam {key}={value:.9g}" for key, value in params.items()]
-        control += ["reset", f"tran {step:.4g} {stop:.6g} 0 {step:.4g}", f"wrdata {file} {vectors(NODES)}", "destroy all"]
-    spice.run(corner, name, spice.deck(corner, runs[0][1], control, TIE), [run[0] for run in runs])
-    return [read_table(corner.folder / run[0]) for run in runs]
 
 
 def trim(corner):
@@ -37,7 +31,7 @@ def trim(corner):
 
     def evaluate(vc):
         name = f"baseline_trim_{next(count)}"
-        table = transients(corner, name, [(f"{name}.txt", {"vc": vc}, TRIM_STOP, 5e-12)])[0]
+        table = transients(corner, name, [(f"{name}.txt", {"vc": vc}, TRIM_STOP, 5e-12)], NODES, TIE)[0]
         return steady(table, corner.vdd)[0].frequency, table
 
     return secant(evaluate, TARGET, STARTS, bounds=BOUNDS)
@@ -83,7 +77,7 @@ def baseline():
     frequencies = {level: whole.frequency for level in SUPPLIES if math.isclose(level, corner.vdd)}
     others = [level for level in SUPPLIES if level not in frequencies]
     runs = [(f"baseline_{tag(level)}.txt", {"vc": vc, "vdd": level}, TRIM_STOP, 5e-12) for level in others]
-    for level, supplied in zip(others, transients(corner, "baseline_supply", runs)):
+    for level, supplied in zip(others, transients(corner, "baseline_supply", runs, NODES, TIE, processes=2)):
         frequencies[level] = steady(supplied, level)[0].frequency
     lines += [figure(f"f_{tag(level)}_mhz", frequencies[level] / 1e6) for level in SUPPLIES]
     lines.append(figure("fsup_pct", supply_pushing(frequencies) * 100))
@@ -96,6 +90,6 @@ def baseline():
     runs = [(f"baseline_ripple_{step}.txt", {"vc": vc, "ripple": RIPPLE, "phase": phase}, RIPPLE_STOP, 5e-12)
             for step, phase in enumerate(phases)]
     deviations = [period_deviation(rippled, corner.vdd, whole.rises[0], whole.period)
-                  for rippled in transients(corner, "baseline_ripple", runs)]
+                  for rippled in transients(corner, "baseline_ripple", runs, NODES, TIE, processes=RIPPLE_PROCESSES)]
     deviation, phase = worst_phase(deviations, phases)
     return lines + [figure("period_dev_pct", deviation * 100), figure("worst_phase_ns", phase * 1e9)]

@@ -10,7 +10,7 @@ import numpy as np
 
 from . import spice
 from .benches import RAIL_SETTLED, RELEASE
-from .sweeps import LONGEST, SCOUT_STOP, period_guess, tag, vectors
+from .sweeps import LONGEST, SCOUT_STOP, period_guess, tag, transients
 from .waves import Cycles, MeasureError, column, crossings, figure, read_table, settled_start
 
 MODEL = spice.ROOT / "model"
@@ -47,16 +47,6 @@ SCOUT_STEP = 100e-12
 
 def supply_tag(supply):
     return f"{supply:.2f}".replace(".", "p")
-
-
-def batch(corner, name, runs, names, lines=()):
-    """One ngspice process, one transient per run: (file, params, stop, largest step). Returns the tables."""
-    control = [f"save {vectors(names)}"]
-    for file, params, stop, step in runs:
-        control += [f"alterparam {key}={value:.9g}" for key, value in params.items()]
-        control += ["reset", f"tran {step:.4g} {stop:.6g} 0 {step:.4g}", f"wrdata {file} {vectors(names)}", "destroy all"]
-    spice.run(corner, name, spice.deck(corner, runs[0][1], control, lines), [run[0] for run in runs])
-    return [read_table(corner.folder / run[0]) for run in runs]
 
 
 def run_length(period, settle):
@@ -272,7 +262,7 @@ def bench():
     corner = spice.Corner()
 
     # ring's table on the held rail
-    scouts = batch(corner, "model_scout", [(f"scout_{tag(vc)}.txt", {"vc": vc, "hold": VRING0}, SCOUT_STOP, SCOUT_STEP)
+    scouts = transients(corner, "model_scout", [(f"scout_{tag(vc)}.txt", {"vc": vc, "hold": VRING0}, SCOUT_STOP, SCOUT_STEP)
                                            for vc in TABLE], ["out"], HOLD)
     periods = {}
     for vc, table in zip(TABLE, scouts):
@@ -283,7 +273,7 @@ def bench():
     runs = [(f"held_{tag(vc)}_{round(level * 1e3)}.txt", {"vc": vc, "hold": level}, *run_length(periods[vc], HELD_SETTLE))
             for vc, level in held]
     found = {}
-    for (vc, level), table in zip(held, batch(corner, "model_held", runs, NODES, HOLD)):
+    for (vc, level), table in zip(held, transients(corner, "model_held", runs, NODES, HOLD)):
         found[vc, level] = settled_cycles(table, corner.vdd, HELD_SETTLE).frequency
     table_f = [found[vc, VRING0] for vc in TABLE]
     k_rail, gains = fit_rail_gain([found[vc, VRING0] for vc in RAISED], [found[vc, VRING0 + RAIL_STEP] for vc in RAISED])
@@ -296,7 +286,7 @@ def bench():
     runs = [(f"free_{tag(vc)}_{supply_tag(supply)}.txt", {"vc": vc, "vdd": supply},
              *run_length(1 / guide.f_ring(vc), FREE_SETTLE)) for vc, supply in free]
     rails, delays, whole = {}, {}, None
-    for (vc, supply), table in zip(free, batch(corner, "model_free", runs, NODES)):
+    for (vc, supply), table in zip(free, transients(corner, "model_free", runs, NODES)):
         cycles = settled_cycles(table, supply, FREE_SETTLE)
         rails[vc, supply] = rail_mean(table, cycles)
         if vc == LINE:

@@ -96,20 +96,32 @@ def bench_deck(corner, file, params, cells="signed"):
     return "\n".join([title, *models, body])
 
 
-def run(corner, name, text, outputs=()):
-    """Run one deck in the bench's folder. Returns the log; any sign of trouble or a missing output raises."""
+def start(corner, name, text, outputs=()):
+    """Start one deck in the bench's folder. Returns what finish() needs."""
     path = corner.folder / f"{name}.sp"
     path.write_text(text)
     for output in outputs:
         (corner.folder / output).unlink(missing_ok=True)
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=corner.folder, capture_output=True, text=True,
-                          stdin=subprocess.DEVNULL)
-    log = done.stdout + done.stderr
+    process = subprocess.Popen(["ngspice", "-b", path.name], cwd=corner.folder, stdout=subprocess.PIPE,
+                               stderr=subprocess.PIPE, stdin=subprocess.DEVNULL, text=True)
+    return corner, name, outputs, process
+
+
+def finish(started):
+    """Wait for a started deck. Returns the log; any sign of trouble or a missing output raises."""
+    corner, name, outputs, process = started
+    stdout, stderr = process.communicate()
+    log = stdout + stderr
     (corner.folder / f"{name}.log").write_text(log)
-    if done.returncode or (trouble := TROUBLE.search(log)):
-        detail = trouble[0] if done.returncode == 0 else f"exit code {done.returncode}"
+    if process.returncode or (trouble := TROUBLE.search(log)):
+        detail = trouble[0] if process.returncode == 0 else f"exit code {process.returncode}"
         raise MeasureError(f"ngspice failed in {name}: {detail}; see {corner.folder / (name + '.log')}")
     for output in outputs:
         if not (corner.folder / output).is_file():
             raise MeasureError(f"{name} wrote no {output}; see {corner.folder / (name + '.log')}")
     return log
+
+
+def run(corner, name, text, outputs=()):
+    """Run one deck in the bench's folder. Returns the log; any sign of trouble or a missing output raises."""
+    return finish(start(corner, name, text, outputs))

@@ -28,13 +28,21 @@ def vectors(names):
     return " ".join(name if name.startswith("i(") else f"v({name})" for name in names)
 
 
-def transients(corner, name, runs, names):
-    """One ngspice process, one transient per run: (file, params, stop, largest step). Returns the tables."""
-    control = [f"save {vectors(names)}"]
-    for file, params, stop, step in runs:
-        control += [f"alterparam {key}={value:.9g}" for key, value in params.items()]
-        control += ["reset", f"tran {step:.4g} {stop:.6g} 0 {step:.4g}", f"wrdata {file} {vectors(names)}", "destroy all"]
-    spice.run(corner, name, spice.deck(corner, runs[0][1], control), [run[0] for run in runs])
+def transients(corner, name, runs, names, lines=(), processes=1):
+    """Transients of the oscillator, one per run: (file, params, stop, largest step), with the bench's own lines.
+    The runs are shared out over processes ngspice processes of one thread each. Returns the tables."""
+    shares = [runs[index::processes] for index in range(processes) if runs[index::processes]]
+    started = []
+    for index, share in enumerate(shares):
+        control = [f"save {vectors(names)}"]
+        for file, params, stop, step in share:
+            control += [f"alterparam {key}={value:.9g}" for key, value in params.items()]
+            control += ["reset", f"tran {step:.4g} {stop:.6g} 0 {step:.4g}", f"wrdata {file} {vectors(names)}",
+                        "destroy all"]
+        part = name if len(shares) == 1 else f"{name}_{index}"
+        started.append(spice.start(corner, part, spice.deck(corner, share[0][1], control, lines), [run[0] for run in share]))
+    for each in started:
+        spice.finish(each)
     return [read_table(corner.folder / run[0]) for run in runs]
 
 
