@@ -2,12 +2,10 @@
 
 import math
 
-import numpy as np
-
 from . import spice
-from .benches import SUPPLIES, steady
-from .sweeps import PHASE_STEP, RIPPLE, RIPPLE_STOP, TARGET, TRIM_RUNS, TRIM_STOP, secant, transients
-from .waves import Cycles, MeasureError, column, figure, read_table
+from .benches import SUPPLIES, steady, supply_pushing, supply_tag
+from .sweeps import PHASE_STEP, RIPPLE, RIPPLE_STOP, TARGET, TRIM_STOP, transients, trim, worst_phase
+from .waves import Cycles, column, figure
 
 # The ring's rail is tied to the bench's supply node, behind the same 1 ohm as the rest of the oscillator.
 # That puts the follower's drain and source on one node, so the follower carries no current and there is
@@ -26,49 +24,15 @@ STARTS = (0.8, 0.85)
 BOUNDS = (0.65, 1.1)
 
 
-def trim(corner):
-    count = iter(range(TRIM_RUNS))
-
-    def evaluate(vc):
-        name = f"baseline_trim_{next(count)}"
-        table = transients(corner, name, [(f"{name}.txt", {"vc": vc}, TRIM_STOP, 5e-12)], NODES, TIE)[0]
-        return steady(table, corner.vdd)[0].frequency, table
-
-    return secant(evaluate, TARGET, STARTS, bounds=BOUNDS)
-
-
-def tag(level):
-    return f"{level:.2f}".replace(".", "p")
-
-
-def supply_pushing(frequencies):
-    """Spread of frequency over the supplies, as a share of the frequency at 1.80 V. frequencies maps each
-    level of SUPPLIES to its frequency."""
-    if sorted(frequencies) != sorted(SUPPLIES):
-        raise MeasureError(f"frequencies at {sorted(frequencies)} V, not at {list(SUPPLIES)} V")
-    values = list(frequencies.values())
-    if not min(values) > 0:
-        raise MeasureError("a frequency is not positive")
-    return (max(values) - min(values)) / frequencies[1.80]
-
-
 def period_deviation(table, vdd, start, period):
     """Peak-to-peak deviation of OUT's periods from start on, over the unrippled period."""
     cycles = Cycles(table["time"], column(table, "out"), vdd / 2, start, least=6)
     return float((cycles.periods.max() - cycles.periods.min()) / period)
 
 
-def worst_phase(deviations, phases):
-    """The largest deviation and the ripple phase that gave it."""
-    if len(deviations) != len(phases) or not len(deviations):
-        raise MeasureError("a phase sweep needs one deviation per phase, and at least one")
-    worst = int(np.argmax(deviations))
-    return float(deviations[worst]), float(phases[worst])
-
-
 def baseline():
     corner = spice.Corner()
-    vc, table = trim(corner)
+    vc, table = trim(corner, starts=STARTS, lines=TIE, names=NODES, bounds=BOUNDS, prefix="baseline_trim")
     whole, _, _ = steady(table, corner.vdd)
     lines = [figure("vc_trim_v", vc), figure("f_trim_mhz", whole.frequency / 1e6)]
 
@@ -76,10 +40,10 @@ def baseline():
     # The trimmed run already stands for the corner's own supply where that is one of the three.
     frequencies = {level: whole.frequency for level in SUPPLIES if math.isclose(level, corner.vdd)}
     others = [level for level in SUPPLIES if level not in frequencies]
-    runs = [(f"baseline_{tag(level)}.txt", {"vc": vc, "vdd": level}, TRIM_STOP, 5e-12) for level in others]
+    runs = [(f"baseline_{supply_tag(level)}.txt", {"vc": vc, "vdd": level}, TRIM_STOP, 5e-12) for level in others]
     for level, supplied in zip(others, transients(corner, "baseline_supply", runs, NODES, TIE, processes=2)):
         frequencies[level] = steady(supplied, level)[0].frequency
-    lines += [figure(f"f_{tag(level)}_mhz", frequencies[level] / 1e6) for level in SUPPLIES]
+    lines += [figure(f"f_{supply_tag(level)}_mhz", frequencies[level] / 1e6) for level in SUPPLIES]
     lines.append(figure("fsup_pct", supply_pushing(frequencies) * 100))
 
     # ripple phase sweep at 200 MHz

@@ -46,17 +46,31 @@ def osc(folder, vdd):
 SUPPLIES = (1.62, 1.80, 1.98)
 
 
+def supply_tag(level):
+    return f"{level:.2f}".replace(".", "p")
+
+
+def supply_pushing(frequencies):
+    """Spread of frequency over the supplies, as a share of the frequency at 1.80 V. frequencies maps each
+    level of SUPPLIES to its frequency."""
+    if sorted(frequencies) != sorted(SUPPLIES):
+        raise MeasureError(f"frequencies at {sorted(frequencies)} V, not at {list(SUPPLIES)} V")
+    values = list(frequencies.values())
+    if not min(values) > 0:
+        raise MeasureError("a frequency is not positive")
+    return (max(values) - min(values)) / frequencies[1.80]
+
+
 def supply(folder):
-    lines, frequencies = [], []
+    lines, frequencies = [], {}
     for level in SUPPLIES:
-        tag = f"{level:.2f}".replace(".", "p")
+        tag = supply_tag(level)
         table = read_table(folder / f"supply_{tag}.txt")
         whole, _, _ = steady(table, level)
-        frequencies.append(whole.frequency)
+        frequencies[level] = whole.frequency
         lines += [figure(f"f_{tag}_mhz", whole.frequency / 1e6),
                   figure(f"vring_{tag}_v", average(table, "xdut.vring", whole.rises[0], whole.rises[-1]))]
-    middle = frequencies[SUPPLIES.index(1.80)]
-    lines.append(figure("fsup_pct", (max(frequencies) - min(frequencies)) / middle * 100))
+    lines.append(figure("fsup_pct", supply_pushing(frequencies) * 100))
     return lines
 
 

@@ -9,9 +9,10 @@ from pathlib import Path
 import numpy as np
 
 from . import spice
-from .benches import RAIL_SETTLED, RELEASE
-from .sweeps import LONGEST, SCOUT_STOP, period_guess, tag, transients
-from .waves import Cycles, MeasureError, column, crossings, figure, read_table, settled_start
+from .benches import RAIL_SETTLED, RELEASE, SUPPLIES, supply_pushing, supply_tag
+from .sweeps import (LONGEST, PHASE_STEP, RIPPLE, RIPPLE_STOP, SCOUT_STOP, TARGET, period_guess, tag, transients,
+                     worst_phase)
+from .waves import Cycles, MeasureError, column, crossings, figure, settled_start
 
 MODEL = spice.ROOT / "model"
 SOURCES = [MODEL / "safro_vco.sv", MODEL / "safro_vco_tb.sv"]
@@ -22,7 +23,6 @@ MOST_POINTS = 32
 # the tt rail: osc bench at tt, vring_v, run of commit 15ee448
 VRING0 = 1.001
 VDD0 = 1.8
-SUPPLIES = (1.62, 1.80, 1.98)
 
 # Vc of the ring's table, of the raised rail, of the free runs and of the whole run
 TABLE = tuple(round(0.4 + 0.1 * step, 1) for step in range(11) if step != 5)
@@ -44,10 +44,6 @@ SCOUT_STEP = 100e-12
 
 
 # ngspice runs
-
-def supply_tag(supply):
-    return f"{supply:.2f}".replace(".", "p")
-
 
 def run_length(period, settle):
     """Stop time and largest step: settling, then PERIODS periods at 1/400 period each."""
@@ -310,7 +306,7 @@ def bench():
     lines = [figure("f_err_pct", error * 100), figure("f_whole_mhz", whole.frequency / 1e6),
              figure("vring_whole_v", rails[CHECK, corner.vdd]), figure("vring_model_v", model.vring(CHECK, corner.vdd))]
     lines += [figure(f"f_model_vc{tag(vc)}_mhz", frequency / 1e6) for vc, frequency in printed.items()]
-    lines += [figure("pushing_pct", (max(pushed) - min(pushed)) / pushed[SUPPLIES.index(1.80)] * 100),
+    lines += [figure("pushing_pct", supply_pushing(dict(zip(SUPPLIES, pushed))) * 100),
               figure("k_rail_per_v", k_rail), *(figure(f"k_rail_vc{tag(vc)}_per_v", gain) for vc, gain in zip(RAISED, gains)),
               figure("vring0_v", VRING0), figure("t_out0_ps", t_out0 * 1e12), figure("k_out_per_v", model.k_out),
               figure("rail_idle_v", idle), figure("rail_drop_mv", drop * 1e3), figure("rail_knee_mhz", knee / 1e6),
@@ -322,11 +318,7 @@ def bench():
 
 # model runs on a fitted include: the trim to 200 MHz, supply ripple, the project check and the long runs
 
-TARGET = 200e6
-RIPPLE = 50e-3
 RIPPLE_FREQUENCY = 20e6
-PHASE_STEP = 0.25e-9
-RIPPLE_STOP = 260e-9
 RECORD = 20e-6
 
 
@@ -356,8 +348,7 @@ def ripple_deviation(compiled, model, vdd):
     phases = [step * PHASE_STEP for step in range(round(1 / TARGET / PHASE_STEP))]
     deviations = [period_deviation(simulate(compiled, RIPPLE_STOP, vc=vc, vdd=vdd, ripple=RIPPLE,
                                             ripple_frequency=RIPPLE_FREQUENCY, phase=phase)) for phase in phases]
-    worst = int(np.argmax(deviations))
-    return vc, deviations[worst], phases[worst]
+    return (vc, *worst_phase(deviations, phases))
 
 
 def spur(rises, offset):
@@ -458,7 +449,7 @@ def check(run, corner="tt"):
     shutil.copyfile(folder / PARAMETERS, scratch / PARAMETERS)
     compiled = compile_model(scratch)
     model_f = [model_frequency(compiled, fit, CHECK, level) for level in SUPPLIES]
-    model_pushing = (max(model_f) - min(model_f)) / model_f[1] * 100
+    model_pushing = supply_pushing(dict(zip(SUPPLIES, model_f))) * 100
     model_signed = (model_f[2] - model_f[0]) / model_f[1]
     vc, model_deviation, phase = ripple_deviation(compiled, fit, fit.rail_vdd)
 

@@ -129,16 +129,19 @@ def secant(evaluate, target, starts=(0.9, 1.0), runs=TRIM_RUNS, tolerance=TRIM_T
                        ", ".join(f"{vc:.4f} V {f / 1e6:.4g} MHz" for vc, f in tried))
 
 
-def trim(corner, target=TARGET, starts=(0.9, 1.0), tolerance=TRIM_TOLERANCE):
-    """Vc for the target frequency, and the table of the run that met it."""
+def trim(corner, target=TARGET, starts=(0.9, 1.0), tolerance=TRIM_TOLERANCE, lines=(), names=NODES,
+         bounds=(0.3, 1.6), prefix=None):
+    """Vc for the target frequency, and the table of the run that met it. lines are the bench's own elements,
+    names the vectors each run keeps, and prefix names the runs (trim200 for 200 MHz by default)."""
     count = iter(range(TRIM_RUNS))
+    prefix = prefix or f"trim{target / 1e6:g}"
 
     def evaluate(vc):
-        name = f"trim{target / 1e6:g}_{next(count)}"
-        table = transients(corner, name, [(f"{name}.txt", {"vc": vc}, TRIM_STOP, 5e-12)], NODES)[0]
+        name = f"{prefix}_{next(count)}"
+        table = transients(corner, name, [(f"{name}.txt", {"vc": vc}, TRIM_STOP, 5e-12)], names, lines)[0]
         return steady(table, corner.vdd)[0].frequency, table
 
-    return secant(evaluate, target, starts, tolerance=tolerance)
+    return secant(evaluate, target, starts, tolerance=tolerance, bounds=bounds)
 
 
 # Band edges for the long mismatch run: each sample is trimmed to within 1% of the edge, which is near
@@ -164,6 +167,14 @@ PHASE_STEP = 0.25e-9
 RIPPLE_STOP = 260e-9
 
 
+def worst_phase(deviations, phases):
+    """The largest deviation and the ripple phase that gave it."""
+    if len(deviations) != len(phases) or not len(deviations):
+        raise MeasureError("a phase sweep needs one deviation per phase, and at least one")
+    worst = int(np.argmax(deviations))
+    return float(deviations[worst]), float(phases[worst])
+
+
 def clock():
     corner = spice.Corner()
     vc, table = trim(corner)
@@ -181,8 +192,8 @@ def clock():
         cycles, _, _ = steady(table, corner.vdd)
         deviations.append((cycles.periods.max() - cycles.periods.min()) / whole.period)
         rippled.append(np.ptp(column(table, "xdut.vring")[table["time"] >= cycles.rises[0]]))
-    worst = int(np.argmax(deviations))
-    return lines + [figure("period_dev_pct", deviations[worst] * 100), figure("worst_phase_ns", phases[worst] * 1e9),
+    deviation, phase = worst_phase(deviations, phases)
+    return lines + [figure("period_dev_pct", deviation * 100), figure("worst_phase_ns", phase * 1e9),
                     figure("vring_ripple_pp_mv", max(rippled) * 1e3)]
 
 

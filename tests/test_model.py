@@ -189,21 +189,21 @@ def wave(time, period, delay, low, high, edge=50e-12):
     return low + (high - low) * np.clip(np.minimum(phase / rise, (0.5 + rise - phase) / rise), 0, 1)
 
 
-def test_the_output_delay_averages_rise_and_fall():
+def delayed_output(delay, period=5e-9):
+    """A table of P5 and of OUT delay after it, and OUT's cycles."""
     time = np.arange(0, 100e-9, 2e-12)
-    period = 5e-9
-    table = {"time": time, "v(out)": wave(time, period, 0.6e-9, 0, VDD), "v(xdut.vring)": np.full_like(time, 1.0),
+    table = {"time": time, "v(out)": wave(time, period, delay, 0, VDD), "v(xdut.vring)": np.full_like(time, 1.0),
              "v(xdut.p5)": wave(time, period, 0.0, 0, 1.0)}
-    cycles = model.Cycles(time, table["v(out)"], VDD / 2, 30e-9)
+    return table, model.Cycles(time, table["v(out)"], VDD / 2, 30e-9)
+
+
+def test_the_output_delay_averages_rise_and_fall():
+    table, cycles = delayed_output(0.6e-9)
     assert model.output_delay(table, VDD, cycles) == pytest.approx(0.6e-9, abs=2e-12)
 
 
 def test_a_late_output_fails():
-    time = np.arange(0, 100e-9, 2e-12)
-    period = 5e-9
-    table = {"time": time, "v(out)": wave(time, period, 3.1e-9, 0, VDD), "v(xdut.vring)": np.full_like(time, 1.0),
-             "v(xdut.p5)": wave(time, period, 0.0, 0, 1.0)}
-    cycles = model.Cycles(time, table["v(out)"], VDD / 2, 30e-9)
+    table, cycles = delayed_output(3.1e-9)
     with pytest.raises(MeasureError, match="more than half a period"):
         model.output_delay(table, VDD, cycles)
 
