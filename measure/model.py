@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import spice
-from .benches import RAIL_SETTLED, RELEASE, SUPPLIES, supply_pushing, supply_tag
+from .benches import RAIL_SETTLED, RELEASE, SUPPLIES, average, supply_pushing, supply_tag
 from .sweeps import (LONGEST, PHASE_STEP, RIPPLE, RIPPLE_STOP, SCOUT_STOP, TARGET, period_guess, tag, transients,
                      worst_phase)
 from .waves import Cycles, MeasureError, column, crossings, figure, settled_start
@@ -61,17 +61,11 @@ def settled_cycles(table, vdd, earliest):
     return Cycles(time, out, vdd / 2, start, least=3)
 
 
-def rail_mean(table, cycles):
-    time, rail = table["time"], column(table, "xdut.vring")
-    inside = (time >= cycles.rises[0]) & (time <= cycles.rises[-1])
-    return float(np.trapezoid(rail[inside], time[inside]) / (time[inside][-1] - time[inside][0]))
-
-
 def output_delay(table, vdd, cycles):
     """Mean delay from P5 crossing half the rail to OUT's next crossing of half the supply in the same direction,
     rising and falling edges averaged."""
     time, p5, out = table["time"], column(table, "xdut.p5"), column(table, "out")
-    half = rail_mean(table, cycles) / 2
+    half = average(table, "xdut.vring", cycles.rises[0], cycles.rises[-1]) / 2
     delays = []
     for rising in (True, False):
         starts = crossings(time, p5, half, rising)
@@ -284,7 +278,7 @@ def bench():
     rails, delays, whole = {}, {}, None
     for (vc, supply), table in zip(free, transients(corner, "model_free", runs, NODES)):
         cycles = settled_cycles(table, supply, FREE_SETTLE)
-        rails[vc, supply] = rail_mean(table, cycles)
+        rails[vc, supply] = average(table, "xdut.vring", cycles.rises[0], cycles.rises[-1])
         if vc == LINE:
             delays[supply] = output_delay(table, supply, cycles)
         if vc == CHECK:
