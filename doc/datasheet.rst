@@ -186,7 +186,8 @@ signoff/pending lists what is not met:
 - P5 carries 9.42 fF of wiring in the top against 8.41 to 8.70 fF on the other ring nodes, 10% over their mean
   where the plan asks for 5%. The duty rows, which P5's edge sets, hold at every corner.
 
-Stretch goals of the project's own that miss are printed by the run and stand in the tables above: Kvco's largest
+The stretch goals that miss, each also a row of signoff/pending, are printed by the run and stand in the tables
+above: Kvco's largest
 over smallest slope is 22.0 at tt (goal 2), the follower moves VRING by 3.5 mV over the supply range (goal 3 mV),
 and on its own bench the shifter's delay step is 25.9 ps at slow (goal 12 ps) and its duty at 100 MHz is 59.8% at
 slow (goal 46 to 54%). The ring straight on VDD misses the specification's 2% in both baseline rows at slow, which

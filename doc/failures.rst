@@ -99,7 +99,9 @@ takes the ripple row to 1.77% at slow against the 2% limit (sign-off run). The r
 lift OUT while the pair's other side is only slowly released by the falling complement, and the driver's
 high-trip first stage adds its own supply dependence. A larger output stage, a larger pair with stronger loads,
 a balanced first stage, and a chain of three VRING inverters each helped by 4 ps or less, or broke the duty
-budget. The ripple row is the specification's limit, and the clock bench reports it at every corner.
+budget. The ripple row is the specification's limit, and the clock bench reports it at every corner. With the
+whole top drawn, the shifter's own configuration gives 25.9 ps at slow (the drawn shifter with the driver's
+schematic) and the ripple row 1.53% at slow (the top's sign-off run, commit 61d20b9).
 
 A time point written twice voids a sweep
 ----------------------------------------
@@ -117,6 +119,13 @@ sign-off run). With the follower's body on VSS, VRING drops by about 0.12 V, yet
 0.41 to 0.96% at slow, because the lvt pull-up keeps the ring's rail sensitivity low. With C_D returned to VDD,
 start-up stretches from 8.3 to 78.1 ns at slow, inside the 100 ns limit. Both stay planted as listed misses. A
 reference filter tied to VDD is caught by supply pushing at every corner (12.4 to 25.9%).
+
+Once the rail was drawn, every row ran on its layout and the three patches, which changed only the schematic,
+would only have broken LVS. They are now drawn in layout/safro_rail.tcl and spice/safro_rail.spice alike: the
+follower's p-well tap strapped to VSS, C_D's bottom plate split off and tied to VDD, R_F's outer end on the VDD
+line. The misses stand: supply pushing goes from 0.41 to 0.96% at slow, and start-up from 7.6 to 76.7 ns at
+slow (supply and startup benches with and without each patch on commit 42388b9), and the filter slip still fails
+supply pushing at every corner (12.40 to 25.98%, faults stage of the top's sign-off run, commit 61d20b9).
 
 Model interpolation misses at slow
 ----------------------------------

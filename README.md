@@ -106,8 +106,9 @@ rail slips (the follower's p-well tapped to VSS, C_D returned to VDD) move their
 and signoff/pending lists them as misses. The model's own planted slip, the rail term's sign flipped, fails the
 comparison of its pushing with the supply bench (tests/test_model.py).
 
-Still open, and listed in signoff/pending: those two fault misses. Beside them, P5 carries 10% more wiring than the
-other ring nodes in the drawn top (doc/failures.rst). The runs at the range crossings, the 30-sample mismatch runs
+Still open, and listed in signoff/pending: those two fault misses, P5's wiring in the drawn top (10% more than
+the other ring nodes, doc/failures.rst), and the stretch goals that miss (Kvco ratio, the follower's line figure,
+the shifter's delay step and duty at 100 MHz at slow, and the baseline's rows, which miss on purpose). The runs at the range crossings, the 30-sample mismatch runs
 at the band's edges and the model's long records are make targets outside CI, recorded in doc/crossings.rst and
 doc/model.rst.
 
