@@ -1,12 +1,11 @@
 * safro_shifter and safro_driver on a ring-shaped input
 .param vdd=1.8 vref=1.55
-.param vring=1.05
 .param freq_mhz=100
 .param period={1u/freq_mhz}
 .param vdd_step=0
 
-* P5 shape in fractions of the period
-.param rise_end=0.11 fall_start=0.475 fall_knee=0.59 fall_end=0.95
+* P5's shape and VRING, fitted from the drawn top at this corner and frequency
+.include shifter_p5.spice
 
 .include ../spice/safro_shifter.spice
 .include ../spice/safro_driver.spice
@@ -23,9 +22,7 @@ vring_source vring_source 0 {vring}
 rring vring_source vring 1
 
 * ring-shaped P5
-* A short rise, a quick drop to 0.6 of VRING, then the long starved tail. The fractions are set
-* per frequency below from the ring's own node at tt (about 60% high at VRING/2 near 100 MHz and
-* 53% near 250 MHz, but close to 50% at 0.7 of VRING).
+* A short rise, a quick drop to 0.6 of VRING, then the long starved tail, in fractions of the period.
 vinput p5_source 0 pwl(0 0 {rise_end*period} {vring} {fall_start*period} {vring}
 + {fall_knee*period} {0.6*vring} {fall_end*period} 0 {period} 0) r=0 td={0.1*period}
 rinput p5_source p5 1k
@@ -43,21 +40,6 @@ save p5 shifted out vdd vsupply#branch vring_source#branch
 
 foreach megahertz 100 250 200
   alterparam freq_mhz = $megahertz
-  if $megahertz = 100
-    alterparam fall_start = 0.475
-    alterparam fall_knee = 0.59
-    alterparam fall_end = 0.95
-  end
-  if $megahertz = 250
-    alterparam fall_start = 0.485
-    alterparam fall_knee = 0.557
-    alterparam fall_end = 0.755
-  end
-  if $megahertz = 200
-    alterparam fall_start = 0.48
-    alterparam fall_knee = 0.565
-    alterparam fall_end = 0.8
-  end
   if $megahertz = 200
     alterparam vdd_step = $step_volts
   end
@@ -142,33 +124,28 @@ foreach megahertz 100 250 200
         quit 1
       end
     end
-    let step_up = abs((out_after_rise - in_rise) * 1e12 - delay_up)
-    let step_down = abs((out_after_fall - in_fall) * 1e12 - delay_down)
-    let delay_step = step_up
-    if step_down > step_up
-      let delay_step = step_down
-    end
+    * OUT rises on P5's fall, and that edge times every period
+    let step_other = abs((out_after_rise - in_rise) * 1e12 - delay_up)
+    let step_timing = abs((out_after_fall - in_fall) * 1e12 - delay_down)
     let power_uw = power * 1e6
     let power_ring_uw = power_ring * 1e6
-    set step_up_200 = "$&step_up"
-    set step_down_200 = "$&step_down"
-    set step_200 = "$&delay_step"
+    set step_other_200 = "$&step_other"
+    set step_200 = "$&step_timing"
     set power_200 = "$&power_uw"
     set power_ring_200 = "$&power_ring_uw"
   end
 end
 
-echo "delay_up_100_ps = $up_100"
-echo "delay_down_100_ps = $down_100"
+echo "delay_timing_100_ps = $down_100"
+echo "delay_other_100_ps = $up_100"
 echo "duty_100_pct = $duty_100"
-echo "delay_up_250_ps = $up_250"
-echo "delay_down_250_ps = $down_250"
+echo "delay_timing_250_ps = $down_250"
+echo "delay_other_250_ps = $up_250"
 echo "duty_250_pct = $duty_250"
-echo "delay_up_200_ps = $up_200"
-echo "delay_down_200_ps = $down_200"
-echo "step_up_ps = $step_up_200"
-echo "step_down_ps = $step_down_200"
+echo "delay_timing_200_ps = $down_200"
+echo "delay_other_200_ps = $up_200"
 echo "delay_step_ps = $step_200"
+echo "step_other_ps = $step_other_200"
 echo "power_uw = $power_200"
 echo "power_vring_uw = $power_ring_200"
 

@@ -63,8 +63,12 @@ proc pin {name index layer x1 y1 x2 y2} {
 set y_p5 19.575
 set x_shifter 19.9
 set y_shifter [expr {$y_p5 - 3.0}]
-set x_driver [expr {$x_shifter + 8.4 + 1.5}]
-set y_driver [expr {$y_shifter + 4.43 - 3.3}]
+set shifter_width 9.0
+set x_driver [expr {$x_shifter + $shifter_width + 1.5}]
+set y_driver [expr {$y_shifter + 4.43 - 3.8}]
+# the driver's outline and its output track
+set driver_width 8.26
+set driver_height 10.5
 place safro_ring 0 0
 place safro_shifter $x_shifter $y_shifter
 place safro_driver $x_driver $y_driver
@@ -84,16 +88,16 @@ via1 $x_p5 $y_p5
 # shifter output to the driver
 set y_shifted [expr {$y_shifter + 4.43}]
 set x_turn [expr {$x_driver - 0.6}]
-rect metal2 [expr {$x_shifter + 8.1}] [expr {$y_shifted - 0.13}] [expr {$x_turn + 0.13}] [expr {$y_shifted + 0.13}]
+rect metal2 [expr {$x_shifter + $shifter_width - 0.3}] [expr {$y_shifted - 0.13}] [expr {$x_turn + 0.13}] [expr {$y_shifted + 0.13}]
 via1 $x_turn $y_shifted
 rect metal1 [expr {$x_turn - 0.13}] [expr {$y_shifted - 0.145}] [expr {$x_driver + 0.3}] [expr {$y_shifted + 0.145}]
-label_net shifted metal2 [expr {$x_shifter + 8.5}] [expr {$y_shifted - 0.13}] [expr {$x_shifter + 9.0}] [expr {$y_shifted + 0.13}]
+label_net shifted metal2 [expr {$x_shifter + $shifter_width + 0.1}] [expr {$y_shifted - 0.13}] [expr {$x_shifter + $shifter_width + 0.6}] [expr {$y_shifted + 0.13}]
 
 # OUT to the right edge, in met3 over the VDD drop
-set y_out [expr {$y_driver + 3.85}]
-set x_edge_right [expr {$x_driver + 6.21 + 3.0}]
-via2 [expr {$x_driver + 6.06}] $y_out
-rect metal3 [expr {$x_driver + 5.87}] [expr {$y_out - 0.17}] $x_edge_right [expr {$y_out + 0.17}]
+set y_out [expr {$y_driver + 4.9}]
+set x_edge_right [expr {$x_driver + $driver_width + 3.0}]
+via2 [expr {$x_driver + $driver_width - 0.15}] $y_out
+rect metal3 [expr {$x_driver + $driver_width - 0.34}] [expr {$y_out - 0.17}] $x_edge_right [expr {$y_out + 0.17}]
 
 # VC from the ring's left edge to the left edge
 set x_edge_left $x_rail
@@ -105,8 +109,8 @@ set x_vdd_drop [expr {$x_edge_right - 1.5}]
 set x_vdd [expr {$x_shifter + 7.0}]
 rect metal2 $x_vdd [expr {$y_shifter + 6.02}] [expr {$x_vdd + 0.8}] [expr {$y_vdd_bus + 0.8}]
 via1_row $x_vdd [expr {$x_vdd + 0.8}] [expr {$y_shifter + 6.26}]
-rect metal2 [expr {$x_driver + 4.0}] [expr {$y_driver + 7.92}] [expr {$x_driver + 4.8}] [expr {$y_vdd_bus + 0.8}]
-via1_row [expr {$x_driver + 4.0}] [expr {$x_driver + 4.8}] [expr {$y_driver + 8.16}]
+rect metal2 [expr {$x_driver + 4.0}] [expr {$y_driver + $driver_height - 0.48}] [expr {$x_driver + 4.8}] [expr {$y_vdd_bus + 0.8}]
+via1_row [expr {$x_driver + 4.0}] [expr {$x_driver + 4.8}] [expr {$y_driver + $driver_height - 0.24}]
 rect metal2 $x_vdd $y_vdd_bus $x_vdd_drop [expr {$y_vdd_bus + 0.8}]
 
 # VDD from the rail in met4 above its top edge, then up the right side in met2
@@ -165,8 +169,8 @@ foreach node {1 2 3 4 5} x {8.63 9.05 15.09 16.91 12.07} y {20.775 18.375 20.775
 # Each block but the rail sits on its own substrate, so a block whose ground strap is
 # missing is an open in LVS and not a short through the substrate.
 rect isosub 0.0 -2.3 19.7 40.0
-rect isosub [expr {$x_shifter - 0.2}] [expr {$y_shifter - 0.2}] [expr {$x_shifter + 8.6}] [expr {$y_shifter + 6.7}]
-rect isosub [expr {$x_driver - 0.2}] [expr {$y_driver - 0.2}] [expr {$x_driver + 6.41}] [expr {$y_driver + 8.6}]
+rect isosub [expr {$x_shifter - 0.2}] [expr {$y_shifter - 0.2}] [expr {$x_shifter + $shifter_width + 0.2}] [expr {$y_shifter + 6.7}]
+rect isosub [expr {$x_driver - 0.2}] [expr {$y_driver - 0.2}] [expr {$x_driver + $driver_width + 0.2}] [expr {$y_driver + $driver_height + 0.2}]
 
 # ports in the subcircuit's order
 pin VDD 1 metal2 [expr {$x_vdd_drop - 1.0}] $y_vdd_bus $x_vdd_drop [expr {$y_vdd_bus + 0.8}]

@@ -1,4 +1,4 @@
-# safro_driver: two inverters in one row, IN on the left, OUT on the right
+# safro_driver: three inverters in one row, IN on the left, OUT on the right
 
 load safro_driver
 
@@ -59,47 +59,58 @@ proc inverter {index x nwidth pwidth} {
 }
 
 # row plan
-# A device's well reaches 1.055 um from its centre.
+# A device's well reaches 1.055 um from its centre. The gap between the rows holds three
+# metal2 tracks: MID1, MID2 and OUT.
 set pitch 2.05
-set first 1.055
-set second [expr {$first + $pitch}]
-set third [expr {$second + $pitch}]
-set width [expr {$third + 1.055}]
+set columns {}
+for {set column 0} {$column < 4} {incr column} {
+    lappend columns [expr {1.055 + $column * $pitch}]
+}
+lassign $columns first second third fourth
+set width [expr {$fourth + 1.055}]
 set rail_low 0.365
-set gap 0.6
-set rail_high [expr {$rail_low + 2 * [nhalf 1.5] + $gap + 2 * [phalf 3]}]
+set gap 1.2
+set rail_high [expr {$rail_low + 2 * [nhalf 2] + $gap + 2 * [phalf 4]}]
 set top [expr {$rail_high + 0.365}]
 
 # devices
-# The output stage is two 3/0.15 pfets and two 1.5/0.15 nfets in parallel, so every
+# The output stage is two 4/0.15 pfets and two 2/0.15 nfets in parallel, so every
 # device keeps one gate contact and LVS merges each pair into the schematic's single device.
-inverter 1 $first 1 1
-inverter 2a $second 1.5 3
-inverter 2b $third 1.5 3
+inverter 1 $first 1 3
+inverter 2 $second 2 3
+inverter 3a $third 2 4
+inverter 3b $fourth 2 4
 
 # one n-well under the pfets
-rect nwell 0 [expr {$rail_high - 2 * [phalf 1] - 0.265}] $width [expr {$rail_high + 0.265}]
-rect nwell [expr {$second - 1.055}] [expr {$rail_high - 2 * [phalf 3] - 0.265}] $width [expr {$rail_high + 0.265}]
+rect nwell 0 [expr {$rail_high - 2 * [phalf 4] - 0.265}] $width [expr {$rail_high + 0.265}]
 
 # rails
 rect metal1 0 0 $width [expr {$rail_low + 0.115}]
 rect metal1 0 [expr {$rail_high - 0.115}] $width $top
 
 # input
-set signal [expr {$rail_low + 2 * [nhalf 1.5] + 0.175}]
+set signal [expr {$rail_low + 2 * [nhalf 2] + 0.175}]
 rect metal1 0 [expr {$signal - 0.145}] [expr {$first - 0.145}] [expr {$signal + 0.145}]
 
-# MID from the first drain to both output gates
+# MID1 from the first drain to the second gate
 via [expr {$first + 0.445}] $signal
 via $second $signal
-via $third $signal
-rect metal2 [expr {$first + 0.285}] [expr {$signal - 0.16}] [expr {$third + 0.16}] [expr {$signal + 0.16}]
+rect metal2 [expr {$first + 0.285}] [expr {$signal - 0.16}] [expr {$second + 0.16}] [expr {$signal + 0.16}]
+
+# MID2 from the second drain to both output gates
+set middle [expr {$signal + 0.55}]
+via [expr {$second + 0.445}] $middle
+via $third $middle
+via $fourth $middle
+rect metal2 [expr {$second + 0.285}] [expr {$middle - 0.16}] [expr {$fourth + 0.16}] [expr {$middle + 0.16}]
 
 # output drains to the right edge
-set output [expr {$signal + 0.55}]
-via [expr {$second + 0.445}] $output
+set output [expr {$middle + 0.55}]
 via [expr {$third + 0.445}] $output
-rect metal2 [expr {$second + 0.285}] [expr {$output - 0.16}] $width [expr {$output + 0.16}]
+via [expr {$fourth + 0.445}] $output
+rect metal2 [expr {$third + 0.285}] [expr {$output - 0.16}] $width [expr {$output + 0.16}]
+
+puts "driver: width $width height $top input $signal output $output"
 
 # ports in the subcircuit's order
 pin VDD 1 metal1 0 [expr {$rail_high - 0.115}] $width $top

@@ -190,7 +190,7 @@ proc copy {stage xs} {
     global copyup y_pbot y_copyup y_copydown y_copypair y_copypairb
     set x_in [expr {$xs + 0.65}]
     device xcopyup$stage pfet_01v8_lvt $xs $y_copyup 0 w 2 {*}$copyup
-    device xcopydown$stage nfet_01v8 [expr {$xs - 0.345}] $y_copydown 0 w 0.42 l 0.4 nf 1 topc 0 botc 1 viadrn 0
+    device xcopydown$stage nfet_01v8_lvt [expr {$xs - 0.345}] $y_copydown 0 w 0.42 l 0.4 nf 1 topc 0 botc 1 viadrn 0
     device xcopypair$stage nfet_01v8_lvt $xs $y_copypair 0 w 2 l 0.15 nf 1 topc 0 botc 1 viasrc 0 viadrn 0
     device xcopypairb$stage nfet_01v8_lvt $xs $y_copypairb 0 w 2 l 0.15 nf 1 topc 0 botc 1 viasrc 0 viadrn 0
 

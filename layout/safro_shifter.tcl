@@ -38,16 +38,19 @@ proc pin {name index layer x1 y1 x2 y2} {
 # of device size or generator option.
 set x_complement 1.6
 set x_left 5.5
-set x_right [expr {$x_left + 1.75}]
+# The right pair's guard rings stand 0.6 um clear of the left pair's, because XNO is shorter
+# than XNA and rings of two heights can't share a side.
+set x_right [expr {$x_left + 2.35}]
 set x_middle [expr {($x_left + $x_right) / 2.0}]
 set width [expr {$x_right + 1.15}]
 set height 6.5
 
 # nfets, bottom guard on the VSS rail
 set nfet {topc 1 botc 0 viagb 100}
-place xni sky130_fd_pr__nfet_01v8 $x_complement 1.08 w 0.42 l 0.4 nf 1 {*}$nfet
+place xni sky130_fd_pr__nfet_01v8_lvt $x_complement 1.08 w 0.42 l 0.4 nf 1 {*}$nfet
 place xna sky130_fd_pr__nfet_01v8_lvt $x_left 1.87 w 2 l 0.15 nf 1 {*}$nfet
-place xno sky130_fd_pr__nfet_01v8_lvt $x_right 1.87 w 2 l 0.15 nf 1 {*}$nfet
+# XNO is 0.5 um narrower than XNA and sits 0.25 um higher, so the two gate pads stay level
+place xno sky130_fd_pr__nfet_01v8_lvt $x_right 2.12 w 1.5 l 0.15 nf 1 {*}$nfet
 
 # pfets, top guard on the VRING and VDD rails
 set pfet {topc 0 botc 1 viagt 100}
@@ -56,6 +59,7 @@ set y_load [expr {$height - 1.12}]
 place xpi sky130_fd_pr__pfet_01v8_lvt $x_complement $y_pullup w 2 l 0.35 nf 2 {*}$pfet
 place xpa sky130_fd_pr__pfet_01v8 $x_left $y_load w 0.45 l 0.15 nf 1 {*}$pfet
 place xpo sky130_fd_pr__pfet_01v8 $x_right $y_load w 0.45 l 0.15 nf 1 {*}$pfet
+rect nwell [expr {$x_left - 0.5}] [expr {$y_load - 1.2}] [expr {$x_right + 0.5}] [expr {$y_load + 1.2}]
 
 # rails
 set top [expr {$height - 0.48}]
@@ -63,10 +67,12 @@ rect metal1 0 0 $width 0.48
 rect metal1 0 $top [expr {$x_complement + 1.5}] $height
 rect metal1 [expr {$x_left - 1.1}] $top $width $height
 
-# sources to the rails
-foreach x [list [expr {$x_complement - 0.345}] [expr {$x_left - 0.22}] [expr {$x_right + 0.22}]] {
+# sources to the rails, and XNO's raised guard ring down to VSS
+foreach x [list [expr {$x_complement - 0.345}] [expr {$x_left - 0.22}]] {
     rect metal1 [expr {$x - 0.115}] 0.3 [expr {$x + 0.115}] 0.8
 }
+rect metal1 [expr {$x_right + 0.105}] 0.3 [expr {$x_right + 0.335}] 1.3
+rect metal1 [expr {$x_right - 0.875}] 0.3 [expr {$x_right + 0.875}] 0.9
 set sources [list [expr {$x_complement - 0.64}] [expr {$x_complement + 0.64}] \
     [expr {$x_left - 0.22}] [expr {$x_right + 0.22}]]
 foreach x $sources {

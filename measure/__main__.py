@@ -23,6 +23,7 @@ COMMANDS = {
     "clock": lambda: sweeps.clock(),
     "noise": lambda: sweeps.noise(),
     "edges": lambda: sweeps.edges(),
+    "shape": lambda: sweeps.shape(),
     "baseline": lambda: baseline.baseline(),
     "model": lambda: model.bench(),
 }

@@ -62,22 +62,19 @@ def settled_cycles(table, vdd, earliest):
 
 
 def output_delay(table, vdd, cycles):
-    """Mean delay from P5 crossing half the rail to OUT's next crossing of half the supply in the same direction,
-    rising and falling edges averaged."""
+    """Mean delay from P5's fall through half the rail to OUT's next rise through half the supply. That edge
+    times every period; OUT's fall, from P5's rise, sets only the duty."""
     time, p5, out = table["time"], column(table, "xdut.p5"), column(table, "out")
     half = average(table, "xdut.vring", cycles.rises[0], cycles.rises[-1]) / 2
-    delays = []
-    for rising in (True, False):
-        starts = crossings(time, p5, half, rising)
-        starts = starts[(starts >= cycles.rises[0]) & (starts <= cycles.rises[-1])]
-        ends = crossings(time, out, vdd / 2, rising)
-        found = [ends[ends > start][0] - start for start in starts if np.any(ends > start)]
-        if len(found) < 3:
-            raise MeasureError(f"fewer than three {'rising' if rising else 'falling'} P5 edges with an OUT edge after them")
-        if max(found) > cycles.period / 2:
-            raise MeasureError(f"OUT follows P5 by more than half a period ({max(found) * 1e12:.4g} ps)")
-        delays.append(float(np.mean(found)))
-    return float(np.mean(delays))
+    starts = crossings(time, p5, half, False)
+    starts = starts[(starts >= cycles.rises[0]) & (starts <= cycles.rises[-1])]
+    ends = crossings(time, out, vdd / 2, True)
+    found = [ends[ends > start][0] - start for start in starts if np.any(ends > start)]
+    if len(found) < 3:
+        raise MeasureError("fewer than three falling P5 edges with a rising OUT edge after them")
+    if max(found) > cycles.period / 2:
+        raise MeasureError(f"OUT rises more than half a period after P5 falls ({max(found) * 1e12:.4g} ps)")
+    return float(np.mean(found))
 
 
 # fit

@@ -162,6 +162,53 @@ def edges():
     return lines
 
 
+# P5's shape for the shifter bench: the drawn top trimmed near each frequency of that bench, with their starts
+SHAPE_STARTS = {100e6: (0.8, 0.9), 250e6: (1.0, 1.1), 200e6: (0.9, 1.0)}
+
+
+def p5_shape(time, p5, rail, period):
+    """The shifter bench's piecewise-linear P5 from one whole ring period of the drawn top: the rise from 0 to
+    the rail, the quick drop to 0.6 of the rail and the starved tail to 0, as fractions of the period from the
+    rise's start. Each segment is the straight line through two crossings of it."""
+    up10, up90 = crossings(time, p5, 0.1 * rail, True), crossings(time, p5, 0.9 * rail, True)
+    if len(up10) < 2:
+        raise MeasureError("P5 has fewer than two rising edges")
+    begin = up10[-2]
+    end = up10[-1]
+
+    def first(levels, rising):
+        found = crossings(time, p5, levels * rail, rising)
+        found = found[(found > begin) & (found < end)]
+        if len(found) != 1:
+            raise MeasureError(f"{len(found)} crossings of P5 at {levels:.1f} of the rail in its last whole period")
+        return float(found[0])
+
+    rise10, rise90 = begin, first(0.9, True)
+    fall90, fall60, fall10 = first(0.9, False), first(0.6, False), first(0.1, False)
+    rise = (rise90 - rise10) / 0.8
+    start = rise10 - 0.1 * rise
+    drop = (fall60 - fall90) / 0.3
+    tail = (fall10 - fall60) / 0.5
+    points = {"rise_end": start + rise, "fall_start": fall90 - 0.1 * drop, "fall_knee": fall60,
+              "fall_end": fall60 + 0.6 * tail}
+    return {name: (point - start) / period for name, point in points.items()}
+
+
+def shape():
+    corner = spice.Corner()
+    lines = []
+    for target, starts in SHAPE_STARTS.items():
+        _, table = trim(corner, target, starts, EDGE_TOLERANCE, prefix=f"shape{target / 1e6:g}")
+        whole, _, _ = steady(table, corner.vdd)
+        inside = table["time"] >= whole.rises[0]
+        time, p5 = table["time"][inside], column(table, "xdut.p5")[inside]
+        rail = float(column(table, "xdut.vring")[inside].mean())
+        name = f"{target / 1e6:g}"
+        lines += [figure(f"f_{name}_mhz", whole.frequency / 1e6), figure(f"vring_{name}_v", rail)]
+        lines += [figure(f"{key}_{name}", value) for key, value in p5_shape(time, p5, rail, whole.period).items()]
+    return lines
+
+
 RIPPLE = 50e-3
 PHASE_STEP = 0.25e-9
 RIPPLE_STOP = 260e-9
@@ -175,6 +222,19 @@ def worst_phase(deviations, phases):
     return float(deviations[worst]), float(phases[worst])
 
 
+def edge_spread(time, value, level, start, rising=True):
+    """Peak-to-peak deviation of the intervals between one direction of crossings of level after start."""
+    edges = crossings(time, value, level, rising)
+    intervals = np.diff(edges[edges >= start])
+    if len(intervals) < 2:
+        raise MeasureError(f"fewer than two whole intervals after {start * 1e9:.4g} ns")
+    return float(np.ptp(intervals))
+
+
+# The ripple runs are shared over this many ngspice processes.
+RIPPLE_PROCESSES = 2
+
+
 def clock():
     corner = spice.Corner()
     vc, table = trim(corner)
@@ -184,16 +244,22 @@ def clock():
              figure("power_mw", supply_power(table, corner.vdd, whole) * 1e3),
              figure("vring_pp_mv", np.ptp(rail) * 1e3)]
 
+    # OUT's period from its rising edges, its falling edges alone, and the ring's last node at half its rail
     phases = [step * PHASE_STEP for step in range(round(1 / TARGET / PHASE_STEP))]
     runs = [(f"ripple_{step}.txt", {"vc": vc, "ripple": RIPPLE, "phase": phase}, RIPPLE_STOP, 5e-12)
             for step, phase in enumerate(phases)]
-    deviations, rippled = [], []
-    for table in transients(corner, "ripple", runs, NODES):
+    deviations, falls, nodes, rippled = [], [], [], []
+    for table in transients(corner, "ripple", runs, NODES, processes=RIPPLE_PROCESSES):
         cycles, _, _ = steady(table, corner.vdd)
+        time, start = table["time"], cycles.rises[0]
+        ring = column(table, "xdut.vring")[time >= start]
         deviations.append((cycles.periods.max() - cycles.periods.min()) / whole.period)
-        rippled.append(np.ptp(column(table, "xdut.vring")[table["time"] >= cycles.rises[0]]))
+        falls.append(edge_spread(time, column(table, "out"), corner.vdd / 2, start, rising=False) / whole.period)
+        nodes.append(edge_spread(time, column(table, "xdut.p5"), ring.mean() / 2, start) / whole.period)
+        rippled.append(np.ptp(ring))
     deviation, phase = worst_phase(deviations, phases)
     return lines + [figure("period_dev_pct", deviation * 100), figure("worst_phase_ns", phase * 1e9),
+                    figure("out_fall_dev_pct", max(falls) * 100), figure("ring_dev_pct", max(nodes) * 100),
                     figure("vring_ripple_pp_mv", max(rippled) * 1e3)]
 
 

@@ -2,7 +2,7 @@
 //
 // The ring toggles every half period of f(vc, vdd) = f_ring(vc) (1 + k_rail (VRING(vc, vdd) - VRING0)), where
 // f_ring is the ring's frequency on a rail held at the tt rail VRING0 and VRING is the follower's rail under the
-// ring's own load. Each ring toggle reaches OUT after the shifter and driver's delay t_out(vdd), which is what
+// ring's own load. Each ring toggle reaches OUT, inverted, after the shifter and driver's delay t_out(vdd), which is what
 // moves an edge under supply ripple. The fitted numbers are set by safro_vco_params.svh, which the model bench
 // writes into its run folder at each corner.
 
@@ -84,8 +84,9 @@ module safro_vco (
     end
   end
 
-  // shifter and driver
+  // Shifter and driver invert, and OUT's rise, which times every period, follows the ring's fall t_out later.
+  // Its fall is given the same delay, because it sets only the duty.
   always @(ring)
-    out <= #(t_out(vdd) * 1s) ring;
+    out <= #(t_out(vdd) * 1s) ~ring;
 
 endmodule

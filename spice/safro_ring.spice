@@ -34,12 +34,13 @@ XBYPASS STARVED NEXT VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=
 * complement inverter pull-up
 XCOPYUP COPY IN VRING VRING sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * complement inverter pull-down
-XCOPYDOWN COPY IN VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XCOPYDOWN COPY IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * input pair
 * In the shifter both drains go to VDD-swing nodes. Here they are tied to VSS, which keeps the gate
 * load and leaves out only the small drain overlap.
 * gate on the complement
+* Left at XNA's 2 um where the shifter's XNO is 1.5 um. It loads only COPY, not the ring node.
 XCOPYPAIRB VSS COPY VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * gate on IN
 XCOPYPAIR VSS IN VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -149,11 +149,12 @@ def test_icarus_carries_the_rail_term(compiled):
 def test_a_supply_step_moves_one_edge_by_the_delay_step(compiled):
     # Each ripple step moves the next edge by t_out0 k_out dv. The period across the falling step lengthens by that
     # much and the one across the rising step shortens by it, while the ring itself runs slightly faster on the
-    # high half of the ripple.
+    # high half of the ripple. OUT rises on the ring's fall, and a phase of 3.5 ns keeps both ring halves of each
+    # period across a step on one side of it.
     fit = fitted()
     vc = model.trim(fit, VDD)
     rises = model.simulate(compiled, model.RIPPLE_STOP, vc=vc, vdd=VDD, ripple=model.RIPPLE,
-                           ripple_frequency=model.RIPPLE_FREQUENCY, phase=1e-9)
+                           ripple_frequency=model.RIPPLE_FREQUENCY, phase=3.5e-9)
     high, low = VDD + model.RIPPLE / 2, VDD - model.RIPPLE / 2
     step = fit.t_out(low) - fit.t_out(high)
     fast, slow = 1 / fit.frequency(vc, high), 1 / fit.frequency(vc, low)
@@ -190,14 +191,14 @@ def wave(time, period, delay, low, high, edge=50e-12):
 
 
 def delayed_output(delay, period=5e-9):
-    """A table of P5 and of OUT delay after it, and OUT's cycles."""
+    """A table of P5 and of OUT, inverted, delay after it, and OUT's cycles."""
     time = np.arange(0, 100e-9, 2e-12)
-    table = {"time": time, "v(out)": wave(time, period, delay, 0, VDD), "v(xdut.vring)": np.full_like(time, 1.0),
+    table = {"time": time, "v(out)": wave(time, period, delay, VDD, 0), "v(xdut.vring)": np.full_like(time, 1.0),
              "v(xdut.p5)": wave(time, period, 0.0, 0, 1.0)}
     return table, model.Cycles(time, table["v(out)"], VDD / 2, 30e-9)
 
 
-def test_the_output_delay_averages_rise_and_fall():
+def test_the_output_delay_runs_from_the_fall_of_p5_to_the_rise_of_out():
     table, cycles = delayed_output(0.6e-9)
     assert model.output_delay(table, VDD, cycles) == pytest.approx(0.6e-9, abs=2e-12)
 
