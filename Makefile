@@ -9,7 +9,7 @@ CORNER ?= tt
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCKS := $(basename $(notdir $(wildcard layout/*.tcl)))
 
-.PHONY: setup osc bench test unit signoff layout pictures crossings mismatch lock clean
+.PHONY: setup osc bench test unit signoff layout pictures crossings mismatch shape lock clean
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -74,6 +74,15 @@ crossings: setup layout
 	mkdir -p build
 	signoff sim sweeps/crossings.toml rail stage shifter driver osc startup --corner $(CROSSINGS) --samples 0 \
 		--out build/crossings | tee build/crossings.log
+
+# The shifter bench's P5, benches/shifter_p5.spice, refitted from the drawn top at the signed corners and
+# the crossings. Run it again after any change to the ring, the shifter or the top's wiring.
+SHAPE_RUN ?= make shape on the working tree
+shape: setup layout
+	mkdir -p build
+	signoff sim sweeps/crossings.toml shape --corner tt,$(CROSSINGS),fast --samples 0 --out build/shape | tee build/shape.log
+	$(PYTHON) -m measure.p5_deck build/shape.log "$(SHAPE_RUN)" > build/shifter_p5.spice
+	mv build/shifter_p5.spice benches/shifter_p5.spice
 
 mismatch: setup layout
 	mkdir -p build

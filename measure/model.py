@@ -10,7 +10,7 @@ import numpy as np
 
 from . import spice
 from .benches import RAIL_SETTLED, RELEASE, SUPPLIES, average, supply_pushing, supply_tag
-from .sweeps import (LONGEST, PHASE_STEP, RIPPLE, RIPPLE_STOP, SCOUT_STOP, TARGET, period_guess, tag, transients,
+from .sweeps import (HOLD, LONGEST, PHASE_STEP, RIPPLE, RIPPLE_STOP, SCOUT_STOP, TARGET, period_guess, tag, transients,
                      worst_phase)
 from .waves import Cycles, MeasureError, column, crossings, figure, settled_start
 
@@ -34,7 +34,6 @@ LINE = 1.0
 PRINTED = tuple(round(0.4 + 0.1 * step, 1) for step in range(11))
 
 NODES = ["out", "xdut.vring", "xdut.p5"]
-HOLD = ["Vhold hold 0 {hold}", "Rhold hold xdut.vring 1"]
 
 # A held rail needs only the ring's own start, a free one settles first. Each run holds PERIODS periods after that.
 HELD_SETTLE = RELEASE

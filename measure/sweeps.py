@@ -263,6 +263,11 @@ def clock():
                     figure("vring_ripple_pp_mv", max(rippled) * 1e3)]
 
 
+# VRING held through 1 ohm at a level of the command's choosing
+HOLD = ["Vhold hold 0 {hold}", "Rhold hold xdut.vring 1"]
+# Vc of the two held runs on either side of the trim
+CHARGE_STEPS = (-0.02, 0.02)
+
 # ring-oscillator phase noise from a stage's noise current, after Hajimiri and Lee's impulse sensitivity function
 STAGES = 5
 ETA = 0.75
@@ -284,14 +289,20 @@ def noise():
     vc, table = trim(corner)
     whole, _, _ = steady(table, corner.vdd)
 
-    # The ring's own charge per period, from the current between rail and ring. The drawn top is flat and has
-    # no such branch, so this run takes the rail and ring as schematics and leaves out the ring's wiring.
-    spice.run(corner, "charge", spice.bench_deck(corner, "noise_charge.sp", {"vc": vc}, cells="schematic"),
-              ["charge.txt"])
-    charged = read_table(corner.folder / "charge.txt")
-    charged["xdut.vring"] = column(charged, "vring")
-    cycles, _, _ = steady(charged, corner.vdd)
-    charge = average(charged, "i(vmeter)", cycles.rises[0], cycles.rises[-1]) * cycles.period / STAGES
+    # The ring's charge per period, on the drawn top with VRING held through a meter as the model bench holds
+    # it. The follower and the bleed then draw a fixed current, so the meter's current rises with frequency by
+    # the charge that the ring's nodes take each period, wiring included.
+    rail = average(table, "xdut.vring", whole.rises[0], whole.rises[-1])
+    runs = [(f"charge_{index}.txt", {"vc": vc + step, "hold": rail}, TRIM_STOP, 5e-12)
+            for index, step in enumerate(CHARGE_STEPS)]
+    points = []
+    for held in transients(corner, "charge", runs, ["out", "xdut.vring", "i(vhold)"], HOLD, processes=2):
+        cycles, _, _ = steady(held, corner.vdd)
+        points.append((cycles.frequency, -average(held, "i(vhold)", cycles.rises[0], cycles.rises[-1])))
+    (low, drawn_low), (high, drawn_high) = points
+    if not high > low:
+        raise MeasureError(f"the charge runs do not differ in frequency: {low / 1e6:.4g} and {high / 1e6:.4g} MHz")
+    charge = (drawn_high - drawn_low) / (high - low) / STAGES
 
     # one stage at its switching point, on the schematic: a drawn ring is flat and has no stage of its own.
     # The falling and the rising edge each take about half the period, so their densities are averaged.

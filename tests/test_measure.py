@@ -283,7 +283,7 @@ class FakeCorner:
 @pytest.mark.parametrize("cells", ["signed", "schematic"])
 def test_bench_deck_sets_params_and_swaps_the_cells(tmp_path, cells):
     from measure import spice
-    text = spice.bench_deck(FakeCorner(tmp_path), "noise_charge.sp", {"vc": 0.8767}, cells=cells)
+    text = spice.bench_deck(FakeCorner(tmp_path), "noise_stage.sp", {"vc": 0.8767}, cells=cells)
     assert ".param vdd=1.8 vref=1.55 vc=0.8767" in text
     rail = f".include {spice.ROOT / 'spice' / 'safro_rail.spice'}"
     ring = f".include {spice.ROOT / 'spice' / 'safro_ring.spice'}"
