@@ -243,3 +243,39 @@ Every one of the 180 figures lies within the specification's 42 to 58%, so no sa
 margin is thin at slow, where one sample reaches 57.3% at 100 MHz and another 43.7% at 250 MHz. The spread at
 100 MHz is about 2.7 times the one at 250 MHz, as expected where the ring's falling edge is slowest, and the
 trimmed Vc moves by only about 10 mV between samples.
+
+Mismatch after the flip of OUT's timing edge
+--------------------------------------------
+
+OUT now rises on the shifter's nMOS-driven fall, the complement's pull-down is nfet_01v8_lvt in the shifter and
+in the ring's four copies, and the driver is three stages (doc/failures.rst). ``make mismatch`` ran again on
+commit 6604feb, this time on the whole drawn top, extracted, with 30 samples at each of tt, slow and fast.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - duty at 100 MHz, least to greatest (%)
+     - mean and sigma (%)
+     - duty at 250 MHz, least to greatest (%)
+     - mean and sigma (%)
+   * - tt
+     - 43.36 to 52.67
+     - 47.63, 2.31
+     - 48.97 to 52.61
+     - 50.79, 0.94
+   * - slow
+     - 43.30 to 52.39
+     - 47.25, 2.42
+     - 50.19 to 54.07
+     - 52.32, 1.07
+   * - fast
+     - 43.42 to 52.81
+     - 48.04, 2.31
+     - 49.68 to 54.06
+     - 51.98, 1.19
+
+All 180 figures lie within the specification's 42 to 58%. The least margin is now at the bottom of the band, on
+the low side, 1.30% at slow, because the nominal duty there sits at 47.5 to 48.3% rather than at the plan's 50%
+(the stretch row duty_budget_100, open in signoff/pending). At 250 MHz the highest sample is 54.07%, 3.9% from
+the limit. The spread at 100 MHz is a little narrower than before the flip (sigma 2.3 to 2.4% against 2.7%).

@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before any circuit was drawn, a second reading of the plan and the specification added
 two cases, and a second round (findings 11 to 15) read the revised plan after the first cut. The stage change
-that closed the swing was reviewed once more before it was adopted (rows C to E). This table keeps each finding
+that closed the swing was reviewed once more before it was adopted (rows C to E), and a third round (findings 16
+to 20 and row I) read the plan after the whole oscillator was drawn. This table keeps each finding
 with the case that fails, what we changed, and the bench or run that shows it now. Each figure names its run and
 says whether it comes from the schematic or from extracted blocks. "Sign-off run" means the CI run (``bash .ci/run``, which runs
 ``make test``) of commit 611fbd9 on a clean clone, in which ``signoff run signoff/safro.toml`` simulates the ring, shifter and
@@ -219,8 +220,58 @@ datasheet gives every row from the latter.
      - The noise bench wrote its netlists as strings inside Python, where a reader can't run or check them as
        decks.
      - Minor
-     - The charge run and the stage at its switching point are plain decks (benches/noise_charge.sp and
-       benches/noise_stage.sp). The command only trims them (the corner's models, the signed-off cells, the
-       trimmed Vc) and reads what they write. The stage deck keeps the ring's schematic, because the drawn ring
-       is flat and has no stage subcircuit, and the charge deck runs the cells as signed off.
+     - The stage at its switching point is a plain deck (benches/noise_stage.sp). The command only trims it (the
+       corner's models, the signed-off cells, the trimmed Vc) and reads what it writes. It keeps the ring's
+       schematic, because the drawn ring is flat and has no stage subcircuit. The node charge now comes from two
+       held runs of the drawn top (row I), which the command writes as the model bench writes its held runs.
      - noise at tt; tests/test_measure.py (the trim of a deck, and a missing parameter that fails).
+   * - 16
+     - Kvco 2:1 at tt costs the band at the corners with today's ring: with a period of a/I + b, even a linear
+       current gives a ratio of about 2.25 with b near 1.24 ns.
+     - Serious
+     - Not yet changed. The tuning-curve issue measures b at every corner and adopts a change only after an
+       extracted tune run keeps 275 MHz at slow and 90 MHz at fast.
+     - The tuning-curve issue (tune at every corner with b, Kvco at 0.9 V and the ratio); kvco_linearity stays in
+       signoff/pending.
+   * - 17
+     - The starving device leaves saturation above about 0.7 V, and the pull-down with its gate at VRING sets a
+       ceiling on the stage's current.
+     - Serious
+     - Not yet changed; the tuning-curve issue raises the ceiling before it moves the knee.
+     - The tuning-curve issue (tune at slow, f at Vc = 1.4 V, and the stage bench).
+   * - 18
+     - A V-to-I converter breaks the specification's four blocks and has no room on VRING.
+     - Serious
+     - The converter is dropped from the plan, and Vc stays on the starving gates.
+     - The tuning-curve issue; supply and clock at every corner.
+   * - 19
+     - The duty budget left too little for mismatch at the band's bottom (σ about 2.7% at 100 MHz).
+     - Serious
+     - The duty rows under mismatch run their 10 samples at tt, slow and fast, as the locked limits now say. The
+       flip of OUT's timing edge first raised duty at 250 MHz to 60.6% at slow; the complement's pull-down became
+       nfet_01v8_lvt in the shifter and in the ring's four copies, and the driver was re-skewed
+       (doc/failures.rst). Nominal duty is 47.5 to 48.4% at 100 MHz and 50.9 to 52.3% at 250 MHz over the three
+       corners, so the 100 MHz budget of 50 ± 1% misses by up to 2.5% after three recorded attempts and stays
+       open as the stretch row duty_budget_100. The long mismatch run was repeated on the drawn top
+       (doc/crossings.rst).
+     - duty_low_mismatch and duty_high_mismatch with 10 samples at each corner; edges (duty_budget_100,
+       duty_budget_250); make mismatch.
+   * - 20
+     - The flip breaks the model bench, which paired each P5 edge with OUT's next edge in the same direction.
+     - Serious
+     - t_out is the delay from P5's fall to OUT's rise alone (measure/model.py), and the model inverts the
+       ring on its way to OUT. The shifter bench's delay step reports the same edge.
+     - The model bench (model_agreement), ``make model-check`` with the planted k_rail fault, and
+       tests/test_model.py.
+   * - I
+     - Minor findings of the third round: the budgets against today's figures; the shifter bench's P5 and its
+       step budget of 7 ps; the driver as a chain of three; a light load on the shifter's output; OUT's
+       falling-edge deviation printed; the pfet_01v8_lvt pull-up stated as a departure from the specification.
+     - Minor
+     - ``make shape`` fits the shifter bench's P5 from the drawn top at the three corners and the crossings
+       (benches/shifter_p5.spice, generated by measure/p5_deck.py), and shifter_delay_step now reports the timing
+       edge against 7 ps. The driver is three stages, and the shifter's output drives the first stage's 4 um of
+       gate. The clock bench prints the ring node's period deviation and OUT's falling-edge deviation at every
+       corner. The README and the datasheet state the lvt pull-up, why and what it costs. The noise estimate's
+       node charge comes from the drawn top with VRING held through a meter.
+     - shifter and clock at every corner; noise at tt; the README and the datasheet.

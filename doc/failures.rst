@@ -101,7 +101,50 @@ high-trip first stage adds its own supply dependence. A larger output stage, a l
 a balanced first stage, and a chain of three VRING inverters each helped by 4 ps or less, or broke the duty
 budget. The ripple row is the specification's limit, and the clock bench reports it at every corner. With the
 whole top drawn, the shifter's own configuration gives 25.9 ps at slow (the drawn shifter with the driver's
-schematic) and the ripple row 1.53% at slow (the top's sign-off run, commit 61d20b9).
+schematic) and the ripple row 1.53% at slow (the top's sign-off run, commit 61d20b9). That entry is closed by the next one.
+
+OUT's period timed by the shifter's pMOS edge
+---------------------------------------------
+
+Under the specification's ripple the ring node's period moved 0.12% at slow, yet OUT's moved 1.53% (top's
+sign-off run, commit 61d20b9), because every OUT period began when the shifter's weak cross-coupled pfet lifted
+its output against the supply. Three attempts, each on the extracted top:
+
+Attempt 1, a three-stage driver (XP1 1.5, XN1 0.5, XP2 1.5, XN2 2, XP3 6, XN3 2), so that OUT rises on the
+shifter's nMOS-driven fall. The ripple figure at slow fell to 0.61%, with the ring node at 0.15% and OUT's
+falling edge at 1.92% (clock at slow, ``signoff sim`` on the working tree over commit d181a94). It broke duty:
+OUT's fall now carried the slow edge, and across the band at slow duty ran from 50.3 to 60.6%, over the
+specification's 58% (tune at tt, slow and fast, same tree). The complement's pull-down, a standard nfet with its
+gate at VRING, barely conducts at ss and 0 C, so INB fell 0.7 ns after P5 rose and XNO held the shifter's output
+low all that time. A fixed delay on one edge weighs 2.5 times more at 250 MHz than at 100 MHz.
+
+Attempt 2, the complement's pull-down as nfet_01v8_lvt 0.42/0.4 (the shifter and the ring's four copies) and a
+less skewed driver (XN1 1, XP2 3, XN3 4). Duty at the band's edges came to 47.2 to 52.3%, but the ripple figure at
+slow rose to 0.70% (steering runs of the edges and clock commands on the extracted top with the device sizes
+edited in its netlist, not kept). A wider XNO made it worse (0.72%). The shifter's fall slows as the supply rises
+(its swing grows and XPO fights harder) while the driver's stages speed up, so the two partly cancel, and the
+driver's share had grown.
+
+Attempt 3, adopted: XNO 1.5 um, the first stage's pull-up 3 um (higher trip, faster) and the output pull-up
+8 um. The ripple figure is 0.24, 0.45 and 0.11% at tt, slow and fast, with the ring node at 0.08, 0.16 and
+0.05% and OUT's falling edge at 0.68, 1.63 and 0.32% (clock at the three corners, ``signoff sim`` on commit
+d9fddba). Duty across the band is 47.8 to 50.9, 47.5 to 52.3 and 48.2 to 52.0% (tune, same run). The shifter and
+the ring's copies were redrawn: XNO now sits in a guard ring of its own, 0.6 um clear of XNA's, with the two
+load pfets in one n-well, and the ring's copies keep their 2 um gate on COPY, which loads no ring node.
+
+Duty at 100 MHz under the plan's budget
+---------------------------------------
+
+The plan asks for 50 ± 1% at 100 MHz at every corner, to leave 7% for mismatch. After the flip, OUT's high time is
+P5's low time as the complement sees it plus the difference between the pMOS edge's delay and the timing edge's.
+That difference is a fixed time, so duty climbs from 100 to 250 MHz, by 10% at slow in attempt 1 of the entry
+above. Bringing the slope down to about 3 to 5% left 100 MHz at 47.5 to 48.4% (edges at the three corners on the
+adopted design). Three attempts to lift it without lifting 250 MHz, all steering runs on the extracted top with
+edited device sizes, not kept: a complement pull-up of 6 um lifted 100 MHz by about 1% but needed Vc = 1.39 V for
+250 MHz at slow, and 8 um left the top of the band at 247 MHz; a longer complement pull-down (0.42/0.6 and
+0.42/0.8) lifted 250 MHz more than 100 MHz; weaker cross-coupled loads (0.45/0.25) lifted both, 250 MHz to 56%
+at slow, and raised the ripple figure to 0.65%. The stretch row duty_budget_100 stays open in signoff/pending,
+and the duty rows of the specification, mismatch included, are met.
 
 A time point written twice voids a sweep
 ----------------------------------------
@@ -126,6 +169,10 @@ follower's p-well tap strapped to VSS, C_D's bottom plate split off and tied to 
 line. The misses stand: supply pushing goes from 0.41 to 0.96% at slow, and start-up from 7.6 to 76.7 ns at
 slow (supply and startup benches with and without each patch on commit 42388b9), and the filter slip still fails
 supply pushing at every corner (12.40 to 25.98%, faults stage of the top's sign-off run, commit 61d20b9).
+
+Each slip now also fails a row of the rail's own on a short deck (benches/vring.sp): with the follower's body
+on VSS, VRING at Vc = 1.4 V falls under the 0.90 V headroom of rail_headroom at slow, and with C_D on VDD a
+50 mV supply step lifts VRING by more than rail_step's 5 mV. The old entries stay as listed misses.
 
 Model interpolation misses at slow
 ----------------------------------

@@ -18,9 +18,11 @@ the same number at every corner, so a corner's own rail enters through the rail 
 the ring's load because the follower runs near threshold and the ring's current goes with its frequency.
 
 The ring toggles every half period of f, which is worked out from vc and vdd at the start of each half. Each
-toggle reaches OUT t_out(vdd) later, with vdd taken at the toggle. A steady supply therefore moves the frequency
-only through the rail, while a supply step of dv moves the next OUT edge by t_out0 k_out dv. That edge shift,
-not the ring, sets most of the period deviation under supply ripple.
+toggle reaches OUT, inverted, t_out(vdd) later, with vdd taken at the toggle, so OUT rises t_out after the ring
+falls, as the transistors' OUT rises after P5's fall. A steady supply therefore moves the frequency only through
+the rail, while a supply step of dv moves the next OUT edge by t_out0 k_out dv. k_out is fitted to the shift that
+a fast supply edge gives, which is larger than a steady supply's slope, because an edge that reaches the shifter
+mid-switch moves OUT's rise further. OUT's fall takes the same delay, so the model's duty is 50%.
 
 .. list-table::
    :header-rows: 1
@@ -73,10 +75,14 @@ so the model file never changes between corners. To build it against one corner'
    * - rail_line, rail_vdd
      - V/V, V
      - the free rail at Vc = 1.0 V at 1.62, 1.80 and 1.98 V, and the corner's supply
-   * - t_out0, k_out
-     - s, 1/V
-     - the same three runs: the delay from P5 crossing half the rail to OUT crossing half the supply in the same
-       direction, rising and falling edges averaged, with a straight line through the three supplies
+   * - t_out0
+     - s
+     - the same three runs: the delay from P5's fall through half the rail to OUT's next rise through half the
+       supply, the edge that times every period, at the corner's supply on a straight line through the three
+   * - k_out
+     - 1/V
+     - a run at Vc = 1.0 V under the ripple (rippled below): half the spread of the periods around each supply
+       edge, against the mean period of the half that follows, over the ripple's 50 mV and t_out0
 
 The testbench model/safro_vco_tb.sv takes vc, vdd and stop, and for the ripple its peak-to-peak size, frequency,
 phase and edge time (ripple, ripple_frequency, phase, ripple_edge). It prints every rising edge of OUT.
@@ -100,7 +106,8 @@ net xdut.vring. The bench starts three ngspice processes:
      - the 10 table points and the 2 raised-rail points, from 30 ns on for six periods
    * - model_free
      - the free rail at Vc = 0.4, 1.0 and 1.4 V, Vc = 1.0 V at the two other supplies, and the whole oscillator at
-       Vc = 0.9 V, each from 150 ns on for six periods
+       Vc = 0.9 V, each from 150 ns on for six periods, then Vc = 1.0 V under the ripple for 720 ns, with
+       the ripple's first edge at 120 ns
 
 Frequencies are taken over the whole OUT periods after the rail has settled, from the second rising edge on. The
 step is 1/400 of a period, as in the tuning sweep. The bench then runs the fitted model in Icarus at the corner's

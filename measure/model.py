@@ -35,6 +35,12 @@ PRINTED = tuple(round(0.4 + 0.1 * step, 1) for step in range(11))
 
 NODES = ["out", "xdut.vring", "xdut.p5"]
 
+# The rippled run at Vc = LINE: the ripple's first edge after the rail has settled, and a length that lets its
+# edges land at many points of the clock period, since that frequency is no multiple of the ripple's
+RIPPLED_PHASE = 120e-9
+RIPPLED_STOP = 720e-9
+RIPPLE_HALF = 25e-9
+
 # A held rail needs only the ring's own start, a free one settles first. Each run holds PERIODS periods after that.
 HELD_SETTLE = RELEASE
 FREE_SETTLE = 150e-9
@@ -74,6 +80,27 @@ def output_delay(table, vdd, cycles):
     if max(found) > cycles.period / 2:
         raise MeasureError(f"OUT rises more than half a period after P5 falls ({max(found) * 1e12:.4g} ps)")
     return float(np.mean(found))
+
+
+def step_shift(rises, phase, ripple_half=RIPPLE_HALF):
+    """The timing edge's shift under the ripple's edges: half the spread of the deviations of the two periods
+    around each supply edge from the mean period of the half that follows. A supply edge that reaches the shifter
+    mid-switch can push one edge out and pull the next one in, and the clock bench's peak-to-peak deviation takes
+    the longest and the shortest period wherever they fall. The supply's edges start at phase and alternate
+    every ripple_half."""
+    periods = np.diff(rises)
+    deviations = []
+    edge = phase + 0.1e-9
+    while edge + ripple_half < rises[-1]:
+        if edge > rises[0]:
+            before = int(np.searchsorted(rises, edge)) - 1
+            inside = (rises[:-1] > edge + 2 * periods.mean()) & (rises[1:] < edge + ripple_half)
+            if before + 1 < len(periods) and inside.sum() >= 2:
+                deviations += list(periods[before:before + 2] - periods[inside].mean())
+        edge += ripple_half
+    if len(deviations) < 12:
+        raise MeasureError("the rippled run holds fewer than six whole supply edges")
+    return (max(deviations) - min(deviations)) / 2
 
 
 # fit
@@ -271,8 +298,14 @@ def bench():
     free.append((CHECK, corner.vdd))
     runs = [(f"free_{tag(vc)}_{supply_tag(supply)}.txt", {"vc": vc, "vdd": supply},
              *run_length(1 / guide.f_ring(vc), FREE_SETTLE)) for vc, supply in free]
+    runs.append(("rippled.txt", {"vc": LINE, "ripple": RIPPLE, "phase": RIPPLED_PHASE}, RIPPLED_STOP,
+                 run_length(1 / guide.f_ring(LINE), FREE_SETTLE)[1]))
+    tables = transients(corner, "model_free", runs, NODES)
+    rippled = tables.pop()
+    rises = crossings(rippled["time"], column(rippled, "out"), corner.vdd / 2)
+    shift = step_shift(rises[rises >= FREE_SETTLE], RIPPLED_PHASE)
     rails, delays, whole = {}, {}, None
-    for (vc, supply), table in zip(free, transients(corner, "model_free", runs, NODES)):
+    for (vc, supply), table in zip(free, tables):
         cycles = settled_cycles(table, supply, FREE_SETTLE)
         rails[vc, supply] = average(table, "xdut.vring", cycles.rises[0], cycles.rises[-1])
         if vc == LINE:
@@ -282,9 +315,11 @@ def bench():
     idle, drop, knee = fit_load([guide.f_ring(vc) for vc in LOADS], [rails[vc, corner.vdd] for vc in LOADS])
     line_supplies = sorted(delays)
     _, rail_line = fit_line(line_supplies, [rails[LINE, supply] for supply in line_supplies])
+    # t_out0 from the steady supplies, and k_out from the rippled run's edges. A fast supply edge that reaches the
+    # shifter mid-switch moves the timing edge further than a steady supply does, and the ripple sees that.
     t_out0, t_slope = fit_line(line_supplies, [delays[supply] for supply in line_supplies])
     model = Model(TABLE, table_f, vring0=VRING0, k_rail=k_rail, rail_idle=idle, rail_drop=drop, rail_knee=knee,
-                  rail_line=rail_line, rail_vdd=corner.vdd, t_out0=t_out0, k_out=t_slope / t_out0)
+                  rail_line=rail_line, rail_vdd=corner.vdd, t_out0=t_out0, k_out=-shift / (RIPPLE * t_out0))
 
     # model in Icarus
     (corner.folder / PARAMETERS).write_text(model.include(f"SAFRO model at {corner.name}, fitted by python3 -m measure model"))
@@ -299,6 +334,7 @@ def bench():
     lines += [figure("pushing_pct", supply_pushing(dict(zip(SUPPLIES, pushed))) * 100),
               figure("k_rail_per_v", k_rail), *(figure(f"k_rail_vc{tag(vc)}_per_v", gain) for vc, gain in zip(RAISED, gains)),
               figure("vring0_v", VRING0), figure("t_out0_ps", t_out0 * 1e12), figure("k_out_per_v", model.k_out),
+              figure("k_out_steady_per_v", t_slope / t_out0), figure("step_shift_ps", shift * 1e12),
               figure("rail_idle_v", idle), figure("rail_drop_mv", drop * 1e3), figure("rail_knee_mhz", knee / 1e6),
               figure("rail_line_mv_per_v", rail_line * 1e3)]
     lines += [figure(f"vring_vc{tag(vc)}_v", rails[vc, corner.vdd]) for vc in LOADS]

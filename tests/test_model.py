@@ -243,3 +243,19 @@ def test_a_flipped_rail_term_fails_the_comparison(tmp_path):
     sources = [copy / "model" / source.name for source in model.SOURCES]
     checks = pushing_checks(sources, tmp_path)
     assert [name for name, _, _, met, _ in checks if not met] == ["frequency change from 1.62 to 1.98 V (%)"]
+
+
+def test_the_step_shift_reads_the_periods_around_each_supply_edge():
+    # 3.7 ns periods, and every supply edge moves the next OUT rise by 4 ps: earlier after a rising edge, later
+    # after a falling one, so the periods around them shorten and lengthen by that much
+    period, phase, shift = 3.7e-9, 120e-9, 4e-12
+    rises = 150e-9 + period * np.arange(190)
+    edges = phase + 0.1e-9 + 25e-9 * np.arange(30)
+    for index, edge in enumerate(edges):
+        rises[rises > edge] += -shift if index % 2 == 0 else shift
+    assert model.step_shift(rises, phase) == pytest.approx(shift, rel=1e-6)
+
+
+def test_a_short_rippled_run_fails():
+    with pytest.raises(MeasureError, match="fewer than six"):
+        model.step_shift(150e-9 + 3.7e-9 * np.arange(20), 120e-9)

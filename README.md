@@ -27,6 +27,13 @@ its input has fallen near mid-rail, and once the next stage has tripped the bypa
 current. Without it the strong pull-up tripped within a threshold of VRING at small starved currents, and the ring
 nodes swung only about half of VRING at the bottom of the band at fast.
 
+The pull-up is a departure from the specification, which names pfet_01v8. At ss and 0 C a pfet_01v8's |Vt| is
+close to the 1.0 V rail, and the first cut with a pfet_01v8 8/0.15 pull-up ran at only 173.0 MHz at Vc = 1.4 V at
+slow, short of the specification's 250 MHz (design review, finding 1; doc/failures.rst). The lvt pull-up has a
+cost. Its off-state leakage came close to the starved current at Vc = 0.4 V, so each stage needs the always-on
+floor device, and that floor flattens the tuning curve below about 0.7 V, which is most of why the Kvco ratio
+misses its stretch goal.
+
 ```
           VRING                 stage k: IN = Pk, OUT = Pk+1, NEXT = Pk+2
             |
