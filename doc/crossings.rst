@@ -204,6 +204,73 @@ sim`` prints the row as missed there, so the make target ends with an error. The
 with 150 uA, the ring's largest mean current at fast and Vc = 1.4 V, so its VRING figures are lower than in the
 table above, which loaded it with 40 uA.
 
+Crossings after the flip of OUT's timing edge
+---------------------------------------------
+
+``make crossings`` ran again on the working tree over commit 6604feb, with that commit's circuits, layouts and
+benches, after OUT's rising edge moved to the shifter's nMOS-driven fall (doc/failures.rst). The shifter bench
+now takes each corner's own P5 shape from ``make shape`` (benches/shifter_p5.spice) and reports the edge that
+times the period.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow
+     - fast_hot_low
+     - slow_rc_low
+     - fast_rc_high
+   * - osc: frequency at Vc = 0.9 V (MHz)
+     - 130.3
+     - 277.3
+     - 129.8
+     - 278.5
+   * - osc: OUT swing (% of VDD)
+     - 108.7
+     - 105.9
+     - 108.7
+     - 104.4
+   * - osc: OUT duty at Vc = 0.9 V (%)
+     - 48.5
+     - 54.6
+     - 48.4
+     - 52.6
+   * - osc: supply power (mW)
+     - 0.111
+     - 0.267
+     - 0.115
+     - 0.357
+   * - startup: start after the ramp (ns)
+     - 12.7
+     - 3.5
+     - 11.3
+     - 2.3
+   * - rail: VRING at 150 uA (V)
+     - 0.912
+     - 0.980
+     - 0.911
+     - 0.985
+   * - rail: VRING over 1.62 to 1.98 V (mV)
+     - 3.52
+     - 3.48
+     - 3.50
+     - 3.50
+   * - shifter: OUT duty at 100 / 250 MHz (%)
+     - 45.7 / 50.2
+     - 47.7 / 53.6
+     - 45.7 / 50.2
+     - 47.2 / 52.4
+   * - shifter: step of the timing edge under a 50 mV supply step (ps)
+     - 1.24
+     - 2.59
+     - 1.05
+     - 0.51
+
+Every binding row holds at every crossing, and the frequency at Vc = 0.9 V again lies outside 100 to 250 MHz at
+the two ff crossings only, which the specification allows, so the make target ends with an error as before.
+The timing edge's step on the shifter bench is 2.6 ps at most, inside the plan's 7 ps budget, while the slow pMOS
+edge, now OUT's fall, moves by 24.3 ps at slow.
+
 Mismatch at the band's edges
 ----------------------------
 

@@ -166,6 +166,12 @@ The model's rail follows the whole run's to within 0.7 mV at every corner, and t
 corner, most at tt. The first model, with the spline in ln f and otherwise the same, erred by 1.24, 3.28 and
 0.51% (one ``make long`` run on the working tree over commit 42388b9), so it missed at slow.
 
+The table above predates the flip of OUT's timing edge. With OUT rising on the shifter's fall, the model bench
+of commit c5ef5f4 (``signoff sim signoff/safro.toml model`` at the three corners) gives the same f_err_pct of
+2.04, 1.69 and 1.44%, t_out0 of 471, 737 and 294 ps and k_out of -0.198, -0.224 and -0.117 /V at tt, slow and
+fast, where a steady supply's slope alone would give -0.109, -0.025 and -0.157 /V. ``make model-check`` then
+gives 0.187% against the clock bench's 0.237% at tt. ``make long`` was not run again after the flip.
+
 The agreement is only weakly sensitive to k_rail, because at Vc = 0.9 V the drawn rail stays within 14 mV of
 VRING0 at all three corners. The rail term is 2.1% of f at slow and 1.4% at fast. The first model's includes
 (spline in ln f), run in Icarus with k_rail set to zero or negated, gave these errors at Vc = 0.9 V:

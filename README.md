@@ -50,30 +50,43 @@ misses its stretch goal.
 ## Results
 
 The whole oscillator is drawn (layout/), and every row runs on the top cell's flat extraction (capacitance only),
-with every block and the wires between them. The figures are from one sign-off run (`make test`, which CI runs)
-of commit 61d20b9 on 2026-12-25. Corners are tt (1.80 V, 27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff,
-1.98 V, 70 C, low R and C), with VREF at 1.55 V. doc/datasheet.rst gives every row with its limit and margin.
+with every block and the wires between them. The figures are from one sign-off run (`signoff run` on every
+configuration in signoff/, as `make test` runs it) of commit 6604feb on 2026-12-26, except the model's k_out
+(model bench of commit c5ef5f4, whose model_agreement figures equal these). Corners are tt (1.80 V, 27 C), slow
+(ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C), with VREF at 1.55 V.
+doc/datasheet.rst gives every row with its limit and margin.
 
 | figure | bench | tt | slow | fast | specification |
 |---|---|---|---|---|---|
-| frequency at Vc = 0.9 V (MHz) | osc | 201.3 | 130.1 | 277.8 | 100 to 250 at tt |
-| frequency at Vc = 0.4 V (MHz) | tune | 17.2 | 11.2 | 16.8 | 100 or less |
-| frequency at Vc = 1.4 V (MHz) | tune | 362.7 | 272.1 | 443.9 | 250 or more |
-| supply pushing, 1.62 to 1.98 V (%) | supply | 0.33 | 0.41 | 0.24 | 2 or less |
-| period deviation under 50 mV ripple at 200 MHz (%) | clock | 0.65 | 1.53 | 0.32 | 2 or less |
-| OUT duty across the band, least and greatest (%) | tune | 48.2, 51.5 | 46.2, 52.4 | 46.8, 49.7 | 42 to 58 |
-| ring-node swing across the band, least (% of VRING) | tune | 104.7 | 107.3 | 102.0 | 80 or more |
-| lowest VRING across the tuning range (V) | tune | | 0.955 | | 0.78 or more at slow |
-| start-up after a 20 ns ramp (ns) | startup | 2.1 | 7.6 | 3.5 | 100 or less |
-| supply power at 200 MHz (mW) | clock | 0.192 | 0.152 | 0.263 | 0.4 or less at tt |
-| model against transistors at Vc = 0.9 V (%) | model | 2.00 | 1.66 | 1.42 | 3 or less |
-| phase noise at 1 MHz, estimate from .noise (dBc/Hz) | noise | -103.0 | | | -90 or less (stretch) |
-| largest over smallest Kvco, Vc 0.5 to 1.3 V | tune | 22.0 | | | 2 or less (stretch) |
+| frequency at Vc = 0.9 V (MHz) | osc | 201.5 | 130.3 | 278.0 | 100 to 250 at tt |
+| frequency at Vc = 0.4 V (MHz) | tune | 17.4 | 11.3 | 17.0 | 100 or less |
+| frequency at Vc = 1.4 V (MHz) | tune | 362.2 | 271.6 | 443.3 | 250 or more |
+| supply pushing, 1.62 to 1.98 V (%) | supply | 0.34 | 0.43 | 0.25 | 2 or less |
+| period deviation under 50 mV ripple at 200 MHz (%) | clock | 0.24 | 0.45 | 0.11 | 2 or less |
+| the ring node's period deviation, same runs (%) | clock | 0.08 | 0.16 | 0.05 | |
+| OUT's falling-edge deviation, same runs (%) | clock | 0.68 | 1.63 | 0.32 | |
+| OUT duty across the band, least and greatest (%) | tune | 47.8, 50.9 | 47.5, 52.3 | 48.2, 52.0 | 42 to 58 |
+| OUT duty at 100 and 250 MHz (%) | edges | 48.0, 50.8 | 47.5, 52.2 | 48.3, 52.1 | |
+| ring-node swing across the band, least (% of VRING) | tune | 104.7 | 107.3 | 101.9 | 80 or more |
+| lowest VRING across the tuning range (V) | tune | | 0.956 | | 0.78 or more at slow |
+| start-up after a 20 ns ramp (ns) | startup | 4.6 | 12.7 | 1.8 | 100 or less |
+| supply power at 200 MHz (mW) | clock | 0.204 | 0.162 | 0.278 | 0.4 or less at tt |
+| model against transistors at Vc = 0.9 V (%) | model | 2.04 | 1.69 | 1.44 | 3 or less |
+| phase noise at 1 MHz, estimate from .noise (dBc/Hz) | noise | -105.1 | | | -90 or less (stretch) |
+| largest over smallest Kvco, Vc 0.5 to 1.3 V | tune | 21.7 | | | 2 or less (stretch) |
 
-Every row of the specification is met at every corner, and the duty over the locked 10 mismatch samples at tt lies
-between 46.2 and 55.3%. The swing runs above 100% because each node overshoots the rails slightly on its fast
-edges. The ripple row is the tightest: at slow a 50 mV supply step moves one OUT edge through the shifter and
-driver by 25.9 ps (shifter bench on the drawn shifter), and the deviation reaches 1.53% of the period.
+Every row of the specification is met at every corner. Over the locked 10 mismatch samples at each of tt, slow
+and fast, duty across the band lies between 44.6 and 53.1%, and the 30-sample run at the band's edges
+(doc/crossings.rst) between 43.3 and 54.1%. The swing runs above 100% because each node overshoots the rails
+slightly on its fast edges.
+
+OUT rises on the shifter's falling output, which the lvt pair pulls down with its gates at VRING, through a chain
+of three inverters. The shifter's slow pMOS edge therefore times only OUT's fall, which moves 1.63% under the
+ripple at slow but sets no period. The ripple figure of 0.45% at slow is a stretch row of our own (ripple_budget,
+0.5% at every corner), and the ring node alone accounts for 0.16% of it. The price is a duty that climbs by 3 to
+5% from 100 to 250 MHz, because the pMOS edge's extra delay is a fixed time. Nominal duty at 100 MHz sits at 47.5
+to 48.3% against the plan's 50 ± 1% (duty_budget_100, open), which leaves 1.3% to the specification's limit in
+the worst of the 90 mismatch samples there.
 
 ### Supply rejection
 
@@ -83,15 +96,15 @@ at Vc = 0.9 V, the baseline's at 200 MHz.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| supply pushing, SAFRO (%) | 0.33 | 0.41 | 0.24 |
-| supply pushing, ring on VDD (%) | 1.35 | 3.62 | 1.32 |
-| ratio | 4.1 | 8.8 | 5.4 |
-| period deviation under the ripple, SAFRO (%) | 0.65 | 1.53 | 0.32 |
-| period deviation under the ripple, ring on VDD (%) | 1.43 | 3.14 | 1.10 |
-| ratio | 2.2 | 2.1 | 3.5 |
+| supply pushing, SAFRO (%) | 0.34 | 0.43 | 0.25 |
+| supply pushing, ring on VDD (%) | 1.32 | 3.65 | 1.28 |
+| ratio | 3.8 | 8.5 | 5.0 |
+| period deviation under the ripple, SAFRO (%) | 0.24 | 0.45 | 0.11 |
+| period deviation under the ripple, ring on VDD (%) | 1.09 | 2.55 | 0.91 |
+| ratio | 4.6 | 5.7 | 8.5 |
 
-The rail takes out most of the pushing. Under ripple the gain is smaller, because the shifter and driver sit on
-VDD in both circuits and their delay against the supply sets most of the deviation.
+The rail takes out most of the pushing, and with OUT's rise timed by the shifter's nMOS-driven fall most of the
+ripple too. The baseline shares the new shifter and driver, so its own ripple figure fell with them.
 
 ### Blocks
 
@@ -101,23 +114,26 @@ KLayout and Magic, an LVS match, and one row on the block alone at every corner.
 | cell | layout | size (um) | row of its own | tt | slow | fast |
 |---|---|---|---|---|---|---|
 | safro_rail | layout/safro_rail.tcl | 131.04 x 97.40 | VRING under the ring's largest current, 150 uA (V) | | 0.912 | |
-| safro_ring | layout/safro_ring.tcl | 19.49 x 42.06 | ring-node swing across the band, least (% of VRING) | 104.8 | 107.2 | 102.1 |
-| safro_shifter | layout/safro_shifter.tcl | 8.40 x 6.53 | shifter output swing at 100 and 250 MHz (% of VDD) | 100.6 | 100.8 | 100.3 |
-| safro_driver | layout/safro_driver.tcl | 6.21 x 8.40 | OUT swing into 30 fF at 100 and 250 MHz (% of VDD) | 103.7 | 106.1 | 102.5 |
-| safro | layout/safro.tcl | 131.04 x 146.90 | frequency at Vc = 0.9 V (MHz) | 201.3 | | |
+| safro_ring | layout/safro_ring.tcl | 19.49 x 42.06 | ring-node swing across the band, least (% of VRING) | 104.8 | 107.2 | 102.0 |
+| safro_shifter | layout/safro_shifter.tcl | 9.00 x 6.58 | shifter output swing at 100 and 250 MHz (% of VDD) | 100.7 | 101.3 | 100.2 |
+| safro_driver | layout/safro_driver.tcl | 8.26 x 10.50 | OUT swing into 30 fF at 100 and 250 MHz (% of VDD) | 106.9 | 109.6 | 104.9 |
+| safro | layout/safro.tcl | 131.04 x 146.90 | frequency at Vc = 0.9 V (MHz) | 201.5 | | |
 
 Faults planted in copies of the project check that the checks can fail. The ring's pull-up length typed 0.53 for
 0.35 in its script and the driver's ground strap left out of the top are LVS failures. A reference filter tied to
 VDD fails supply pushing, and starving devices drawn and written as lvt run the ring above the band at tt. Two
-rail slips (the follower's p-well tapped to VSS, C_D returned to VDD) move their rows but stay inside the limits,
-and signoff/pending lists them as misses. The model's own planted slip, the rail term's sign flipped, fails the
-comparison of its pushing with the supply bench (tests/test_model.py).
+rail slips are caught by rows of the rail's own on a short deck (benches/vring.sp): with the follower's p-well
+tapped to VSS, VRING at Vc = 1.4 V falls to 0.860 V at slow, under rail_headroom's 0.90 V, and with C_D returned to
+VDD a 50 mV supply step lifts VRING by 47.9 mV, over rail_step's 5 mV. Against the specification's rows that they
+were first aimed at (supply pushing and start-up) the same slips stay inside the limits, so those two entries
+remain listed misses in signoff/pending, and a release fails on them. The model's own planted slip, the rail
+term's sign flipped, fails the comparison of its pushing with the supply bench (tests/test_model.py).
 
-Still open, and listed in signoff/pending: those two fault misses, P5's wiring in the drawn top (10% more than
-the other ring nodes, doc/failures.rst), and the stretch goals that miss (Kvco ratio, the follower's line figure,
-the shifter's delay step and duty at 100 MHz at slow, and the baseline's rows, which miss on purpose). The runs at the range crossings, the 30-sample mismatch runs
-at the band's edges and the model's long records are make targets outside CI, recorded in doc/crossings.rst and
-doc/model.rst.
+Still open, and listed in signoff/pending: those two listed misses, P5's wiring in the drawn top (9.8% more than
+the other ring nodes, doc/failures.rst), and the stretch goals that miss (Kvco ratio, the plan's duty budget at
+100 MHz, the follower's line figure, the shifter bench's duty at 100 MHz at slow, and the baseline's rows, which
+miss on purpose). The runs at the range crossings, the 30-sample mismatch runs at the band's edges and the
+model's long records are make targets outside CI, recorded in doc/crossings.rst and doc/model.rst.
 
 ## Using it
 
@@ -140,6 +156,7 @@ verdict, and then compares the model with the supply and clock benches (`make mo
 | `make pictures` | the layout pictures doc/layout_CELL.png, from the built GDS (layout/picture.py) |
 | `make crossings` | each block's shortest bench at the range crossings (sweeps/crossings.toml), outside CI |
 | `make mismatch` | duty at 100 and 250 MHz over 30 mismatch samples at tt, slow and fast (sweeps/mismatch.toml), outside CI |
+| `make shape` | refits the shifter bench's P5 from the drawn top at every corner it runs (benches/shifter_p5.spice), outside CI |
 | `make long` | the model over the tuning range in 10 mV steps and a 20 us rippled record at each corner, outside CI |
 | `make model-check` | the model of the last sign-off run against its supply and clock benches at tt (part of `make test`) |
 | `make plots RUN="..."` | the datasheet's plots doc/plot_*.png from the last sign-off run (doc/plots.py) |
