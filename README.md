@@ -76,7 +76,7 @@ doc/datasheet.rst gives every row with its limit and margin.
 | largest over smallest Kvco, Vc 0.5 to 1.3 V | tune | 21.7 | | | 2 or less (stretch) |
 
 Every row of the specification is met at every corner. Over the locked 10 mismatch samples at each of tt, slow
-and fast, duty across the band lies between 44.6 and 53.1%, and the 30-sample run at the band's edges
+and fast, duty across the band lies between 44.6 and 53.9%, and the 30-sample run at the band's edges
 (doc/crossings.rst) between 43.3 and 54.1%. The swing runs above 100% because each node overshoots the rails
 slightly on its fast edges.
 
