@@ -208,7 +208,9 @@ Crossings after the flip of OUT's timing edge
 ---------------------------------------------
 
 ``make crossings`` ran again on the working tree over commit 6604feb, with that commit's circuits, layouts and
-benches, after OUT's rising edge moved to the shifter's nMOS-driven fall (doc/failures.rst). The shifter bench
+benches, after OUT's rising edge moved to the shifter's nMOS-driven fall (doc/failures.rst). As before, the osc
+and start-up benches run on the top's flat extraction and the rail, stage, shifter and driver benches on their
+blocks' schematics. The shifter bench
 now takes each corner's own P5 shape from ``make shape`` (benches/shifter_p5.spice) and reports the edge that
 times the period.
 

@@ -4,11 +4,13 @@ shape bench (make shape), printed on standard output."""
 import re
 import sys
 
+from .sweeps import SHAPE_STARTS
 from .waves import MeasureError
 
 # each corner's set number in the deck; the signed corners are told apart by their supply
 SETS = {"tt": 0, "slow": 1, "fast": 2, "fast_hot_low": 3, "slow_rc_low": 4, "fast_rc_high": 5}
-FREQUENCIES = (100, 250, 200)
+# the shape bench's frequencies in MHz, in the order of its trims
+FREQUENCIES = tuple(round(target / 1e6) for target in SHAPE_STARTS)
 SHAPE = ("vring", "rise_end", "fall_start", "fall_knee", "fall_end")
 LINE = re.compile(r"^shape (\S+): (.*)$")
 

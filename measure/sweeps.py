@@ -170,7 +170,7 @@ def p5_shape(time, p5, rail, period):
     """The shifter bench's piecewise-linear P5 from one whole ring period of the drawn top: the rise from 0 to
     the rail, the quick drop to 0.6 of the rail and the starved tail to 0, as fractions of the period from the
     rise's start. Each segment is the straight line through two crossings of it."""
-    up10, up90 = crossings(time, p5, 0.1 * rail, True), crossings(time, p5, 0.9 * rail, True)
+    up10 = crossings(time, p5, 0.1 * rail, True)
     if len(up10) < 2:
         raise MeasureError("P5 has fewer than two rising edges")
     begin = up10[-2]
@@ -296,7 +296,7 @@ def noise():
     runs = [(f"charge_{index}.txt", {"vc": vc + step, "hold": rail}, TRIM_STOP, 5e-12)
             for index, step in enumerate(CHARGE_STEPS)]
     points = []
-    for held in transients(corner, "charge", runs, ["out", "xdut.vring", "i(vhold)"], HOLD, processes=2):
+    for held in transients(corner, "charge", runs, ["out", "xdut.vring", "i(vhold)"], HOLD, processes=len(runs)):
         cycles, _, _ = steady(held, corner.vdd)
         points.append((cycles.frequency, -average(held, "i(vhold)", cycles.rises[0], cycles.rises[-1])))
     (low, drawn_low), (high, drawn_high) = points
