@@ -15,11 +15,11 @@ setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 
 # the oscillator at typical: frequency, swing, rail and power
-osc: setup
+osc: setup layout
 	signoff sim $(CONFIG) osc --corner tt
 
 # one bench at one corner while designing, e.g. make bench BENCH=tune CORNER=slow
-bench: setup
+bench: setup layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 unit: setup

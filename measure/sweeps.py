@@ -1,6 +1,7 @@
 """Command benches: the tuning sweep, the trim to 200 MHz with its ripple sweep, and the phase-noise estimate."""
 
 import math
+import os
 
 import numpy as np
 
@@ -68,8 +69,23 @@ def settled_cycles(table, vdd):
         return None
 
 
+def sampled():
+    """True in a mismatch sample. signoff sets SIGNOFF_SEED to the sample's number there, and leaves it empty
+    at the nominal run."""
+    seed = os.environ.get("SIGNOFF_SEED")
+    if seed is None:
+        raise MeasureError("SIGNOFF_SEED is not set: run this bench through signoff (signoff sim CONFIG BENCH)")
+    return bool(seed.strip())
+
+
 def tune():
     corner = spice.Corner()
+
+    # Only the duty rows run on mismatch samples, so a sample trims the band's two edges in place of the sweep.
+    if sampled():
+        lines, duties = edge_figures(corner, SAMPLE_NODES, EDGE_STEPS)
+        return lines + [figure("duty_min_pct", min(duties) * 100), figure("duty_max_pct", max(duties) * 100)]
+
     scouts = transients(corner, "tune_scout", [(f"scout_{tag(vc)}.txt", {"vc": vc}, SCOUT_STOP, 50e-12) for vc in CONTROLS], ["out"])
     runs = [sweep_run(vc, period_guess(table, corner.vdd)) for vc, table in zip(CONTROLS, scouts)]
     tables = transients(corner, "tune", runs, NODES)
@@ -99,14 +115,82 @@ def tune():
     lines += [figure("duty_min_pct", band_duty.min() * 100), figure("duty_max_pct", band_duty.max() * 100),
               figure("swing_min_pct", band_values(frequencies, swings, *BAND).min() * 100),
               figure("vring_min_v", min(rails)),
+              figure("kvco_0p9_mhz_per_v", central_slope(CONTROLS, frequencies, 0.9) / 1e6),
               figure("kvco_ratio", ratio_of_slopes(CONTROLS, frequencies, 0.5, 1.3))]
-    return lines
+    return lines + period_fit_figures(corner, frequencies)
+
+
+def central_slope(controls, values, at, step=0.1):
+    """The slope at one control from its two neighbours step away."""
+    found = {round(control, 6): value for control, value in zip(controls, values)}
+    below, above = round(at - step, 6), round(at + step, 6)
+    if below not in found or above not in found:
+        raise MeasureError(f"no sweep points at Vc = {below:g} and {above:g} V for the slope at {at:g} V")
+    return (found[above] - found[below]) / (above - below)
+
+
+def fit_points(frequencies, low, high):
+    """Indices of the points inside low..high, with the nearest point outside the band on each side. The
+    neighbours give a band that holds only two points a fit of three or more."""
+    frequencies = np.asarray(frequencies, float)
+    chosen = list(np.nonzero((frequencies >= low) & (frequencies <= high))[0])
+    below = np.nonzero(frequencies < low)[0]
+    above = np.nonzero(frequencies > high)[0]
+    if len(below):
+        chosen.append(below[np.argmax(frequencies[below])])
+    if len(above):
+        chosen.append(above[np.argmin(frequencies[above])])
+    return sorted(int(index) for index in chosen)
+
+
+def period_fit(frequencies, currents, low=BAND[0], high=BAND[1]):
+    """Least-squares fit of the period against the stage current, T = a/I + b, over the points that
+    fit_points() picks. Returns a, b and the largest |T_fit/T - 1| over those points."""
+    frequencies, currents = np.asarray(frequencies, float), np.asarray(currents, float)
+    if len(frequencies) != len(currents):
+        raise MeasureError(f"{len(frequencies)} frequencies against {len(currents)} stage currents")
+    if not np.all(np.isfinite(currents)) or np.any(currents <= 0):
+        raise MeasureError("a stage current is not positive")
+    if not np.all(np.isfinite(frequencies)) or np.any(frequencies <= 0):
+        raise MeasureError("a frequency is not positive")
+    chosen = fit_points(frequencies, low, high)
+    if len(chosen) < 3:
+        raise MeasureError(f"{len(chosen)} sweep points in and around {low / 1e6:g} to {high / 1e6:g} MHz, "
+                           "fewer than the fit's three")
+    inverse, period = 1 / currents[chosen], 1 / frequencies[chosen]
+    if np.ptp(inverse) <= 1e-9 * inverse.mean():
+        raise MeasureError("the fitted points share one stage current")
+    (a, b), *_ = np.linalg.lstsq(np.column_stack([inverse, np.ones_like(inverse)]), period, rcond=None)
+    if a <= 0:
+        raise MeasureError("the period does not fall as the stage current rises")
+    residual = float(np.max(np.abs((a * inverse + b) / period - 1)))
+    return float(a), float(b), residual
+
+
+def stage_currents(corner):
+    """The starved current of the ring's schematic stage at each point of CONTROLS, from a .dc sweep."""
+    deck = spice.bench_deck(corner, "starve_stage.sp", {}, cells="schematic")
+    spice.run(corner, "starve_stage", deck, ["starve.txt"])
+    sweep = read_table_plain(corner.folder / "starve.txt")
+    if len(sweep) != len(CONTROLS) or not np.allclose(sweep[:, 0], CONTROLS, atol=1e-6):
+        raise MeasureError(f"the stage sweep ran at Vc = {', '.join(f'{vc:.4g}' for vc in sweep[:, 0])} V, "
+                           f"not at {CONTROLS[0]:g} to {CONTROLS[-1]:g} V in 0.1 V steps")
+    return sweep[:, 1]
+
+
+def period_fit_figures(corner, frequencies):
+    currents = stage_currents(corner)
+    a, b, residual = period_fit(frequencies, currents)
+    lines = [figure(f"i_vc{tag(vc)}_ua", current * 1e6) for vc, current in zip(CONTROLS, currents)]
+    return lines + [figure("b_ns", b * 1e9), figure("a_fc", a * 1e15), figure("fit_residual_pct", residual * 100)]
 
 
 TARGET = 200e6
 TRIM_TOLERANCE = 1e-3
 TRIM_RUNS = 8
 TRIM_STOP = 260e-9
+# the clock bench's ripple needs this fine a step
+TRIM_STEP = 5e-12
 
 
 def secant(evaluate, target, starts=(0.9, 1.0), runs=TRIM_RUNS, tolerance=TRIM_TOLERANCE, bounds=(0.3, 1.6)):
@@ -119,7 +203,8 @@ def secant(evaluate, target, starts=(0.9, 1.0), runs=TRIM_RUNS, tolerance=TRIM_T
         else:
             (v0, f0), (v1, f1) = tried[-2], tried[-1]
             if f1 == f0:
-                raise MeasureError(f"the trim stalls: {f1 / 1e6:.4g} MHz at Vc = {v0:.4g} and {v1:.4g} V")
+                raise MeasureError(f"the trim to {target / 1e6:g} MHz stalls: {f1 / 1e6:.4g} MHz at Vc = {v0:.4g} "
+                                  f"and {v1:.4g} V")
             vc = min(max(v1 + (target - f1) * (v1 - v0) / (f1 - f0), bounds[0]), bounds[1])
         frequency, result = evaluate(vc)
         tried.append((vc, frequency))
@@ -130,40 +215,55 @@ def secant(evaluate, target, starts=(0.9, 1.0), runs=TRIM_RUNS, tolerance=TRIM_T
 
 
 def trim(corner, target=TARGET, starts=(0.9, 1.0), tolerance=TRIM_TOLERANCE, lines=(), names=NODES,
-         bounds=(0.3, 1.6), prefix=None):
+         bounds=(0.3, 1.6), prefix=None, step=TRIM_STEP):
     """Vc for the target frequency, and the table of the run that met it. lines are the bench's own elements,
-    names the vectors each run keeps, and prefix names the runs (trim200 for 200 MHz by default)."""
+    names the vectors each run keeps, prefix names the runs (trim200 for 200 MHz by default) and step is each
+    run's largest time step."""
     count = iter(range(TRIM_RUNS))
     prefix = prefix or f"trim{target / 1e6:g}"
 
     def evaluate(vc):
         name = f"{prefix}_{next(count)}"
-        table = transients(corner, name, [(f"{name}.txt", {"vc": vc}, TRIM_STOP, 5e-12)], names, lines)[0]
-        return steady(table, corner.vdd)[0].frequency, table
+        table = transients(corner, name, [(f"{name}.txt", {"vc": vc}, TRIM_STOP, step)], names, lines)[0]
+        try:
+            return steady(table, corner.vdd)[0].frequency, table
+        except MeasureError as error:
+            raise MeasureError(f"the trim to {target / 1e6:g} MHz stopped at Vc = {vc:.4f} V ({name}): {error}") from None
 
     return secant(evaluate, target, starts, tolerance=tolerance, bounds=bounds)
 
 
-# Band edges for the long mismatch run: each sample is trimmed to within 1% of the edge, which is near
-# enough for duty and far cheaper than a whole tuning sweep.
+# Band edges for the edges bench and the tune bench's mismatch samples: each is trimmed to within 1% of
+# the edge, which is near enough for duty and far cheaper than a whole tuning sweep. The starts suit
+# today's curve, with the band at about Vc = 0.79 to 0.97 V at tt. Move them here when the curve moves.
 EDGE_STARTS = {100e6: (0.8, 0.9), 250e6: (1.0, 1.1)}
 EDGE_TOLERANCE = 1e-2
+# A sample's edge runs keep only what steady() reads, at a largest step of 1/400 of the edge's period.
+SAMPLE_NODES = ["out", "xdut.vring"]
+EDGE_STEPS = 400
 
 
-def edges():
-    corner = spice.Corner()
-    lines = []
+def edge_figures(corner, names=NODES, steps=None):
+    """Vc, frequency and duty at each band edge, and the duties. steps sets each run's largest step to that
+    share of the edge's period, and without it the runs take the trim's own step."""
+    lines, duties = [], []
     for target, starts in EDGE_STARTS.items():
-        vc, table = trim(corner, target, starts, EDGE_TOLERANCE)
+        step = 1 / target / steps if steps else TRIM_STEP
+        vc, table = trim(corner, target, starts, EDGE_TOLERANCE, names=names, step=step)
         whole, _, _ = steady(table, corner.vdd)
         name = f"{target / 1e6:g}"
         lines += [figure(f"vc_{name}_v", vc), figure(f"f_{name}_mhz", whole.frequency / 1e6),
                   figure(f"duty_{name}_pct", whole.duty * 100)]
-    return lines
+        duties.append(whole.duty)
+    return lines, duties
+
+
+def edges():
+    return edge_figures(spice.Corner())[0]
 
 
 # P5's shape for the shifter bench: the drawn top trimmed near each frequency of that bench, with their starts
-SHAPE_STARTS = {100e6: (0.8, 0.9), 250e6: (1.0, 1.1), 200e6: (0.9, 1.0)}
+SHAPE_STARTS = {**EDGE_STARTS, 200e6: (0.9, 1.0)}
 
 
 def p5_shape(time, p5, rail, period):
@@ -319,7 +419,7 @@ def noise():
 
 
 def read_table_plain(path):
-    """A wrdata table of one vector against frequency, whose header ngspice names after the plot."""
+    """A wrdata table of one vector against its scale (frequency, or a swept source), after one header line."""
     rows = []
     for line in path.read_text().split("\n")[1:]:
         if line.strip():

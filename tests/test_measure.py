@@ -249,6 +249,95 @@ def test_secant_that_cannot_converge_fails():
         sweeps.secant(lambda vc: (150e6, vc), 200e6)
 
 
+# period against the stage current
+
+def test_period_fit_finds_a_and_b():
+    currents = np.array([2e-6, 5e-6, 10e-6, 20e-6, 40e-6, 80e-6])
+    a, b = 30e-15, 1.2e-9
+    frequencies = 1 / (a / currents + b)
+    # 61.7, 139, 238, 370, 513 and 635 MHz: the band holds 139 and 238, and 61.7 and 370 join them
+    assert sweeps.fit_points(frequencies, 100e6, 250e6) == [0, 1, 2, 3]
+    found_a, found_b, residual = sweeps.period_fit(frequencies, currents)
+    assert found_a == pytest.approx(a, rel=1e-6)
+    assert found_b == pytest.approx(b, rel=1e-6)
+    assert residual < 1e-9
+
+
+def test_period_fit_reports_the_worst_point():
+    currents = np.array([5e-6, 10e-6, 20e-6])
+    periods = 30e-15 / currents + 1.2e-9
+    periods[1] *= 1.03
+    _, _, residual = sweeps.period_fit(1 / periods, currents)
+    assert 0.005 < residual < 0.03
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_fit_points_take_the_nearest_outside_in_either_order(order):
+    frequencies = np.array([20e6, 60e6, 90e6, 180e6, 260e6, 400e6])[::order]
+    chosen = sweeps.fit_points(frequencies, 100e6, 250e6)
+    assert sorted(frequencies[chosen]) == [90e6, 180e6, 260e6]
+
+
+def test_period_fit_needs_three_points():
+    # nothing in the band: the two neighbours alone are too few
+    with pytest.raises(MeasureError, match="fewer than"):
+        sweeps.period_fit([50e6, 90e6, 300e6], [1e-6, 2e-6, 9e-6])
+    with pytest.raises(MeasureError, match="fewer than"):
+        sweeps.period_fit([150e6, 200e6], [4e-6, 6e-6])
+
+
+@pytest.mark.parametrize("currents", [[4e-6, 0.0, 8e-6], [4e-6, -6e-6, 8e-6], [4e-6, float("nan"), 8e-6]])
+def test_period_fit_refuses_a_bad_current(currents):
+    with pytest.raises(MeasureError, match="not positive"):
+        sweeps.period_fit([120e6, 180e6, 240e6], currents)
+
+
+def test_period_fit_refuses_mismatched_lists():
+    with pytest.raises(MeasureError, match="against"):
+        sweeps.period_fit([120e6, 180e6, 240e6], [4e-6, 6e-6])
+
+
+def stage_sweep(tmp_path, monkeypatch, text):
+    from measure import spice
+    monkeypatch.setattr(spice, "run", lambda corner, name, deck, outputs: (corner.folder / outputs[0]).write_text(text))
+    corner = FakeCorner(tmp_path)
+    corner.folder = tmp_path
+    return sweeps.stage_currents(corner)
+
+
+def test_the_stage_sweep_gives_a_current_per_control(tmp_path, monkeypatch):
+    rows = "".join(f"{vc:.8e} {vc * 1e-4:.8e}\n" for vc in sweeps.CONTROLS)
+    currents = stage_sweep(tmp_path, monkeypatch, "v-sweep i(vdown)\n" + rows)
+    assert currents == pytest.approx([vc * 1e-4 for vc in sweeps.CONTROLS])
+
+
+@pytest.mark.parametrize("text, message", [("v-sweep i(vdown)\n0.4 1e-6\n0.5 2e-6\n", "stage sweep ran at"),
+                                           ("v-sweep i(vdown)\n0.4 1e-6\n0.5 fault\n", "could not convert"),
+                                           ("v-sweep i(vdown)\n", "fewer than two rows")])
+def test_a_short_or_garbled_stage_sweep_fails(tmp_path, monkeypatch, text, message):
+    with pytest.raises(MeasureError, match=message):
+        stage_sweep(tmp_path, monkeypatch, text)
+
+
+def test_central_slope_takes_the_two_neighbours():
+    controls = [0.7, 0.8, 0.9, 1.0, 1.1]
+    frequencies = [50e6, 100e6, 190e6, 260e6, 300e6]
+    assert sweeps.central_slope(controls, frequencies, 0.9) == pytest.approx(800e6)
+    assert sweeps.central_slope(controls[::-1], frequencies[::-1], 0.9) == pytest.approx(800e6)
+    with pytest.raises(MeasureError, match="no sweep points"):
+        sweeps.central_slope(controls, frequencies, 1.1)
+
+
+def test_a_sample_is_told_by_its_seed(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_SEED", "")
+    assert not sweeps.sampled()
+    monkeypatch.setenv("SIGNOFF_SEED", "7")
+    assert sweeps.sampled()
+    monkeypatch.delenv("SIGNOFF_SEED")
+    with pytest.raises(MeasureError, match="SIGNOFF_SEED is not set"):
+        sweeps.sampled()
+
+
 def test_phase_noise_scales_as_expected():
     base = sweeps.phase_noise(1e-23, 30e-15)
     # hand value: 5 * (2 pi^2 / (3 * 0.421875 * 125)) * 1e-23 / (2 * 9e-28 * (2 pi 1e6)^2)

@@ -141,7 +141,7 @@ Two commands do all the set-up on a fresh machine (they install the Python packa
 
 | command | what it does |
 |---|---|
-| `make osc` | runs the oscillator at typical (Vc = 0.9 V) and prints its frequency, output swing, VRING and supply power |
+| `make osc` | draws the layout if it is not built yet, then runs the oscillator at typical (Vc = 0.9 V) and prints its frequency, output swing, VRING and supply power |
 | `make test` | the measurement code's unit tests, then the layouts and every sign-off configuration; the same command that CI runs |
 
 The project needs `signoff`, the sign-off command installed on this machine, which runs every bench at every
