@@ -211,3 +211,67 @@ ring's right edge and runs alongside P3's and P4's tracks to the shifter, and th
 more wiring than the copies that load P1 to P4. Taking the run up to met4 made it worse (9.75 fF, coupled to the
 tracks below), and moving the shifter 0.6 um closer with the vias landing on its own input brought it from 9.46
 to 9.42 fF. It stays open; the duty rows, which P5's edge shape sets, hold at every corner with it.
+
+Tuning curve far from 2:1
+-------------------------
+
+On the drawn top of commit b24476e the largest over smallest Kvco over Vc = 0.5 to 1.3 V is 21.7 at tt (tune
+bench, sign-off run of commit 6604feb), against the 2 that kvco_linearity asks. The band of 100 to 250 MHz
+lies between 0.79 and 0.97 V, so a PLL on SAFRO sees its loop gain change 22 times across Vc.
+
+We write the ring's period as a/I + b, with I the starved current and b the part of the period that I does not
+set (the free rising edges and the bypass-driven end of each fall). Then Kvco = I' (1 - r)^2 / a with r = b f,
+the fixed share of the period, and the ratio between two points is (I'1 / I'2) ((1 - r1) / (1 - r2))^2. Three
+things set it.
+
+* The knee. The short nfet_01v8 starving device is below threshold up to about 0.7 V at tt, so I' is small there
+  and the floor device holds f near 18 MHz (17.4 MHz at 0.4 V, 22.1 MHz at 0.6 V), then the current grows
+  exponentially into the band. Kvco is 42 MHz/V at 0.55 V and 930 MHz/V at 0.85 V.
+* The ceiling. The pull-down's gate only reaches VRING, about 1.0 V, so the starved node can fall no lower than
+  VRING minus the pull-down's Vgs, about 0.5 V. Above about 0.7 V the starving device is in triode and the stack
+  current (4.7, 44.3, 123.2 and 178.7 uA at 0.7, 0.9, 1.1 and 1.3 V, starve-stage deck at tt) grows more slowly.
+* b. A fit of the period against 1/I over 0.8 to 1.4 V gives b = 2.25, 2.98 and 1.83 ns at tt, slow and fast, and
+  the sum of the rise delays is 1.24 ns at tt, which is r = 45% at 1.4 V.
+
+The band's margins at the corners bound the ratio even for an ideal current. Slow runs at about 0.75 of tt and
+fast at about 1.22, so f(1.4) at slow must be 275 MHz or more and f(0.4) at fast 90 MHz or less, and at tt the
+curve must span at least 74 to 367 MHz over 0.4 to 1.4 V. With I linear in Vc and b = 1.24 ns the ratio over
+0.5 to 1.3 V comes out at about 2.25, and 2:1 needs b near 1.10 ns. A knee tied to a threshold, the only kind a
+starving device on Vc can give, needs b near 0.93 ns. With the static-current fit's b of 2.25 ns the bound is
+about 10. Vc must stay on the starving gates, so no V-to-I converter can linearise I. A square-law device in
+saturation across the band would need more headroom than the 0.5 V that the starved node has under a 1.0 V rail.
+So 2:1 is out of reach with this ring on this rail, and we aimed at the largest share of the ratio that the
+knee and the ceiling hold, in the order b, ceiling, knee.
+
+These figures come from runs by hand on the top's flat extraction of commit b24476e with the devices edited in
+place, Vc in 0.1 V steps at tt, slow and fast, none kept. The curve at the start, f in MHz from 0.4 to 1.4 V:
+
+==========  ======================================================================
+corner      f (MHz) at Vc = 0.4, 0.5, ... 1.4 V
+==========  ======================================================================
+tt          17.4 17.9 22.1 45.5 108.5 201.5 272.9 311.7 335.1 350.9 362.2
+slow        11.3 11.3 12.2 20.1 55.2 130.3 197.0 231.0 250.4 262.9 271.6
+fast        17.0 19.7 34.1 83.2 175.7 278.0 348.8 388.5 413.4 430.7 443.3
+==========  ======================================================================
+
+Note that f(1.4) at slow was already 271.6 MHz, under the 275 MHz that the plan sets for a change to be adopted,
+so every attempt also had to lift the top at slow.
+
+Attempt 1 of 3, b. A faster free edge. The pull-up narrowed from 7.5 to 6 um (less load on the previous stage)
+gave a ratio of 20.8 with f(1.4) at slow down to 260.6 MHz. A shorter pfet_01v8 7.5/0.15 pull-up (less
+leakage) fell to 139.8 MHz at slow and 57.5% duty at slow. A bypass of 0.84 um or of 0.42/0.25 moved f
+by less than 1%. pfet_01v8_lvt cannot be drawn shorter than 0.35 um. The pull-up's leakage at Vc = 0.4 V at fast
+is 507 nA at 7.5 um (420 nA at 6 um). None was adopted, because none cut b without losing the top at slow.
+
+Attempt 2 of 3, the ceiling. The pull-down as nfet_01v8_lvt 5/0.15 kept the stack growing to 1.4 V, with f(1.4)
+at slow 338.6 MHz, b over 0.8 to 1.4 V at tt down from 2.25 to 1.85 ns and the rise delays down from 1.24 to
+1.13 ns, but the ratio only moved from 21.7 to 21.6, because the knee sets it. At 4 um the ratio was 20.9 and
+f(1.4) at slow 338.3 MHz, with less load on the previous stage. Kept, as a base for attempt 3.
+
+Attempt 3 of 3, the knee. With the lvt pull-down, the starving device as nfet_01v8_lvt 1.6/0.15 put the knee
+below 0.5 V and gave a ratio of 7.79 with f(1.4) at slow 347.6 MHz and f(0.4) at fast 19.0 MHz. The longer
+nfet_01v8_lvt 1.6/0.5 softened the top as well and gave 3.98 at tt, Kvco(0.9 V) 463 MHz/V, f(1.4) at slow
+277.1 MHz and f(0.4) at fast 17.2 MHz. The floor device could not go: without it the ring stalls at the bottom
+at slow. With the pull-down at 4 um and the starving device 1.8/0.5, the ratio is 4.53 with f(1.4) at slow
+290.1 MHz and f(0.4) at fast 18.6 MHz, the largest margin at the top, so we adopted it. The figures for the
+drawn ring are in the entry's last paragraph.
