@@ -101,7 +101,8 @@ rect metal3 [expr {$x_driver + $driver_width - 0.34}] [expr {$y_out - 0.17}] $x_
 
 # VC from the ring's left edge to the left edge
 set x_edge_left $x_rail
-rect metal3 $x_edge_left 8.92 0.725 9.26
+set y_vc 9.89
+rect metal3 $x_edge_left [expr {$y_vc - 0.17}] 0.725 [expr {$y_vc + 0.17}]
 
 # VDD from the shifter and driver rails up to a bus over the driver
 set y_vdd_bus 27.2
@@ -130,7 +131,7 @@ rect metal2 [expr {$x_vdd_drop - 1.0}] [expr {$y_vdd_run - 0.5}] $x_vdd_drop [ex
 # VSS bus under the row, strapped to each block's ground rail
 set y_vss_bus -4.0
 rect metal2 0.7 $y_vss_bus [expr {$x_driver + 2.0}] [expr {$y_vss_bus + 1.0}]
-rect metal1 1.0 [expr {$y_vss_bus + 0.1}] 18.6 -1.9
+rect metal1 1.0 [expr {$y_vss_bus + 0.1}] 18.6 -1.1
 via1_row 1.0 18.6 [expr {$y_vss_bus + 0.5}]
 rect metal2 [expr {$x_shifter + 0.6}] $y_vss_bus [expr {$x_shifter + 1.6}] [expr {$y_shifter + 0.44}]
 via1_row [expr {$x_shifter + 0.6}] [expr {$x_shifter + 1.6}] [expr {$y_shifter + 0.24}]
@@ -176,7 +177,7 @@ rect isosub [expr {$x_driver - 0.2}] [expr {$y_driver - 0.2}] [expr {$x_driver +
 pin VDD 1 metal2 [expr {$x_vdd_drop - 1.0}] $y_vdd_bus $x_vdd_drop [expr {$y_vdd_bus + 0.8}]
 pin VSS 2 metal2 0.7 $y_vss_bus 1.7 [expr {$y_vss_bus + 1.0}]
 pin VREF 3 metal2 [expr {$x_vref - 0.5}] [expr {$y_rail_top + 1.0}] [expr {$x_vref + 0.5}] [expr {$y_rail_top + 2.0}]
-pin VC 4 metal3 $x_edge_left 8.92 [expr {$x_edge_left + 0.4}] 9.26
+pin VC 4 metal3 $x_edge_left [expr {$y_vc - 0.17}] [expr {$x_edge_left + 0.4}] [expr {$y_vc + 0.17}]
 pin OUT 5 metal3 [expr {$x_edge_right - 0.4}] [expr {$y_out - 0.16}] $x_edge_right [expr {$y_out + 0.16}]
 
 select top cell

@@ -61,16 +61,22 @@ set dummy {l 0.35 nf 2 topc 0 botc 1}
 # Rows by ring centre line. Rings stack 0.5 apart, and the pull-ups and the copy pfets
 # abut in x and share the ring side that carries VRING. Offsets from a device centre
 # below are the generated cells': contact strips end 0.155 past the diffusion on the
-# side away from the gate contact, and gate pads start 0.005 past it.
+# side away from the gate contact, and gate pads start 0.005 past it. An unturned nf 1
+# nfet's ring centre line lies w / 2 + 0.63 above and below the device centre.
+set w_pulldown 4
+set w_starve 1.8
+set l_starve 0.5
+proc half_height {w} { return [expr {$w / 2.0 + 0.63}] }
+
 set gap 0.5
 set channel 2.75
 set column_pitch 2.42
 set y_ntop 18.2
-set y_pulldown [expr {$y_ntop - 3.13}]
-set y_bypass [expr {$y_ntop + $gap + 0.84}]
-set y_starve [expr {$y_ntop - 6.26 - $gap - 1.43}]
-set y_floor [expr {$y_starve - 1.43 - $gap - 4.715}]
-set y_vc [expr {$y_starve - 0.92}]
+set y_pulldown [expr {$y_ntop - [half_height $w_pulldown]}]
+set y_bypass [expr {$y_ntop + $gap + [half_height 0.42]}]
+set y_starve [expr {$y_pulldown - [half_height $w_pulldown] - $gap - [half_height $w_starve]}]
+set y_floor [expr {$y_starve - [half_height $w_starve] - $gap - 4.715}]
+set y_vc [expr {$y_starve - $w_starve / 2.0 - 0.12}]
 set y_pbot [expr {$y_ntop + $channel}]
 set y_ptop [expr {$y_pbot + 5.06}]
 set y_copyup [expr {$y_ptop + 1.655}]
@@ -124,7 +130,7 @@ foreach stage {1 2 3 4 5} {
 }
 
 proc stage {stage xs} {
-    global pullup pulldown y_ntop y_pulldown y_bypass y_starve y_floor y_vc y_pbot track starved
+    global pullup pulldown w_pulldown w_starve l_starve y_ntop y_pulldown y_bypass y_starve y_floor y_vc y_pbot track starved
     set out [expr {$stage % 5 + 1}]
     set before [expr {($stage + 3) % 5 + 1}]
     set xn [expr {$xs + 0.22}]
@@ -132,10 +138,14 @@ proc stage {stage xs} {
     set x_in [expr {$xs - 0.6}]
     set x_lane [expr {$xs + 1.27}]
 
+    # The starve's right strip stays on the STARVED lane at xd whatever its length, and its
+    # ring grows to the left.
+    set x_starve [expr {$xd - $l_starve / 2.0 - 0.145}]
+
     device xpullup$stage pfet_01v8_lvt $xs [expr {$y_pbot + 2.53}] 0 w 3.75 {*}$pullup
-    device xpulldown$stage nfet_01v8 $xn $y_pulldown 0 w 5 {*}$pulldown
+    device xpulldown$stage nfet_01v8_lvt $xn $y_pulldown 0 w $w_pulldown {*}$pulldown
     device xbypass$before nfet_01v8 [expr {$xs + 0.66}] $y_bypass 0 w 0.42 l 0.15 nf 1 topc 1 botc 0 viadrn 0
-    device xstarve$stage nfet_01v8 $xn $y_starve 0 w 1.6 l 0.15 nf 1 topc 0 botc 1 viadrn 0
+    device xstarve$stage nfet_01v8_lvt $x_starve $y_starve 0 w $w_starve l $l_starve nf 1 topc 0 botc 1 viadrn 0
     device xfloor$stage nfet_01v8 [expr {$xs + 0.595}] $y_floor 90 w 0.42 l 8 nf 1 topc 1 botc 0 viasrc 0
 
     # pull-up sources to the VRING ring sides
@@ -171,7 +181,7 @@ proc stage {stage xs} {
     via2 $x_lane $starved($before)
 
     # VC from the starve gate, up to its met3 line
-    rect metal1 [expr {$x_in - 0.13}] [expr {$y_starve - 1.035}] [expr {$xn + 0.145}] [expr {$y_starve - 0.805}]
+    rect metal1 [expr {$x_in - 0.13}] [expr {$y_vc - 0.115}] [expr {$x_starve + 0.145}] [expr {$y_vc + 0.115}]
     via1 $x_in $y_vc
     via2 $x_in $y_vc
 
@@ -180,7 +190,7 @@ proc stage {stage xs} {
 
     # VSS: sources to their rings, floor source to its ring, rings to one another
     rect locali [expr {$xs - 0.215}] [expr {$y_bypass - 0.3}] [expr {$xs + 0.5}] $y_bypass
-    rect locali [expr {$xs - 0.655}] [expr {$y_starve - 0.2}] [expr {$xs + 0.1}] [expr {$y_starve + 0.2}]
+    rect locali [expr {$x_starve - $l_starve / 2.0 - 0.8}] [expr {$y_starve - 0.2}] [expr {$x_starve - $l_starve / 2.0 - 0.045}] [expr {$y_starve + 0.2}]
     rect locali [expr {$xs + 0.31}] [expr {$y_floor - 4.8}] [expr {$xs + 0.6}] [expr {$y_floor - 4.1}]
     rect locali [expr {$xs + 0.925}] [expr {$y_floor + 4.7}] [expr {$xs + 1.095}] [expr {$y_bypass - 0.75}]
 }
@@ -231,7 +241,7 @@ foreach stage $order {
 # its gates to its lower ring side, the nfet's gate and strips to its ring.
 foreach side {left right} xd [list $x_dummy_left $x_dummy_right] {
     device xdummyp$side pfet_01v8_lvt $xd [expr {$y_pbot + 2.53}] 0 w 3.75 {*}$dummy
-    device xdummyn$side nfet_01v8 [expr {$xd + 0.22}] $y_pulldown 0 w 5 l 0.15 nf 1 topc 1 botc 0
+    device xdummyn$side nfet_01v8_lvt [expr {$xd + 0.22}] $y_pulldown 0 w $w_pulldown l 0.15 nf 1 topc 1 botc 0
     foreach dx {-0.755 -0.115 0.525} {
         rect metal1 [expr {$xd + $dx}] [expr {$y_pbot + 4.5}] [expr {$xd + $dx + 0.23}] $y_ptop
     }
