@@ -64,7 +64,7 @@ set dummy {l 0.35 nf 2 topc 0 botc 1}
 # side away from the gate contact, and gate pads start 0.005 past it. An unturned nf 1
 # nfet's ring centre line lies w / 2 + 0.63 above and below the device centre.
 set w_pulldown 4
-set w_starve 1.8
+set w_starve 1.6
 set l_starve 0.5
 proc half_height {w} { return [expr {$w / 2.0 + 0.63}] }
 

@@ -2,9 +2,9 @@
 
 .subckt safro_ring_stage IN OUT NEXT VRING VC VSS
 * 7.5/0.35 lvt, overdrive on a 1.0 V rail
-* The pull-up is lvt because pfet_01v8 reached only 173.0 MHz at slow and Vc = 1.4 V. The pull-up,
-* pull-down and starving device were all widened once the drawn ring's wires came out at about 8 fF a
-* node against the 2.5 fF estimate, so that the top of the band at slow keeps its margin after extraction.
+* The pull-up is lvt because pfet_01v8 reached only 173.0 MHz at slow and Vc = 1.4 V. It was widened
+* once the drawn ring's wires came out at about 8 fF a node against the 2.5 fF estimate, so that the
+* top of the band at slow keeps its margin after extraction.
 XPULLUP OUT IN VRING VRING sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.35 ad=2.175 as=2.175 pd=15.58 ps=15.58
 * 4 um lvt, lifts the top of the band
 * Its gate only reaches VRING, about 1.0 V, so a standard device stops the stack growing before
@@ -12,10 +12,11 @@ XPULLUP OUT IN VRING VRING sky130_fd_pr__pfet_01v8_lvt w=7.5 l=0.35 ad=2.175 as=
 XPULLDOWN OUT IN STARVED VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * starving path
-* 1.8/0.5 lvt, straightens the tuning curve
-* The low threshold puts the knee below Vc = 0.5 V at tt, and the long channel softens the top of
-* the curve, which brings the Kvco ratio over 0.5 to 1.3 V from 21.7 down to about 4.5.
-XSTARVE STARVED VC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.8 l=0.5 ad=0.522 as=0.522 pd=4.18 ps=4.18
+* 1.6/0.5 lvt, straightens the tuning curve
+* The low threshold puts the knee below Vc = 0.5 V at tt, and the long channel keeps the current
+* near linear in Vc. The width sets Vc = 0.9 V inside the band at tt (244 MHz) while f at 1.4 V
+* stays above 275 MHz at slow (280 MHz), and 1.8 um already ran at 260 MHz at tt.
+XSTARVE STARVED VC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78
 * 0.42/8 floor, sets the bottom of the range at Vc = 0.4 V
 * The floor device is always on with its gate on VRING and keeps the ring running when the starving
 * device is below threshold.
