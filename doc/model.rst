@@ -11,11 +11,53 @@ frequency follows
    VRING(vc, vdd) = rail_idle - rail_drop ln(1 + f_ring(vc) / rail_knee) + rail_line (vdd - rail_vdd)
    t_out(vdd)     = t_out0 (1 + k_out (vdd - 1.8 V))
 
-f_ring is the ring's own frequency with its rail held at VRING0, interpolated as a natural cubic spline in f
-over a table of Vc. A spline in ln f, as first planned, bent over too early at slow, where the starving device
-crosses its threshold between 0.8 and 1.0 V (doc/failures.rst). VRING0 is 1.001 V, the tt rail (osc bench at tt, vring_v, run of commit 15ee448), and it is
-the same number at every corner, so a corner's own rail enters through the rail term. VRING falls with the log of
-the ring's load because the follower runs near threshold and the ring's current goes with its frequency.
+f_ring is the ring's frequency referred to VRING0, interpolated as a natural cubic spline in f over a table of
+Vc. Each table point is run with the rail held at the level that the ring's own load gives it at the corner's
+supply, and its frequency is then divided by the rail term at that level. The model therefore gives back the held
+run wherever its rail sits at that level, and the rail term only has to carry the few millivolts of a supply
+change or of the rail's fit. A spline in ln f, as first planned, bent over too early at slow, where the starving
+device crosses its threshold between 0.8 and 1.0 V (doc/failures.rst). VRING0 is 1.001 V, the tt rail (osc bench
+at tt, vring_v, run of commit 15ee448), and it is the same number at every corner, so a corner's own rail enters
+through the rail term. VRING falls with the log of the ring's load because the follower runs near threshold and
+the ring's current goes with its frequency.
+
+The table used to be held at VRING0 itself, with one k_rail carrying every point down to its own rail. That put
+the model 6% high near 250 MHz at slow and 8% high at Vc = 1.4 V, because the rail's gain is far from constant.
+We measured it at slow with scratch runs of the drawn top on the working tree over commit b24476e, between the
+ring held at VRING0 and the free oscillator on its own rail, as (f_free / f_held - 1) / (VRING - VRING0):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Vc (V)
+     - 0.8
+     - 1.0
+     - 1.1
+     - 1.2
+     - 1.4
+   * - free rail (V)
+     - 1.018
+     - 0.971
+     - 0.964
+     - 0.960
+     - 0.956
+   * - gain (1/V)
+     - 1.58
+     - 2.32
+     - 2.81
+     - 3.04
+     - 3.27
+
+The raised-rail runs gave 1.50 and 2.03 /V at 0.8 and 1.0 V, and their mean of 1.76 /V falls well short wherever
+the slow rail sits 30 to 45 mV below VRING0. In the same runs the ring held at each free run's mean rail came
+within 0.2% of the free oscillator at every 0.1 V of Vc, and the rail's log fit stayed within 2.3 mV of the free
+rail, so the held ring on its own rail stands in for the whole oscillator.
+
+The table holds Vc = 0.4 to 1.4 V in 0.1 V steps without 0.9 V, plus the midpoint of every 0.1 V step that the
+band covers, as the scouts place it (0.85, 0.95 and 1.05 V at slow). Across the 0.2 V gap around 0.9 V a natural
+spline of the ring held at VRING0 read 1.1 to 2.0% low at Vc = 0.9 V in the same scratch runs at all three
+corners, where the curve turns up into the band, and with 0.85 and 0.95 V added it read within 0.3%. The midpoints
+never land on the 0.1 V grid, so 0.9 V stays out of the table and f_err_pct still covers the interpolation.
 
 The ring toggles every half period of f, which is worked out from vc and vdd at the start of each half. Each
 toggle reaches OUT, inverted, t_out(vdd) later, with vdd taken at the toggle, so OUT rises t_out after the ring
@@ -62,16 +104,18 @@ so the model file never changes between corners. To build it against one corner'
      - taken from
    * - table_vc, table_f, table_curve
      - V, Hz, Hz/V²
-     - the held ring at Vc = 0.4 to 1.4 V in 0.1 V steps without 0.9 V, and the spline's second derivatives
+     - the held ring at Vc = 0.4 to 1.4 V in 0.1 V steps without 0.9 V and at the midpoints across the band,
+       each on its own rail and referred to VRING0, and the spline's second derivatives
    * - vring0
      - V
      - the fixed tt rail, 1.001 V
    * - k_rail
      - 1/V
-     - the held ring at VRING0 and VRING0 + 30 mV, at Vc = 0.8 and 1.0 V, averaged
+     - the held ring on its table rail and 30 mV above it, at Vc = 0.8 and 1.0 V, averaged
    * - rail_idle, rail_drop, rail_knee
      - V, V, Hz
-     - the free rail at Vc = 0.4, 1.0 and 1.4 V at the corner's supply, against f_ring there
+     - the free rail at Vc = 0.4, 1.0 and 1.4 V at the corner's supply, against f_ring there. A first fit of the
+       same rails against the scouts' frequencies sets each table point's rail
    * - rail_line, rail_vdd
      - V/V, V
      - the free rail at Vc = 1.0 V at 1.62, 1.80 and 1.98 V, and the corner's supply
@@ -93,7 +137,7 @@ Model bench
 ``python3 -m measure model`` runs at each corner through the sign-off command. Every transistor run uses the
 netlist that the sign-off command hands over, so on the drawn top the table, k_rail and the free runs all come
 from the same flat extraction as the whole run. The rail is held through a 1 Ω bench source on the top's inner
-net xdut.vring. The bench starts three ngspice processes:
+net xdut.vring. The bench starts four ngspice processes, one after another:
 
 .. list-table::
    :header-rows: 1
@@ -101,13 +145,17 @@ net xdut.vring. The bench starts three ngspice processes:
    * - process
      - runs
    * - model_scout
-     - the held ring at the 10 table points, 400 ns each, for a first period
-   * - model_held
-     - the 10 table points and the 2 raised-rail points, from 30 ns on for six periods
+     - the ring held at VRING0 at the 10 points of the 0.1 V table, 400 ns each, for a first period
    * - model_free
      - the free rail at Vc = 0.4, 1.0 and 1.4 V, Vc = 1.0 V at the two other supplies, and the whole oscillator at
        Vc = 0.9 V, each from 150 ns on for six periods, then Vc = 1.0 V under the ripple for 720 ns, with
        the ripple's first edge at 120 ns
+   * - model_held
+     - the 13 or so table points, each on its own rail, and the 2 raised-rail points, from 30 ns on for six
+       periods
+   * - model_band_1
+     - the whole oscillator at the grid points of the band that model_free left out, and at the nearest point on
+       either side, each from 150 ns on for six periods
 
 Frequencies are taken over the whole OUT periods after the rail has settled, from the second rising edge on. The
 step is 1/400 of a period, as in the tuning sweep. The bench then runs the fitted model in Icarus at the corner's
@@ -115,10 +163,82 @@ supply at every 0.1 V of Vc, and at Vc = 0.9 V at 1.62, 1.80 and 1.98 V for its 
 model with the whole oscillator at Vc = 0.9 V, a point the table skips, so it covers the interpolation, the rail's
 load and the rail term together.
 
+f_band_err_pct is the largest ``|model / transistors - 1|`` over the points of the 0.1 V grid whose transistor
+frequency lies in the band (100 to 250 MHz), and f_band_err_vcX_pct gives each of them with its sign. The model's
+own frequencies pick the points that model_band_1 runs. The transistors then have to show a point below the band
+and one above it (or the grid's end) next to the band's points, and any point still missing gets another round
+(model_band_2 and on), so every point of the band is covered wherever the curve puts it. f_whole_vcX_mhz gives
+every whole run at the corner's supply, and vring_held_vcX_v each table point's rail.
+
 Results
 -------
 
-These figures are from one ``make long`` run on commit 625e123, whose model, bench and circuits equal those of
+The model bench at tt, slow and fast, one ``signoff sim signoff/safro.toml model`` run at each corner on the
+working tree over commit b24476e, gave these figures before and after the table moved to the loaded rail. The
+bench before printed no band figure, so its errors there are taken against scratch free runs of the whole top at
+the same points and lengths, which the bench after repeated to within 0.25%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - whole oscillator at the band's points (MHz)
+     - 108.49, 201.47
+     - 130.27, 196.96, 230.97
+     - 175.72
+   * - at Vc (V)
+     - 0.8, 0.9
+     - 0.9, 1.0, 1.1
+     - 0.8
+   * - model against it before (%)
+     - +0.40, -2.04
+     - -1.69, +1.77, +4.41
+     - +1.40
+   * - model against it after (%)
+     - +0.03, -0.13
+     - +0.10, +0.01, -0.01
+     - +0.03
+   * - f_band_err_pct before, after (%)
+     - 2.04, 0.13
+     - 4.41, 0.10
+     - 1.40, 0.03
+   * - f_err_pct before, after (%)
+     - 2.04, 0.13
+     - 1.69, 0.10
+     - 1.44, 0.59
+   * - model at Vc = 1.4 V before, after, and the whole oscillator (MHz)
+     - 377.6, 362.2, 362.2
+     - 293.2, 271.6, 271.6
+     - 451.2, 443.3, 443.3
+   * - k_rail before, after (1/V)
+     - 1.44, 1.50
+     - 1.76, 1.98
+     - 1.10, 1.05
+   * - model pushing before, after (%)
+     - 0.41, 0.42
+     - 0.52, 0.58
+     - 0.30, 0.29
+   * - bench CPU time before, after (s)
+     - 114, 141
+     - 101, 130
+     - 124, 159
+
+At fast only 0.8 V of the grid lies in the band, because 0.9 V runs at 278 MHz. The model now follows the whole
+oscillator to within 0.1% at every point of the table at every corner, and f_err_pct, which still covers the
+spline across 0.8 to 1.0 V, is the largest error left. The CPU times are user and system time of the whole
+``signoff sim`` command, two corners at a time on a machine that other runs shared. The new work is model_band_1
+(6, 16 and 8 s at tt, slow and fast) and three more held points (4 to 12 s), and the rest of the rise is the load:
+model_free, whose runs did not change, took 20 to 48% longer in the runs after.
+
+A k_rail zeroed in the include after the fit puts the model 7.9% high at Vc = 1.1 V at slow and 2.4% high at 0.9 V,
+and a negated one 15.9% and 4.8% (the model's equation on the slow include of the run above). The fit itself no
+longer tests k_rail, though, because the table is referred through the same k_rail that the model applies. A wrong
+k_rail in the fit only moves the pushing, which ``make model-check`` compares with the supply bench.
+
+The figures below are from the first model, whose table was held at VRING0. They are from one ``make long`` run on commit 625e123, whose model, bench and circuits equal those of
 the sign-off run of commit 61d20b9 (the drawn top, flat extraction), and the sign-off run gave the same
 model_agreement figures.
 
@@ -285,5 +405,7 @@ phase, taken as the deviation of the edge times from a straight line. From the `
      - -44.6
      - -50.6
 
-The model's frequency rises at every 10 mV step at every corner. The model bench takes about 2 minutes on one
-core at each corner (127, 122 and 143 s at tt, slow and fast in the sign-off run of commit 61d20b9).
+The model's frequency rises at every 10 mV step at every corner. The model bench took about 2 minutes on one
+core at each corner (127, 122 and 143 s at tt, slow and fast in the sign-off run of commit 61d20b9). With the
+loaded-rail table and the band's runs it takes about 2.5 minutes (see Results). ``make long`` was not run again
+after that change.

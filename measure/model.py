@@ -9,7 +9,7 @@ from pathlib import Path
 import numpy as np
 
 from . import spice
-from .benches import RAIL_SETTLED, RELEASE, SUPPLIES, average, supply_pushing, supply_tag
+from .benches import BAND, RAIL_SETTLED, RELEASE, SUPPLIES, average, supply_pushing, supply_tag
 from .sweeps import (HOLD, LONGEST, PHASE_STEP, RIPPLE, RIPPLE_STOP, SCOUT_STOP, TARGET, period_guess, tag, transients,
                      worst_phase)
 from .waves import Cycles, MeasureError, column, crossings, figure, settled_start
@@ -49,6 +49,10 @@ SCOUT_STEP = 100e-12
 
 
 # ngspice runs
+
+def point_tag(control):
+    return f"{control:.2f}".replace(".", "p")
+
 
 def run_length(period, settle):
     """Stop time and largest step: settling, then PERIODS periods at 1/400 period each."""
@@ -136,6 +140,20 @@ def fit_rail_gain(base, raised, step=RAIL_STEP):
     return float(np.mean(gains)), gains
 
 
+def refer_table(held, levels, k_rail, vring0=VRING0):
+    """The held ring's frequencies carried back to vring0 through the rail term. Each point was held at its own
+    level, so the model gives back the held frequency wherever its rail equals that level."""
+    if len(held) != len(levels):
+        raise MeasureError(f"{len(held)} held frequencies for {len(levels)} rail levels")
+    table = []
+    for frequency, level in zip(held, levels):
+        scale = 1 + k_rail * (level - vring0)
+        if not (frequency > 0 and scale > 0):
+            raise MeasureError(f"no frequency to refer: {frequency:.6g} Hz held at {level:.4f} V, rail term {scale:.4g}")
+        table.append(frequency / scale)
+    return table
+
+
 def fit_load(loads, rails):
     """idle, drop and knee of VRING = idle - drop ln(1 + load / knee) through three (load, VRING) points. The
     follower runs near threshold, so its source falls with the log of the bleed's and the ring's current, and the
@@ -169,6 +187,51 @@ def fit_load(loads, rails):
     knee = math.exp((low + high) / 2)
     slope, shape = drop(knee)
     return float(rails[0] + slope * shape[0]), float(slope), knee
+
+
+def band_span(grid, frequencies, band=BAND):
+    """The grid points from the highest one known to lie below band to the lowest one known to lie above it,
+    or to the grid's ends. frequencies maps some or all points of grid to their frequency, which rises along
+    grid, so every point of band is in the span and the points outside it are not."""
+    for control, frequency in frequencies.items():
+        if control not in grid or not frequency > 0:
+            raise MeasureError(f"no usable frequency at Vc = {control:g} V: {frequency!r}")
+    below = [control for control, frequency in frequencies.items() if frequency < band[0]]
+    above = [control for control, frequency in frequencies.items() if frequency > band[1]]
+    start, stop = max(below, default=grid[0]), min(above, default=grid[-1])
+    return [control for control in grid if start <= control <= stop]
+
+
+def table_points(frequencies, coarse=TABLE, grid=PRINTED, band=BAND):
+    """The table's Vc: the coarse points, and the midpoints of the grid's steps across band, as frequencies (a
+    function of Vc) place it. A 0.1 V step left the spline 1 to 2.5% low where the curve turns up into the band.
+    The midpoints never fall on a grid point, so CHECK stays out of the table."""
+    span = band_span(grid, {control: frequencies(control) for control in grid}, band)
+    return sorted({*coarse, *(round((low + high) / 2, 2) for low, high in zip(span, span[1:]))})
+
+
+def band_errors(model, whole, band=BAND):
+    """model / transistors - 1 at every point whose transistor frequency lies in band. model and whole map Vc
+    to frequency."""
+    errors = {}
+    for control, frequency in sorted(whole.items()):
+        if not frequency > 0:
+            raise MeasureError(f"no transistor frequency at Vc = {control:g} V: {frequency!r}")
+        if band[0] <= frequency <= band[1]:
+            if not model.get(control, 0) > 0:
+                raise MeasureError(f"no model frequency at Vc = {control:g} V")
+            errors[control] = model[control] / frequency - 1
+    if not errors:
+        raise MeasureError(f"no point of {', '.join(f'{control:g}' for control in sorted(whole))} V lies in the band")
+    return errors
+
+
+def largest_error(errors):
+    """The error of largest size, with its sign, and its Vc."""
+    if not errors:
+        raise MeasureError("no errors to compare")
+    control = max(errors, key=lambda point: abs(errors[point]))
+    return errors[control], control
 
 
 def fit_line(supplies, values):
@@ -208,7 +271,7 @@ class Model:
         """The include that sets the model's fitted numbers."""
         if len(self.table_vc) > MOST_POINTS:
             raise MeasureError(f"the model holds {MOST_POINTS} table points at most, not {len(self.table_vc)}")
-        lines = [f"// {note}", "", "// ring on the held rail", f"points = {len(self.table_vc)};"]
+        lines = [f"// {note}", "", "// ring referred to VRING0", f"points = {len(self.table_vc)};"]
         for index, (vc, frequency, curve) in enumerate(zip(self.table_vc, self.table_f, self.table_curve)):
             lines.append(f"table_vc[{index}] = {vc:.3f}; table_f[{index}] = {frequency:.12g}; table_curve[{index}] = {curve:.12g};")
         lines += ["", "// rail, output stage"]
@@ -271,54 +334,67 @@ def model_frequency(compiled, model, vc, vdd, periods=20):
 
 # bench
 
+def free_run(guide, control, supply):
+    return (f"free_{tag(control)}_{supply_tag(supply)}.txt", {"vc": control, "vdd": supply},
+            *run_length(1 / guide.f_ring(control), FREE_SETTLE))
+
+
 def bench():
     corner = spice.Corner()
 
-    # ring's table on the held rail
+    # first periods on the rail held at VRING0
     scouts = transients(corner, "model_scout", [(f"scout_{tag(vc)}.txt", {"vc": vc, "hold": VRING0}, SCOUT_STOP, SCOUT_STEP)
                                            for vc in TABLE], ["out"], HOLD)
-    periods = {}
+    first = []
     for vc, table in zip(TABLE, scouts):
-        periods[vc] = period_guess(table, corner.vdd)
-        if periods[vc] is None:
+        period = period_guess(table, corner.vdd)
+        if period is None:
             raise MeasureError(f"the held ring runs slower than {SCOUT_STOP * 1e9:g} ns can show at Vc = {vc:g} V")
-    held = [(vc, VRING0) for vc in TABLE] + [(vc, VRING0 + RAIL_STEP) for vc in RAISED]
-    runs = [(f"held_{tag(vc)}_{round(level * 1e3)}.txt", {"vc": vc, "hold": level}, *run_length(periods[vc], HELD_SETTLE))
-            for vc, level in held]
-    found = {}
-    for (vc, level), table in zip(held, transients(corner, "model_held", runs, NODES, HOLD)):
-        found[vc, level] = settled_cycles(table, corner.vdd, HELD_SETTLE).frequency
-    table_f = [found[vc, VRING0] for vc in TABLE]
-    k_rail, gains = fit_rail_gain([found[vc, VRING0] for vc in RAISED], [found[vc, VRING0 + RAIL_STEP] for vc in RAISED])
+        first.append(1 / period)
+    guide = Model(TABLE, first, vring0=VRING0, k_rail=0, rail_idle=VRING0, rail_drop=0, rail_knee=1, rail_line=0,
+                  rail_vdd=corner.vdd, t_out0=0, k_out=0)
 
     # free rail under load and supply, and the whole oscillator
-    guide = Model(TABLE, table_f, vring0=VRING0, k_rail=0, rail_idle=VRING0, rail_drop=0, rail_knee=1, rail_line=0,
-                  rail_vdd=corner.vdd, t_out0=0, k_out=0)
     free = [(vc, corner.vdd) for vc in LOADS] + [(LINE, supply) for supply in SUPPLIES if not math.isclose(supply, corner.vdd)]
     free.append((CHECK, corner.vdd))
-    runs = [(f"free_{tag(vc)}_{supply_tag(supply)}.txt", {"vc": vc, "vdd": supply},
-             *run_length(1 / guide.f_ring(vc), FREE_SETTLE)) for vc, supply in free]
+    runs = [free_run(guide, vc, supply) for vc, supply in free]
     runs.append(("rippled.txt", {"vc": LINE, "ripple": RIPPLE, "phase": RIPPLED_PHASE}, RIPPLED_STOP,
                  run_length(1 / guide.f_ring(LINE), FREE_SETTLE)[1]))
     tables = transients(corner, "model_free", runs, NODES)
     rippled = tables.pop()
     rises = crossings(rippled["time"], column(rippled, "out"), corner.vdd / 2)
     shift = step_shift(rises[rises >= FREE_SETTLE], RIPPLED_PHASE)
-    rails, delays, whole = {}, {}, None
+    rails, delays, whole = {}, {}, {}
     for (vc, supply), table in zip(free, tables):
         cycles = settled_cycles(table, supply, FREE_SETTLE)
         rails[vc, supply] = average(table, "xdut.vring", cycles.rises[0], cycles.rises[-1])
         if vc == LINE:
             delays[supply] = output_delay(table, supply, cycles)
-        if vc == CHECK:
-            whole = cycles
-    idle, drop, knee = fit_load([guide.f_ring(vc) for vc in LOADS], [rails[vc, corner.vdd] for vc in LOADS])
+        if math.isclose(supply, corner.vdd):
+            whole[vc] = cycles.frequency
     line_supplies = sorted(delays)
     _, rail_line = fit_line(line_supplies, [rails[LINE, supply] for supply in line_supplies])
     # t_out0 from the steady supplies, and k_out from the rippled run's edges. A fast supply edge that reaches the
     # shifter mid-switch moves the timing edge further than a steady supply does, and the ripple sees that.
     t_out0, t_slope = fit_line(line_supplies, [delays[supply] for supply in line_supplies])
-    model = Model(TABLE, table_f, vring0=VRING0, k_rail=k_rail, rail_idle=idle, rail_drop=drop, rail_knee=knee,
+
+    # Each table point is held at the rail that the ring will find there at this corner's supply, from a first fit
+    # of the free rail against the scouts, so the rail term only bridges the few mV of a supply change or of the
+    # fit. Held at VRING0, one gain had to carry the slow rail 45 mV down while the gain runs from 1.6 to 3.3 /V.
+    rail_loads = [rails[vc, corner.vdd] for vc in LOADS]
+    guide.rail_idle, guide.rail_drop, guide.rail_knee = fit_load([guide.f_ring(vc) for vc in LOADS], rail_loads)
+    points = table_points(guide.f_ring)
+    levels = {vc: guide.vring(vc, corner.vdd) for vc in points}
+    held = [(vc, levels[vc], "held") for vc in points] + [(vc, levels[vc] + RAIL_STEP, "raised") for vc in RAISED]
+    runs = [(f"{kind}_{point_tag(vc)}.txt", {"vc": vc, "hold": level}, *run_length(1 / guide.f_ring(vc), HELD_SETTLE))
+            for vc, level, kind in held]
+    found = {}
+    for (vc, _, kind), table in zip(held, transients(corner, "model_held", runs, NODES, HOLD)):
+        found[vc, kind] = settled_cycles(table, corner.vdd, HELD_SETTLE).frequency
+    k_rail, gains = fit_rail_gain([found[vc, "held"] for vc in RAISED], [found[vc, "raised"] for vc in RAISED])
+    table_f = refer_table([found[vc, "held"] for vc in points], [levels[vc] for vc in points], k_rail)
+    idle, drop, knee = fit_load([table_f[points.index(vc)] for vc in LOADS], rail_loads)
+    model = Model(points, table_f, vring0=VRING0, k_rail=k_rail, rail_idle=idle, rail_drop=drop, rail_knee=knee,
                   rail_line=rail_line, rail_vdd=corner.vdd, t_out0=t_out0, k_out=-shift / (RIPPLE * t_out0))
 
     # model in Icarus
@@ -326,11 +402,27 @@ def bench():
     compiled = compile_model(corner.folder)
     printed = {vc: model_frequency(compiled, model, vc, corner.vdd) for vc in PRINTED}
     pushed = [model_frequency(compiled, model, CHECK, supply) for supply in SUPPLIES]
-    error = abs(printed[CHECK] / whole.frequency - 1)
+    error = abs(printed[CHECK] / whole[CHECK] - 1)
 
-    lines = [figure("f_err_pct", error * 100), figure("f_whole_mhz", whole.frequency / 1e6),
-             figure("vring_whole_v", rails[CHECK, corner.vdd]), figure("vring_model_v", model.vring(CHECK, corner.vdd))]
+    # The whole oscillator across the band and at the nearest grid point on either side. The model picks the
+    # points, and another round runs any that the transistors then show to be missing.
+    wanted, rounds = band_span(PRINTED, printed), 0
+    while missing := [vc for vc in wanted if vc not in whole]:
+        rounds += 1
+        runs = [free_run(guide, vc, corner.vdd) for vc in missing]
+        for vc, table in zip(missing, transients(corner, f"model_band_{rounds}", runs, NODES)):
+            whole[vc] = settled_cycles(table, corner.vdd, FREE_SETTLE).frequency
+        wanted = band_span(PRINTED, whole)
+    band = band_errors(printed, whole)
+    worst, worst_vc = largest_error(band)
+
+    lines = [figure("f_err_pct", error * 100), figure("f_band_err_pct", abs(worst) * 100),
+             figure("f_band_worst_vc_v", worst_vc)]
+    lines += [figure(f"f_band_err_vc{tag(vc)}_pct", value * 100) for vc, value in band.items()]
+    lines += [figure("f_whole_mhz", whole[CHECK] / 1e6), figure("vring_whole_v", rails[CHECK, corner.vdd]),
+              figure("vring_model_v", model.vring(CHECK, corner.vdd))]
     lines += [figure(f"f_model_vc{tag(vc)}_mhz", frequency / 1e6) for vc, frequency in printed.items()]
+    lines += [figure(f"f_whole_vc{tag(vc)}_mhz", frequency / 1e6) for vc, frequency in sorted(whole.items())]
     lines += [figure("pushing_pct", supply_pushing(dict(zip(SUPPLIES, pushed))) * 100),
               figure("k_rail_per_v", k_rail), *(figure(f"k_rail_vc{tag(vc)}_per_v", gain) for vc, gain in zip(RAISED, gains)),
               figure("vring0_v", VRING0), figure("t_out0_ps", t_out0 * 1e12), figure("k_out_per_v", model.k_out),
@@ -338,7 +430,8 @@ def bench():
               figure("rail_idle_v", idle), figure("rail_drop_mv", drop * 1e3), figure("rail_knee_mhz", knee / 1e6),
               figure("rail_line_mv_per_v", rail_line * 1e3)]
     lines += [figure(f"vring_vc{tag(vc)}_v", rails[vc, corner.vdd]) for vc in LOADS]
-    lines += [figure(f"f_ring_vc{tag(vc)}_mhz", frequency / 1e6) for vc, frequency in zip(TABLE, table_f)]
+    lines += [figure(f"vring_held_vc{point_tag(vc)}_v", levels[vc]) for vc in points]
+    lines += [figure(f"f_ring_vc{point_tag(vc)}_mhz", frequency / 1e6) for vc, frequency in zip(points, table_f)]
     return lines
 
 

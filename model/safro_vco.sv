@@ -1,8 +1,8 @@
 // SAFRO real-number model
 //
 // The ring toggles every half period of f(vc, vdd) = f_ring(vc) (1 + k_rail (VRING(vc, vdd) - VRING0)), where
-// f_ring is the ring's frequency on a rail held at the tt rail VRING0 and VRING is the follower's rail under the
-// ring's own load. Each ring toggle reaches OUT, inverted, after the shifter and driver's delay t_out(vdd), which is what
+// f_ring is the ring's frequency referred to the tt rail VRING0 and VRING is the follower's rail under the ring's
+// own load. Each ring toggle reaches OUT, inverted, after the shifter and driver's delay t_out(vdd), which is what
 // moves an edge under supply ripple. The fitted numbers are set by safro_vco_params.svh, which the model bench
 // writes into its run folder at each corner.
 
@@ -17,7 +17,7 @@ module safro_vco (
   localparam int MOST_POINTS = 32;
   localparam real VDD0 = 1.8;
 
-  // ring on the held rail: Vc (V), f (Hz) and the spline's second derivative of f (Hz/V^2)
+  // ring referred to VRING0: Vc (V), f (Hz) and the spline's second derivative of f (Hz/V^2)
   int points;
   real table_vc [MOST_POINTS];
   real table_f [MOST_POINTS];

@@ -58,6 +58,29 @@ def test_the_gain_is_averaged_over_the_points():
     assert found == pytest.approx(1.5)
 
 
+def test_the_table_is_referred_to_vring0():
+    # held at 0.951 and 1.041 V with k_rail = 2 /V: the rail term there is 0.9 and 1.08
+    table = model.refer_table([180e6, 27e6], [0.951, 1.041], 2.0, vring0=1.001)
+    assert table == pytest.approx([200e6, 25e6], rel=1e-12)
+
+
+def test_the_referred_table_gives_back_the_held_ring_on_its_own_rail():
+    # a flat rail at 0.96 V: the model must return what the ring ran at when held there
+    held = [ring(vc) for vc in model.TABLE]
+    table = model.refer_table(held, [0.96] * len(held), 1.5)
+    fit = model.Model(model.TABLE, table, **{name: 0 for name in model.Model.NAMES} |
+                      {"vring0": model.VRING0, "k_rail": 1.5, "rail_idle": 0.96, "rail_knee": 1, "rail_vdd": VDD})
+    for vc, frequency in zip(model.TABLE, held):
+        assert fit.frequency(vc, VDD) == pytest.approx(frequency, rel=1e-12)
+
+
+@pytest.mark.parametrize("held, levels", [([180e6], [0.95, 1.0]), ([180e6, float("nan")], [0.95, 1.0]),
+                                          ([180e6, 0.0], [0.95, 1.0])])
+def test_a_missing_or_garbled_held_run_fails(held, levels):
+    with pytest.raises(MeasureError):
+        model.refer_table(held, levels, 1.5)
+
+
 @pytest.mark.parametrize("knee", [20e6, 75e6, 300e6])
 def test_the_load_fit_recovers_the_rail(knee):
     loads = [15e6, 280e6, 400e6]
@@ -259,3 +282,69 @@ def test_the_step_shift_reads_the_periods_around_each_supply_edge():
 def test_a_short_rippled_run_fails():
     with pytest.raises(MeasureError, match="fewer than six"):
         model.step_shift(150e-9 + 3.7e-9 * np.arange(20), 120e-9)
+
+
+# the band's figure
+
+GRID = model.PRINTED
+CURVE = [17e6, 18e6, 22e6, 45e6, 108e6, 201e6, 273e6, 312e6, 335e6, 351e6, 362e6]
+
+
+def test_the_band_span_runs_from_the_last_point_below_to_the_first_above():
+    assert model.band_span(GRID, dict(zip(GRID, CURVE))) == [0.7, 0.8, 0.9, 1.0]
+
+
+def test_the_band_span_reaches_the_grid_ends_where_nothing_is_known_to_lie_outside():
+    assert model.band_span(GRID, {0.9: 201e6, 1.0: 273e6}) == [0.4, 0.5, 0.6, 0.7, 0.8, 0.9, 1.0]
+    assert model.band_span(GRID, {0.7: 45e6, 0.9: 201e6}) == [0.7, 0.8, 0.9, 1.0, 1.1, 1.2, 1.3, 1.4]
+
+
+@pytest.mark.parametrize("known", [{0.95: 201e6}, {0.9: float("nan")}, {0.9: -201e6}])
+def test_a_garbled_band_frequency_fails(known):
+    with pytest.raises(MeasureError):
+        model.band_span(GRID, known)
+
+
+def test_the_band_errors_take_the_points_inside_the_band():
+    whole = dict(zip(GRID, CURVE))
+    printed = {vc: frequency * 1.1 for vc, frequency in whole.items()} | {0.8: 108e6 * 0.99, 0.9: 201e6 * 1.02}
+    errors = model.band_errors(printed, whole)
+    assert list(errors) == [0.8, 0.9]
+    assert [errors[vc] for vc in errors] == pytest.approx([-0.01, 0.02])
+
+
+@pytest.mark.parametrize("errors, worst", [({0.8: 0.01, 0.9: -0.03}, (-0.03, 0.9)),
+                                           ({0.8: -0.03, 0.9: 0.01}, (-0.03, 0.8)),
+                                           ({0.8: 0.02, 0.9: -0.01}, (0.02, 0.8)),
+                                           ({0.8: -0.01, 0.9: 0.02}, (0.02, 0.9))])
+def test_the_largest_band_error_is_picked_by_size(errors, worst):
+    assert model.largest_error(errors) == pytest.approx(worst)
+
+
+def test_a_band_point_without_a_model_frequency_fails():
+    whole = dict(zip(GRID, CURVE))
+    printed = {vc: frequency for vc, frequency in whole.items() if vc != 0.8}
+    with pytest.raises(MeasureError, match="no model frequency"):
+        model.band_errors(printed, whole)
+
+
+@pytest.mark.parametrize("whole", [{0.4: 17e6, 1.0: 273e6}, {0.8: 108e6, 0.9: float("nan")}, {}])
+def test_a_band_without_a_usable_point_fails(whole):
+    with pytest.raises(MeasureError):
+        model.band_errors(dict(zip(GRID, CURVE)), whole)
+
+
+def test_no_errors_fail():
+    with pytest.raises(MeasureError):
+        model.largest_error({})
+
+
+def test_the_table_is_refined_across_the_band_and_skips_the_check():
+    points = model.table_points(dict(zip(GRID, CURVE)).get)
+    assert points == sorted([*model.TABLE, 0.75, 0.85, 0.95])
+    assert model.CHECK not in points
+
+
+def test_a_table_without_a_usable_guide_fails():
+    with pytest.raises(MeasureError):
+        model.table_points(lambda vc: float("nan"))
