@@ -235,8 +235,10 @@ def trim(corner, target=TARGET, starts=(0.9, 1.0), tolerance=TRIM_TOLERANCE, lin
 
 # Band edges for the edges bench and the tune bench's mismatch samples: each is trimmed to within 1% of
 # the edge, which is near enough for duty and far cheaper than a whole tuning sweep. The starts suit
-# today's curve, with the band at about Vc = 0.79 to 0.97 V at tt. Move them here when the curve moves.
-EDGE_STARTS = {100e6: (0.8, 0.9), 250e6: (1.0, 1.1)}
+# today's curve, with the band at about Vc = 0.62 to 0.91 V at tt, 0.74 to 1.18 V at slow and 0.61 to
+# 0.80 V at fast. Each start must run at 32 MHz or more at every corner, or the trim's first run holds too
+# few periods. Move them here when the curve moves.
+EDGE_STARTS = {100e6: (0.7, 0.8), 250e6: (0.9, 1.0)}
 EDGE_TOLERANCE = 1e-2
 # A sample's edge runs keep only what steady() reads, at a largest step of 1/400 of the edge's period.
 SAMPLE_NODES = ["out", "xdut.vring"]
@@ -263,7 +265,7 @@ def edges():
 
 
 # P5's shape for the shifter bench: the drawn top trimmed near each frequency of that bench, with their starts
-SHAPE_STARTS = {**EDGE_STARTS, 200e6: (0.9, 1.0)}
+SHAPE_STARTS = {**EDGE_STARTS, 200e6: (0.8, 0.9)}
 
 
 def p5_shape(time, p5, rail, period):
