@@ -4,6 +4,7 @@ foreach block {safro_rail safro_ring safro_shifter safro_driver} {
     addpath ../$block
 }
 load safro
+source ../safro_ring/safro_ring_ports.tcl
 
 proc um {value} { return [format %.3fum $value] }
 
@@ -101,7 +102,7 @@ rect metal3 [expr {$x_driver + $driver_width - 0.34}] [expr {$y_out - 0.17}] $x_
 
 # VC from the ring's left edge to the left edge
 set x_edge_left $x_rail
-set y_vc 9.89
+set y_vc $ring_y_vc
 rect metal3 $x_edge_left [expr {$y_vc - 0.17}] 0.725 [expr {$y_vc + 0.17}]
 
 # VDD from the shifter and driver rails up to a bus over the driver
@@ -131,7 +132,7 @@ rect metal2 [expr {$x_vdd_drop - 1.0}] [expr {$y_vdd_run - 0.5}] $x_vdd_drop [ex
 # VSS bus under the row, strapped to each block's ground rail
 set y_vss_bus -4.0
 rect metal2 0.7 $y_vss_bus [expr {$x_driver + 2.0}] [expr {$y_vss_bus + 1.0}]
-rect metal1 1.0 [expr {$y_vss_bus + 0.1}] 18.6 -1.1
+rect metal1 1.0 [expr {$y_vss_bus + 0.1}] 18.6 [expr {$ring_y_vss + 0.05}]
 via1_row 1.0 18.6 [expr {$y_vss_bus + 0.5}]
 rect metal2 [expr {$x_shifter + 0.6}] $y_vss_bus [expr {$x_shifter + 1.6}] [expr {$y_shifter + 0.44}]
 via1_row [expr {$x_shifter + 0.6}] [expr {$x_shifter + 1.6}] [expr {$y_shifter + 0.24}]

@@ -296,6 +296,12 @@ foreach node {1 2 3 4 5} {
 }
 pin VSS 8 metal1 [expr {$x_edge + 0.4}] [expr {$y_bottom - 0.1}] [expr {$x_right + 0.4}] [expr {$y_bottom + 0.1}]
 
+# port heights for the top, which follow the device sizes
+set heights [open safro_ring_ports.tcl w]
+puts $heights "set ring_y_vc $y_vc"
+puts $heights "set ring_y_vss $y_bottom"
+close $heights
+
 select top cell
 writeall force
 gds write safro_ring.gds

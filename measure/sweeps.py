@@ -83,7 +83,7 @@ def tune():
 
     # Only the duty rows run on mismatch samples, so a sample trims the band's two edges in place of the sweep.
     if sampled():
-        lines, duties = edge_figures(corner, SAMPLE_NODES, EDGE_STEPS)
+        lines, duties = edge_figures(corner, SAMPLE_NODES, EDGE_STEPS, guided=True)
         return lines + [figure("duty_min_pct", min(duties) * 100), figure("duty_max_pct", max(duties) * 100)]
 
     scouts = transients(corner, "tune_scout", [(f"scout_{tag(vc)}.txt", {"vc": vc}, SCOUT_STOP, 50e-12) for vc in CONTROLS], ["out"])
@@ -193,13 +193,19 @@ TRIM_STOP = 260e-9
 TRIM_STEP = 5e-12
 
 
-def secant(evaluate, target, starts=(0.9, 1.0), runs=TRIM_RUNS, tolerance=TRIM_TOLERANCE, bounds=(0.3, 1.6)):
+def secant(evaluate, target, starts=(0.9, 1.0), runs=TRIM_RUNS, tolerance=TRIM_TOLERANCE, bounds=(0.3, 1.6),
+           slope=None):
     """Vc at which evaluate(vc) -> (frequency, result) meets target within tolerance, in at most runs calls.
+    With a slope (Hz/V), one start is enough, and the second run steps from it along that slope.
     Returns (vc, result)."""
+    if len(starts) < (1 if slope else 2):
+        raise MeasureError(f"the trim to {target / 1e6:g} MHz needs two starts, or one and a slope")
     tried = []
     for run in range(runs):
         if run < len(starts):
             vc = starts[run]
+        elif run == 1:
+            vc = min(max(tried[0][0] + (target - tried[0][1]) / slope, bounds[0]), bounds[1])
         else:
             (v0, f0), (v1, f1) = tried[-2], tried[-1]
             if f1 == f0:
@@ -215,10 +221,10 @@ def secant(evaluate, target, starts=(0.9, 1.0), runs=TRIM_RUNS, tolerance=TRIM_T
 
 
 def trim(corner, target=TARGET, starts=(0.9, 1.0), tolerance=TRIM_TOLERANCE, lines=(), names=NODES,
-         bounds=(0.3, 1.6), prefix=None, step=TRIM_STEP):
+         bounds=(0.3, 1.6), prefix=None, step=TRIM_STEP, slope=None):
     """Vc for the target frequency, and the table of the run that met it. lines are the bench's own elements,
-    names the vectors each run keeps, prefix names the runs (trim200 for 200 MHz by default) and step is each
-    run's largest time step."""
+    names the vectors each run keeps, prefix names the runs (trim200 for 200 MHz by default), step is each
+    run's largest time step and slope, if given, the second run's step (see secant())."""
     count = iter(range(TRIM_RUNS))
     prefix = prefix or f"trim{target / 1e6:g}"
 
@@ -230,7 +236,7 @@ def trim(corner, target=TARGET, starts=(0.9, 1.0), tolerance=TRIM_TOLERANCE, lin
         except MeasureError as error:
             raise MeasureError(f"the trim to {target / 1e6:g} MHz stopped at Vc = {vc:.4f} V ({name}): {error}") from None
 
-    return secant(evaluate, target, starts, tolerance=tolerance, bounds=bounds)
+    return secant(evaluate, target, starts, tolerance=tolerance, bounds=bounds, slope=slope)
 
 
 # Band edges for the edges bench and the tune bench's mismatch samples: each is trimmed to within 1% of
@@ -243,15 +249,29 @@ EDGE_TOLERANCE = 1e-2
 # A sample's edge runs keep only what steady() reads, at a largest step of 1/400 of the edge's period.
 SAMPLE_NODES = ["out", "xdut.vring"]
 EDGE_STEPS = 400
+# Each signed corner's band edges at nominal, as Vc and the slope of f there (edges and tune benches of the
+# sign-off run of commit 07e99c1). A mismatch sample starts at that Vc and steps along that slope, which
+# mismatch barely moves, so most samples meet an edge in one or two runs. A corner without guesses, or a
+# curve that has moved, only costs more runs.
+EDGE_GUESSES = {
+    "tt": {100e6: (0.6703, 636e6), 250e6: (0.9148, 376e6)},
+    "slow": {100e6: (0.7413, 624e6), 250e6: (1.1453, 168e6)},
+    "fast": {100e6: (0.6205, 798e6), 250e6: (0.8160, 575e6)},
+}
 
 
-def edge_figures(corner, names=NODES, steps=None):
+def edge_figures(corner, names=NODES, steps=None, guided=False):
     """Vc, frequency and duty at each band edge, and the duties. steps sets each run's largest step to that
-    share of the edge's period, and without it the runs take the trim's own step."""
+    share of the edge's period, and without it the runs take the trim's own step. guided starts each trim
+    from the corner's EDGE_GUESSES where it has them."""
     lines, duties = [], []
     for target, starts in EDGE_STARTS.items():
         step = 1 / target / steps if steps else TRIM_STEP
-        vc, table = trim(corner, target, starts, EDGE_TOLERANCE, names=names, step=step)
+        slope = None
+        if guided and corner.name in EDGE_GUESSES:
+            start, slope = EDGE_GUESSES[corner.name][target]
+            starts = (start,)
+        vc, table = trim(corner, target, starts, EDGE_TOLERANCE, names=names, step=step, slope=slope)
         whole, _, _ = steady(table, corner.vdd)
         name = f"{target / 1e6:g}"
         lines += [figure(f"vc_{name}_v", vc), figure(f"f_{name}_mhz", whole.frequency / 1e6),

@@ -249,6 +249,31 @@ def test_secant_that_cannot_converge_fails():
         sweeps.secant(lambda vc: (150e6, vc), 200e6)
 
 
+def test_secant_with_a_slope_steps_from_one_start():
+    tried = []
+
+    def evaluate(vc):
+        tried.append(vc)
+        return 100e6 + 160e6 * vc, vc
+
+    vc, _ = sweeps.secant(evaluate, 200e6, starts=(0.6,), slope=150e6)
+    assert vc == pytest.approx(0.625, rel=1e-3)
+    assert tried[1] == pytest.approx(0.6 + 4e6 / 150e6)
+    assert len(tried) == 3
+
+
+def test_secant_with_one_start_and_no_slope_fails():
+    with pytest.raises(MeasureError, match="two starts"):
+        sweeps.secant(lambda vc: (100e6 + 150e6 * vc, vc), 200e6, starts=(0.6,))
+
+
+def test_edge_guesses_cover_both_edges_at_every_signed_corner():
+    assert set(sweeps.EDGE_GUESSES) == {"tt", "slow", "fast"}
+    for guesses in sweeps.EDGE_GUESSES.values():
+        assert set(guesses) == set(sweeps.EDGE_STARTS)
+        assert all(slope > 0 for _, slope in guesses.values())
+
+
 # period against the stage current
 
 def test_period_fit_finds_a_and_b():
