@@ -32,7 +32,7 @@ def period_deviation(table, vdd, start, period):
 
 def baseline():
     corner = spice.Corner()
-    vc, table = trim(corner, starts=STARTS, lines=TIE, names=NODES, bounds=BOUNDS, prefix="baseline_trim")
+    vc, table = trim(corner, starts=STARTS, lines=TIE, names=NODES, bounds=BOUNDS, prefix="baseline_trim", guided=False)
     whole, _, _ = steady(table, corner.vdd)
     lines = [figure("vc_trim_v", vc), figure("f_trim_mhz", whole.frequency / 1e6)]
 

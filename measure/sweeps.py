@@ -83,7 +83,7 @@ def tune():
 
     # Only the duty rows run on mismatch samples, so a sample trims the band's two edges in place of the sweep.
     if sampled():
-        lines, duties = edge_figures(corner, SAMPLE_NODES, EDGE_STEPS, guided=True)
+        lines, duties = edge_figures(corner, SAMPLE_NODES, EDGE_STEPS)
         return lines + [figure("duty_min_pct", min(duties) * 100), figure("duty_max_pct", max(duties) * 100)]
 
     scouts = transients(corner, "tune_scout", [(f"scout_{tag(vc)}.txt", {"vc": vc}, SCOUT_STOP, 50e-12) for vc in CONTROLS], ["out"])
@@ -220,11 +220,28 @@ def secant(evaluate, target, starts=(0.9, 1.0), runs=TRIM_RUNS, tolerance=TRIM_T
                        ", ".join(f"{vc:.4f} V {f / 1e6:.4g} MHz" for vc, f in tried))
 
 
+# Each signed corner's Vc for 100, 200 and 250 MHz and the slope of f there, from the clock, edges and tune
+# benches of the sign-off run of commit 0c336c9. A trim of the SAFRO top at a signed corner starts there and
+# steps along that slope, so a nominal trim meets its target in one run, and a mismatch sample, which moves
+# the curve but barely its slope, in one or two. A corner without guesses, or a curve that has moved, only
+# costs more runs. Move them here when the curve moves.
+TRIM_GUESSES = {
+    "tt": {100e6: (0.6705, 636e6), 200e6: (0.8161, 546e6), 250e6: (0.9124, 376e6)},
+    "slow": {100e6: (0.7416, 624e6), 200e6: (0.9407, 319e6), 250e6: (1.1566, 168e6)},
+    "fast": {100e6: (0.6206, 798e6), 200e6: (0.7449, 753e6), 250e6: (0.8155, 575e6)},
+}
+
+
 def trim(corner, target=TARGET, starts=(0.9, 1.0), tolerance=TRIM_TOLERANCE, lines=(), names=NODES,
-         bounds=(0.3, 1.6), prefix=None, step=TRIM_STEP, slope=None):
+         bounds=(0.3, 1.6), prefix=None, step=TRIM_STEP, guided=True):
     """Vc for the target frequency, and the table of the run that met it. lines are the bench's own elements,
-    names the vectors each run keeps, prefix names the runs (trim200 for 200 MHz by default), step is each
-    run's largest time step and slope, if given, the second run's step (see secant())."""
+    names the vectors each run keeps, prefix names the runs (trim200 for 200 MHz by default) and step is each
+    run's largest time step. guided starts from the corner's TRIM_GUESSES where it has them, in place of
+    starts, and a bench whose circuit is not the SAFRO top passes guided=False."""
+    slope = None
+    if guided and target in TRIM_GUESSES.get(corner.name, {}):
+        start, slope = TRIM_GUESSES[corner.name][target]
+        starts = (start,)
     count = iter(range(TRIM_RUNS))
     prefix = prefix or f"trim{target / 1e6:g}"
 
@@ -249,29 +266,13 @@ EDGE_TOLERANCE = 1e-2
 # A sample's edge runs keep only what steady() reads, at a largest step of 1/400 of the edge's period.
 SAMPLE_NODES = ["out", "xdut.vring"]
 EDGE_STEPS = 400
-# Each signed corner's band edges at nominal, as Vc and the slope of f there (edges and tune benches of the
-# sign-off run of commit 07e99c1). A mismatch sample starts at that Vc and steps along that slope, which
-# mismatch barely moves, so most samples meet an edge in one or two runs. A corner without guesses, or a
-# curve that has moved, only costs more runs.
-EDGE_GUESSES = {
-    "tt": {100e6: (0.6703, 636e6), 250e6: (0.9148, 376e6)},
-    "slow": {100e6: (0.7413, 624e6), 250e6: (1.1453, 168e6)},
-    "fast": {100e6: (0.6205, 798e6), 250e6: (0.8160, 575e6)},
-}
-
-
-def edge_figures(corner, names=NODES, steps=None, guided=False):
+def edge_figures(corner, names=NODES, steps=None):
     """Vc, frequency and duty at each band edge, and the duties. steps sets each run's largest step to that
-    share of the edge's period, and without it the runs take the trim's own step. guided starts each trim
-    from the corner's EDGE_GUESSES where it has them."""
+    share of the edge's period, and without it the runs take the trim's own step."""
     lines, duties = [], []
     for target, starts in EDGE_STARTS.items():
         step = 1 / target / steps if steps else TRIM_STEP
-        slope = None
-        if guided and corner.name in EDGE_GUESSES:
-            start, slope = EDGE_GUESSES[corner.name][target]
-            starts = (start,)
-        vc, table = trim(corner, target, starts, EDGE_TOLERANCE, names=names, step=step, slope=slope)
+        vc, table = trim(corner, target, starts, EDGE_TOLERANCE, names=names, step=step)
         whole, _, _ = steady(table, corner.vdd)
         name = f"{target / 1e6:g}"
         lines += [figure(f"vc_{name}_v", vc), figure(f"f_{name}_mhz", whole.frequency / 1e6),

@@ -267,11 +267,12 @@ def test_secant_with_one_start_and_no_slope_fails():
         sweeps.secant(lambda vc: (100e6 + 150e6 * vc, vc), 200e6, starts=(0.6,))
 
 
-def test_edge_guesses_cover_both_edges_at_every_signed_corner():
-    assert set(sweeps.EDGE_GUESSES) == {"tt", "slow", "fast"}
-    for guesses in sweeps.EDGE_GUESSES.values():
-        assert set(guesses) == set(sweeps.EDGE_STARTS)
+def test_trim_guesses_cover_every_trim_target_at_every_signed_corner():
+    assert set(sweeps.TRIM_GUESSES) == {"tt", "slow", "fast"}
+    for guesses in sweeps.TRIM_GUESSES.values():
+        assert set(guesses) == {*sweeps.EDGE_STARTS, *sweeps.SHAPE_STARTS, sweeps.TARGET}
         assert all(slope > 0 for _, slope in guesses.values())
+        assert [guesses[target][0] for target in sorted(guesses)] == sorted(vc for vc, _ in guesses.values())
 
 
 # period against the stage current
