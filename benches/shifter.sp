@@ -31,7 +31,9 @@ xshifter vdd vring p5 shifted 0 safro_shifter
 xdriver vdd shifted out 0 safro_driver
 cload out 0 30f
 
-.tran 1p {11*period}
+* The step is held to 1/500 of a period because, with the slow corner's P5 shape, ngspice's step collapsed
+* at the source's first repeat (1.1 periods) and the run stopped.
+.tran 1p {11*period} 0 {period/500}
 
 .control
 set num_threads=1

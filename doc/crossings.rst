@@ -348,3 +348,107 @@ All 180 figures lie within the specification's 42 to 58%. The least margin is no
 the low side, 1.30% at slow, because the nominal duty there sits at 47.5 to 48.3% rather than at the plan's 50%
 (the stretch row duty_budget_100, open in signoff/pending). At 250 MHz the highest sample is 54.07%, 3.9% from
 the limit. The spread at 100 MHz is a little narrower than before the flip (sigma 2.3 to 2.4% against 2.7%).
+
+Mismatch after the straighter tuning curve
+------------------------------------------
+
+The ring's pull-down became nfet_01v8_lvt 4/0.15 and its starving device nfet_01v8_lvt 1.6/0.5 (Design failures,
+section "Tuning curve far from 2:1"). ``make mismatch`` ran again on commit 83fe61b, on the whole drawn top,
+extracted, with 30 samples at each of tt, slow and fast. Each sample's trims now start from the corner's nominal
+Vc at the edge, which changes where the search begins and not what it meets.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - duty at 100 MHz, least to greatest (%)
+     - mean and sigma (%)
+     - duty at 250 MHz, least to greatest (%)
+     - mean and sigma (%)
+   * - tt
+     - 46.12 to 49.65
+     - 48.34, 0.81
+     - 50.04 to 52.08
+     - 51.30, 0.55
+   * - slow
+     - 45.45 to 49.18
+     - 47.72, 0.80
+     - 49.99 to 54.15
+     - 52.52, 1.05
+   * - fast
+     - 46.66 to 50.74
+     - 49.40, 0.86
+     - 51.79 to 53.42
+     - 52.65, 0.45
+
+All 180 figures lie within the specification's 42 to 58%, and the least margin is 3.45%, at 100 MHz at slow,
+against 1.30% before. The spread at 100 MHz fell from a sigma of 2.3 to 2.4% to about 0.8%. At the bottom of
+the band the long lvt starving device now runs well above threshold, and its larger area (0.8 um² against
+0.24 um²) also cuts its threshold mismatch, so the stages' falling edges match more closely.
+
+Crossings after the straighter tuning curve
+-------------------------------------------
+
+``make crossings`` ran again on the working tree over commit 83fe61b, with the new ring and the shifter bench's
+P5 refitted by ``make shape``. Its first run stopped in the shifter bench at slow and slow_rc_low, where
+ngspice's step collapsed at the P5 source's first repeat. The shifter bench now holds its step to 1/500 of a
+period (Design failures, section "Shifter bench's step collapsed at slow"), and the figures below are from the
+run after that change.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow
+     - fast_hot_low
+     - slow_rc_low
+     - fast_rc_high
+   * - osc: frequency at Vc = 0.9 V (MHz)
+     - 185.6
+     - 296.6
+     - 184.7
+     - 297.6
+   * - osc: OUT swing (% of VDD)
+     - 108.7
+     - 105.9
+     - 108.8
+     - 104.4
+   * - osc: OUT duty at Vc = 0.9 V (%)
+     - 50.4
+     - 55.6
+     - 50.3
+     - 53.4
+   * - osc: supply power (mW)
+     - 0.147
+     - 0.279
+     - 0.151
+     - 0.374
+   * - startup: start after the ramp (ns)
+     - 6.7
+     - 1.8
+     - 5.6
+     - 0.7
+   * - rail: VRING at 150 uA (V)
+     - 0.912
+     - 0.980
+     - 0.911
+     - 0.985
+   * - rail: VRING over 1.62 to 1.98 V (mV)
+     - 3.52
+     - 3.48
+     - 3.50
+     - 3.50
+   * - shifter: OUT duty at 100 / 250 MHz (%)
+     - 45.8 / 49.5
+     - 48.4 / 54.0
+     - 45.7 / 49.4
+     - 47.9 / 52.9
+   * - shifter: step of the timing edge under a 50 mV supply step (ps)
+     - 1.26
+     - 2.43
+     - 1.02
+     - 0.42
+
+Every binding row holds at every crossing. The frequency at Vc = 0.9 V lies outside 100 to 250 MHz at the two
+ff crossings only, which the specification allows, so the make target ends with an error as before. The timing
+edge's step on the shifter bench is 2.4 ps at most, inside the plan's 7 ps budget.

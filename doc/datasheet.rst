@@ -8,9 +8,10 @@ rail reaches the ring only through the follower's output conductance. A cross-co
 ring's last node back to VDD, and an inverter chain drives the clock load. Every figure on this page comes from
 the drawn layout, extracted (capacitance only), unless it says otherwise, and names the run that made it.
 
-"The sign-off run" below is ``signoff run`` on every configuration in signoff/, as ``make test`` runs it, on
-commit 6604feb (2026-12-26). Its figures are those of spec/values.csv in each configuration's build folder, and the
-tables of this page are generated from them by doc/tables.py.
+"The sign-off run" below is ``make signoff`` on commit 83fe61b (2026-12-26), which runs ``signoff run`` on every
+configuration in signoff/. Its figures are those of spec/values.csv in each configuration's build folder, and the
+tables of this page are generated from them by doc/tables.py. The model check (``make model-check``) is not part
+of ``make signoff``, and its figures below come from running it afterwards on the same run's folder.
 
 Pins
 ----
@@ -78,14 +79,14 @@ for signoff/safro.toml the whole top with every block and the wires between them
 The stage row (pullup_overdrive) and the noise estimate's stage run on the ring's schematic stage, because the
 drawn ring is flat and has no stage of its own. The noise estimate's node charge comes from the drawn top, with
 VRING held through a meter at its running level: the meter's current rises with frequency by the charge that the
-ring's nodes take each period, 61.8 fC a node at tt with the wiring, against 48.3 fC from the schematic rail and
-ring before. The phase-noise estimate, a stretch row, is -105.1 dBc/Hz at 1 MHz.
+ring's nodes take each period, 58.1 fC a node at tt with the wiring. The phase-noise estimate, a stretch row, is
+-109.4 dBc/Hz at 1 MHz.
 
 The ring's pull-up is pfet_01v8_lvt, where the specification names pfet_01v8. At ss and 0 C a pfet_01v8's
 \|Vt\| is close to the 1.0 V rail, and the first cut with a pfet_01v8 pull-up ran at only 173.0 MHz at
-Vc = 1.4 V at slow (design review, finding 1). The cost is the lvt device's off-state leakage, which came close to
-the starved current at Vc = 0.4 V, so each stage carries an always-on floor device, and that floor flattens the
-tuning curve below about 0.7 V (the Kvco ratio of 21.7 at tt).
+Vc = 1.4 V at slow (Design failures, section "pfet_01v8 pull-up too slow at slow"). The cost is the lvt device's
+off-state leakage, which came close to the starved current at Vc = 0.4 V, so each stage carries an always-on floor
+device. The floor holds the bottom of the range, and without it the ring stalls there at slow.
 
 OUT rises on the shifter's falling output, which the lvt pair pulls down with its gates at VRING, through a chain
 of three inverters, and the shifter's slow pMOS edge times only OUT's fall. The clock bench prints both edges
@@ -100,20 +101,110 @@ and the ring node under the ripple:
      - fast
    * - OUT, rising edge to rising edge (the ripple row)
      - 0.24
-     - 0.45
-     - 0.11
+     - 0.42
+     - 0.12
    * - OUT, falling edge to falling edge
-     - 0.68
-     - 1.63
-     - 0.32
+     - 0.67
+     - 1.61
+     - 0.31
    * - the ring node P5 at half of VRING
-     - 0.08
-     - 0.16
-     - 0.05
+     - 0.06
+     - 0.14
+     - 0.02
 
-OUT's duty climbs by 3 to 5% from 100 to 250 MHz, because the pMOS edge's extra delay is a fixed time. Nominal
-duty is 48.0, 47.5 and 48.3% at 100 MHz and 50.8, 52.2 and 52.1% at 250 MHz at tt, slow and fast (edges bench),
-and over 30 mismatch samples at each corner it spans 43.3 to 54.1% (doc/crossings.rst).
+OUT's duty climbs by 2.9 to 4.7% from 100 to 250 MHz, because the pMOS edge's extra delay is a fixed time.
+Nominal duty is 48.3, 47.7 and 49.4% at 100 MHz and 51.3, 52.4 and 52.6% at 250 MHz at tt, slow and fast (edges
+bench), and over the locked 10 mismatch samples at each corner, which trim the same two edges, it spans 46.9 to
+53.9%. The 30-sample run at the band's edges (``make mismatch`` on commit 83fe61b) spanned 45.5 to 54.2%, with a
+sigma of 0.8 to 0.9% at 100 MHz (Crossings and long mismatch runs, section "Mismatch after the straighter
+tuning curve").
+
+Tuning curve
+------------
+
+The tune bench runs the whole top at Vc = 0.4 to 1.4 V in 0.1 V steps at each corner (sign-off run). Kvco at
+0.9 V is the slope between 0.8 and 1.0 V. The ratio is the largest over the smallest slope between neighbouring
+points from 0.5 to 1.3 V, which the stretch row kvco_linearity judges at tt. b is the part of the period that the
+starved current does not set. It comes from a fit of the period against the starve-stage current I,
+T = a/I + b, over the points in the band and the nearest point on either side (0.6 to 1.0 V at tt).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Vc (V)
+     - f at tt (MHz)
+     - f at slow (MHz)
+     - f at fast (MHz)
+   * - 0.4
+     - 18.7
+     - 13.1
+     - 18.2
+   * - 0.5
+     - 24.8
+     - 14.8
+     - 33.0
+   * - 0.6
+     - 56.9
+     - 29.0
+     - 84.6
+   * - 0.7
+     - 120.5
+     - 74.2
+     - 164.4
+   * - 0.8
+     - 189.8
+     - 136.6
+     - 239.8
+   * - 0.9
+     - 244.4
+     - 185.5
+     - 297.2
+   * - 1.0
+     - 282.0
+     - 217.4
+     - 338.0
+   * - 1.1
+     - 309.4
+     - 239.9
+     - 368.4
+   * - 1.2
+     - 330.3
+     - 256.7
+     - 392.1
+   * - 1.3
+     - 346.9
+     - 269.7
+     - 411.2
+   * - 1.4
+     - 360.3
+     - 280.0
+     - 426.8
+   * - Kvco at 0.9 V (MHz/V)
+     - 461
+     - 404
+     - 491
+   * - largest over smallest Kvco, 0.5 to 1.3 V
+     - 4.18
+     - 4.80
+     - 4.18
+   * - b (ns)
+     - 2.69
+     - 2.88
+     - 1.91
+
+The band takes Vc = 0.67 to 0.91 V at tt, 0.74 to 1.16 V at slow and 0.62 to 0.82 V at fast (edges bench). The
+curve is steepest between 0.7 and 0.8 V (693 MHz/V at tt) and flattest at its top (166 MHz/V between 1.2 and
+1.3 V at tt), where b takes a growing share of the period. Both the pull-down and the starving device are
+nfet_01v8_lvt. The long starving device turns on at about 0.5 V, and the pull-down keeps the stack's current
+growing up to 1.4 V although its gate only reaches VRING. Below 0.5 V the floor device holds the ring at 13 to
+19 MHz, and at slow the slope between 0.5 and 0.6 V (141 MHz/V) comes close to that at the top (130 MHz/V). With
+2.7 ns of the period fixed at tt, a ratio of 2 is out of reach for this ring on this rail (Design failures,
+section "Tuning curve far from 2:1"). The fit of T = a/I + b is within 6.1, 3.1 and 0.25% of the period over its
+points at tt, slow and fast, so b is a rough figure at tt.
+
+.. image:: plot_tuning.png
+
+The dashed lines are the model, described below.
 
 Supply rejection
 ----------------
@@ -130,27 +221,27 @@ pushing is taken at Vc = 0.9 V.
      - slow
      - fast
    * - supply pushing, SAFRO (%)
-     - 0.34
-     - 0.43
-     - 0.25
+     - 0.37
+     - 0.55
+     - 0.21
    * - supply pushing, ring on VDD (%)
-     - 1.32
-     - 3.65
-     - 1.28
+     - 11.08
+     - 8.85
+     - 10.85
    * - period deviation under the ripple, SAFRO (%)
      - 0.24
-     - 0.45
-     - 0.11
+     - 0.42
+     - 0.12
    * - period deviation under the ripple, ring on VDD (%)
-     - 1.09
-     - 2.55
-     - 0.91
+     - 2.25
+     - 2.00
+     - 1.56
 
-The sign-off run also records the ratios of the worst corners as goals, 8.5 for pushing and 5.7 for ripple. The
-baseline shares the shifter and driver, so its ripple figure fell with theirs. A fast 50 mV supply edge still
-moves OUT's timing edge by 4.7 ps at tt and 8.3 ps at slow at Vc = 1.0 V when it reaches the shifter mid-switch
-(model bench, step_shift_ps, commit c5ef5f4), against 2.6 ps and 0.9 ps for a steady supply change of the same
-size.
+The sign-off run also records the ratios of the worst corners as goals, 20.1 for pushing and 5.3 for ripple. On
+VDD the ring slows as the supply rises, from 212.2 MHz at 1.62 V to 190.1 MHz at 1.98 V at tt, as a ring on a
+nearly constant starved current does when its swing grows with the supply. A fast 50 mV supply edge still moves
+OUT's timing edge by 4.4 ps at tt and 9.5 ps at slow at Vc = 1.0 V when it reaches the shifter mid-switch (model
+bench, step_shift_ps), against 2.5 ps and 0.7 ps for a steady supply change of the same size.
 
 .. image:: plot_ripple.png
 
@@ -158,19 +249,18 @@ Model
 -----
 
 model/safro_vco.sv follows f(vc, vdd) = f_ring(vc) (1 + k_rail (VRING(vc, vdd) - VRING0)) with the shifter and
-driver's delay from the ring's fall to OUT's rise, fitted at each corner on the flat drawn top (doc/model.rst).
-Against the whole top at Vc = 0.9 V it errs by 2.04, 1.69 and 1.44% at tt, slow and fast (model_agreement, limit
-3%), and its pushing is 0.41, 0.52 and 0.30% against the supply bench's 0.34, 0.43 and 0.25% (sign-off run). Its
-ripple deviation at tt is 0.187% against the clock bench's 0.237% (``make model-check`` with the model bench of
-commit c5ef5f4).
-
-.. image:: plot_tuning.png
+driver's delay from the ring's fall to OUT's rise, fitted at each corner on the flat drawn top (Real-number
+model). Against the whole top at Vc = 0.9 V it errs by 0.007, 0.036 and 0.009% at tt, slow and fast
+(model_agreement, limit 3%). Over the points of the 0.1 V grid that lie in the band it follows the transistors
+within 0.048, 0.064 and 0.121% (f_band_err_pct), and its pushing is 0.34, 0.49 and 0.20% against the supply
+bench's 0.37, 0.55 and 0.21% (sign-off run). Its ripple deviation at tt is 0.176% against the clock bench's
+0.238% (the comparison of ``make model-check``, run afterwards on the sign-off run's folder).
 
 Start-up
 --------
 
 From a 20 ns supply ramp with the reference settled and only 1 mV on one ring node, OUT settles to its period
-4.6, 12.7 and 1.8 ns after the ramp at tt, slow and fast (sign-off run). The follower's gate is kicked by about
+1.9, 6.7 and 0.2 ns after the ramp at tt, slow and fast (sign-off run). The follower's gate is kicked by about
 25 mV during the ramp and is back within 0.6 mV 100 ns later.
 
 .. image:: plot_startup.png
@@ -179,8 +269,9 @@ Crossings
 ---------
 
 ``make crossings`` runs the osc, start-up and block benches at slow and cold, fast and hot at 1.62 V, and ss and
-ff with the opposite R and C. doc/crossings.rst keeps its figures and the run that made them. Every binding row of
-those benches holds there.
+ff with the opposite R and C. Crossings and long mismatch runs keeps its figures and the run that made them. It last
+ran on the working tree over commit 83fe61b, with the present ring, and every binding row of those benches held
+there.
 
 Layout
 ------
@@ -198,7 +289,7 @@ Layout
      - 131.04 x 97.40
      - clean, match
    * - safro_ring
-     - 19.49 x 42.06
+     - 19.49 x 41.06
      - clean, match
    * - safro_shifter
      - 9.00 x 6.58
@@ -220,14 +311,17 @@ signoff/pending lists what is not met:
 
 - Two planted rail faults are listed misses against the specification's rows they were aimed at. With the
   follower's p-well tapped to VSS, supply pushing stays inside 2%; with C_D returned to VDD, start-up stays inside
-  100 ns. Rows of the rail's own catch both on a short deck: VRING at Vc = 1.4 V falls to 0.860 V at slow under
-  rail_headroom's 0.90 V, and a 50 mV supply step lifts VRING by 47.9 mV over rail_step's 5 mV. A release fails on
-  the two listed misses.
-- P5 carries 9.41 fF of wiring in the top against 8.41 to 8.70 fF on the other ring nodes, 9.8% over their mean
-  where the plan asks for 5%. The duty rows, which P5's edge sets, hold at every corner.
+  100 ns. Rows of the rail's own catch both on a short deck: VRING at Vc = 1.4 V falls to 0.856 V at slow under
+  rail_headroom's 0.90 V, and a 50 mV supply step lifts VRING by 47.5 mV at slow over rail_step's 5 mV. A release
+  fails on the two listed misses.
+- P5 carries 9.23 fF of wiring in the top against 8.22 to 8.51 fF on the other ring nodes, 10.1% over their mean
+  where the plan asks for 5% (sum of the extracted capacitors on each node, top's extraction in the sign-off run
+  of commit 83fe61b). The duty rows, which
+  P5's edge sets, hold at every corner.
 
 The stretch goals that miss, each also a row of signoff/pending, are printed by the run and stand in the tables
-above: Kvco's largest over smallest slope is 21.7 at tt (goal 2), nominal duty at 100 MHz is 47.5 to 48.3%
-(the plan's budget is 49 to 51%), the follower moves VRING by 3.5 mV over the supply range (goal 3 mV), and on
-its own bench the shifter's duty at 100 MHz is 45.2% at slow (goal 46 to 54%). The ring straight on VDD misses
-the specification's 2% in both baseline rows at slow, which is the point of the rail.
+above: Kvco's largest over smallest slope is 4.18 at tt (goal 2), nominal duty at 100 MHz is 48.3 and 47.7% at
+tt and slow (the plan's budget is 49 to 51%), the follower moves VRING by 3.5 mV over the supply range (goal
+3 mV), and on its own bench the shifter's duty at 100 MHz is 45.2% at slow (goal 46 to 54%). The ring straight on
+VDD misses the specification's 2% in pushing at every corner (8.8 to 11.1%) and in ripple at tt (2.25%), which
+is the point of the rail.

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any circuit was drawn, a second reading of the plan and the specification added
 two cases, and a second round (findings 11 to 15) read the revised plan after the first cut. The stage change
 that closed the swing was reviewed once more before it was adopted (rows C to E), and a third round (findings 16
-to 20 and row I) read the plan after the whole oscillator was drawn. This table keeps each finding
+to 20 and row I) read the plan after the whole oscillator was drawn. Of the later rounds on the enable and
+the quadrature version, finding 29 (CI's CPU time) bears on the single version today and has its row here. This table keeps each finding
 with the case that fails, what we changed, and the bench or run that shows it now. Each figure names its run and
 says whether it comes from the schematic or from extracted blocks. "Sign-off run" means the CI run (``bash .ci/run``, which runs
 ``make test``) of commit 611fbd9 on a clean clone, in which ``signoff run signoff/safro.toml`` simulates the ring, shifter and
@@ -167,10 +168,10 @@ datasheet gives every row from the latter.
        and a fault counts as caught whatever it does.
      - Minor
      - The top labels vring, p1 to p5, shifted and xrail_vg on metal. The faults that patch a layout and
-       simulate a row (filter_on_vdd, follower_body_on_vss, decoupler_on_vdd, starve_lvt) are drawn in layout and
-       schematic alike, so the extraction still matches, and each fault's log shows its row on a value (for
-       example supply pushing 25.98% at slow under filter_on_vdd, function_typical 274.45 MHz at tt under
-       starve_lvt, in the faults stage of the top's sign-off run).
+       simulate a row (filter_on_vdd, follower_body_on_vss, decoupler_on_vdd, starve_short_channel) are drawn in
+       layout and schematic alike, so the extraction still matches, and each fault's log shows its row on a value
+       (for example supply pushing 21.19% at slow under filter_on_vdd and function_typical 335.93 MHz at tt under
+       starve_short_channel, in the faults stage of the sign-off run of commit 83fe61b).
      - The faults of signoff/safro.toml; the layout faults of signoff/safro_ring.toml and signoff/safro_top.toml.
    * - C
      - After extraction, the top of the band at slow and Vc = 1.4 V fell to 246.5 MHz with the first drawn ring
@@ -229,21 +230,29 @@ datasheet gives every row from the latter.
      - Kvco 2:1 at tt costs the band at the corners with today's ring: with a period of a/I + b, even a linear
        current gives a ratio of about 2.25 with b near 1.24 ns.
      - Serious
-     - Not yet changed. The tuning-curve issue measures b at every corner and adopts a change only after an
-       extracted tune run keeps 275 MHz at slow and 90 MHz at fast.
-     - The tuning-curve issue (tune at every corner with b, Kvco at 0.9 V and the ratio); kvco_linearity stays in
-       signoff/pending.
+     - Three recorded attempts, in the order b, ceiling, knee (doc/failures.rst, "Tuning curve far from 2:1").
+       No faster free edge kept the top of the band at slow, so b stays: the tune bench's fit of the period
+       against the starve-stage current gives 2.69, 2.88 and 1.91 ns at tt, slow and fast, against 3.04 ns at tt
+       on the old ring. The ceiling and the knee brought the ratio from 21.7 to 4.18 at tt, with f(1.4) at slow
+       280.0 MHz and f(0.4) at fast 18.2 MHz (tune bench, sign-off run of commit 83fe61b). kvco_linearity stays
+       unmet with that best figure.
+     - tune at every corner (b_ns, kvco_0p9_mhz_per_v, kvco_ratio and the starve-stage currents); kvco_linearity
+       in signoff/pending.
    * - 17
      - The starving device leaves saturation above about 0.7 V, and the pull-down with its gate at VRING sets a
        ceiling on the stage's current.
      - Serious
-     - Not yet changed; the tuning-curve issue raises the ceiling before it moves the knee.
-     - The tuning-curve issue (tune at slow, f at Vc = 1.4 V, and the stage bench).
+     - The pull-down is nfet_01v8_lvt 4/0.15, so the stack keeps growing up to Vc = 1.4 V. The starve-stage
+       current at tt rises from 74.2 uA at 1.0 V to 138.6 uA at 1.4 V, and f(1.4) at slow is 280.0 MHz with
+       the 1.6/0.5 lvt starving device (tune bench, same run).
+     - tune at slow (f_vc1p4_mhz, tune_high) and the starve-stage currents that the tune bench prints.
    * - 18
      - A V-to-I converter breaks the specification's four blocks and has no room on VRING.
      - Serious
-     - The converter is dropped from the plan, and Vc stays on the starving gates.
-     - The tuning-curve issue; supply and clock at every corner.
+     - The converter is dropped from the plan, and Vc stays on the starving gates. The knee moved with an
+       nfet_01v8_lvt 1.6/0.5 starving device on Vc instead. Supply pushing is 0.37, 0.55 and 0.21% and the
+       ripple's period deviation 0.24, 0.42 and 0.12% at tt, slow and fast in the same run.
+     - tune, supply and clock at every corner.
    * - 19
      - The duty budget left too little for mismatch at the band's bottom (σ about 2.7% at 100 MHz).
      - Serious
@@ -263,6 +272,17 @@ datasheet gives every row from the latter.
        ring on its way to OUT. The shifter bench's delay step reports the same edge.
      - The model bench (model_agreement), ``make model-check`` with the planted k_rail fault, and
        tests/test_model.py.
+   * - 29
+     - The CPU budget did not add up. The tune bench's 30 mismatch samples swept all 11 Vc points, about 7,500
+       of the 13,000 CPU seconds of CI, although only the band's points bear on the duty rows that samples judge.
+     - Serious
+     - .ci/run prints CI's wall time and CPU seconds (children's user and system time). A mismatch sample of the
+       tune bench trims the band's two edges only, as the edges bench does, and every trim of the top at a signed
+       corner starts from that corner's nominal Vc and steps along its slope, so a sample meets an edge in one or
+       two runs. The rows, sample counts and corners of the lock are unchanged. ``make signoff`` on commit
+       83fe61b, the whole sign-off stage of CI, took 7,211 CPU seconds and 1,013 s on 8 cores, against about
+       13,000 CPU seconds for the same stage of the clean-clone CI of commit b24476e.
+     - The CPU time in .ci/run's last line.
    * - I
      - Minor findings of the third round: the budgets against today's figures; the shifter bench's P5 and its
        step budget of 7 ps; the driver as a chain of three; a light load on the shifter's output; OUT's

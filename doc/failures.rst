@@ -273,5 +273,51 @@ below 0.5 V and gave a ratio of 7.79 with f(1.4) at slow 347.6 MHz and f(0.4) at
 nfet_01v8_lvt 1.6/0.5 softened the top as well and gave 3.98 at tt, Kvco(0.9 V) 463 MHz/V, f(1.4) at slow
 277.1 MHz and f(0.4) at fast 17.2 MHz. The floor device could not go: without it the ring stalls at the bottom
 at slow. With the pull-down at 4 um and the starving device 1.8/0.5, the ratio is 4.53 with f(1.4) at slow
-290.1 MHz and f(0.4) at fast 18.6 MHz, the largest margin at the top, so we adopted it. The figures for the
-drawn ring are in the entry's last paragraph.
+290.1 MHz and f(0.4) at fast 18.6 MHz, the largest margin at the top, so we drew it.
+
+Drawn, the 1.8 um starving device ran the top at 260.2 MHz at Vc = 0.9 V at tt, above the band, and failed
+function_typical (safro_top, ``signoff run`` on the ring's first redraw, commit d5a68e6), with f(1.4) at slow
+291.2 MHz. The ratio f_slow(1.4) / f_tt(0.9) hardly moves with the width, about 1.12, so a width that keeps
+both 275 MHz at slow and 250 MHz at tt leaves about 1% on each. At 1.6 um the top runs at 244.4 MHz at tt and
+280.0 MHz at slow, and that is the adopted ring. Its curve, from the tune bench of the sign-off run of commit
+83fe61b, f in MHz from 0.4 to 1.4 V:
+
+======  ==============================================================  =====  ===========  ======
+corner  f (MHz) at Vc = 0.4, 0.5, ... 1.4 V                             ratio  Kvco(0.9 V)  b (ns)
+======  ==============================================================  =====  ===========  ======
+tt      18.7 24.8 56.9 120.5 189.8 244.4 282.0 309.4 330.3 346.9 360.3  4.18   461 MHz/V    2.69
+slow    13.1 14.8 29.0 74.2 136.6 185.5 217.4 239.9 256.7 269.7 280.0   4.80   404 MHz/V    2.88
+fast    18.2 33.0 84.6 164.4 239.8 297.2 338.0 368.4 392.1 411.2 426.8  4.18   491 MHz/V    1.91
+======  ==============================================================  =====  ===========  ======
+
+b is the tune bench's fit of the period against the starve-stage current over the band and its two neighbours.
+The same fit gave 3.04 ns at tt on the old ring (tune bench on the working tree over commit b24476e). The
+ratio of 4.18 at tt stays in signoff/pending as the best figure of three attempts. Swing, duty with mismatch,
+start-up, pushing and the ripple row hold at every corner in the same run, with supply pushing at 0.37, 0.55
+and 0.21% and the ripple's period deviation at 0.24, 0.42 and 0.12% at tt, slow and fast. The long starving
+channel also narrows duty's spread under mismatch at the bottom of the band (doc/crossings.rst).
+
+Top's ground strap at a fixed height
+------------------------------------
+
+The top's script drew its VSS strap up to the ring's ground rail, and its VC line to the ring's VC port, at
+heights typed in by hand. Once the ring's rows were placed from the device sizes, the 1.6 um starving device
+moved both ports 0.2 um up, and the strap's top edge ended 0.05 um under the ring's rail. DRC of the top failed
+with 106 met1 spacing errors in Magic and one in KLayout (safro_top, sign-off run of commit 07e99c1). The ring's
+script now writes the heights of its VC and VSS ports next to its layout, and the top's script reads them.
+
+Edge trim started below the slow band
+-------------------------------------
+
+With the straighter curve the edge starts first moved to 0.6 and 0.7 V for 100 MHz. At slow the ring runs at
+only 29 MHz at 0.6 V, so the first run of the trim held 5 whole periods after the rail had settled, one fewer
+than steady() asks, and ``make shape`` stopped at slow and slow_rc_low. The starts for 100 MHz are now 0.7 and
+0.8 V, each of which runs at 32 MHz or more at every corner.
+
+Shifter bench's step collapsed at slow
+--------------------------------------
+
+After ``make shape`` refitted P5 for the new ring, the shifter bench stopped at slow and slow_rc_low in
+``make crossings`` with "Timestep too small" at 11 ns, the P5 source's first repeat at 100 MHz, on the shifter's
+schematic (crossings run on the working tree over commit 83fe61b). The extracted shifter in its own
+configuration ran through. The bench now holds the step to 1/500 of a period, and both corners run.

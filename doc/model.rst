@@ -11,20 +11,21 @@ frequency follows
    VRING(vc, vdd) = rail_idle - rail_drop ln(1 + f_ring(vc) / rail_knee) + rail_line (vdd - rail_vdd)
    t_out(vdd)     = t_out0 (1 + k_out (vdd - 1.8 V))
 
-f_ring is the ring's frequency referred to VRING0, interpolated as a natural cubic spline in f over a table of
-Vc. Each table point is run with the rail held at the level that the ring's own load gives it at the corner's
-supply, and its frequency is then divided by the rail term at that level. The model therefore gives back the held
-run wherever its rail sits at that level, and the rail term only has to carry the few millivolts of a supply
-change or of the rail's fit. A spline in ln f, as first planned, bent over too early at slow, where the starving
-device crosses its threshold between 0.8 and 1.0 V (doc/failures.rst). VRING0 is 1.001 V, the tt rail (osc bench
-at tt, vring_v, run of commit 15ee448), and it is the same number at every corner, so a corner's own rail enters
-through the rail term. VRING falls with the log of the ring's load because the follower runs near threshold and
-the ring's current goes with its frequency.
+f_ring is the ring's frequency referred to VRING0, interpolated as a natural cubic spline in f over a table of Vc.
+Each table point is run with the rail held at the level that the ring's own load gives it at the corner's supply,
+and its frequency is then divided by the rail term at that level. The model therefore gives back the held run
+wherever its rail sits at that level, and the rail term only has to carry the few millivolts of a supply change or
+of the rail's fit. A spline in ln f, as first planned, bent over too early at slow on the ring before its stage
+change, where the starving device crossed its threshold between 0.8 and 1.0 V (Design failures, section "Model
+interpolation misses at slow"). VRING0 is 1.001 V, the tt rail (osc bench at tt, vring_v, run of commit 15ee448),
+and it is the same number at every corner, so a corner's own rail enters through the rail term. VRING falls with
+the log of the ring's load because the follower runs near threshold and the ring's current goes with its frequency.
 
 The table used to be held at VRING0 itself, with one k_rail carrying every point down to its own rail. That put
 the model 6% high near 250 MHz at slow and 8% high at Vc = 1.4 V, because the rail's gain is far from constant.
-We measured it at slow with scratch runs of the drawn top on the working tree over commit b24476e, between the
-ring held at VRING0 and the free oscillator on its own rail, as (f_free / f_held - 1) / (VRING - VRING0):
+We measured it at slow with scratch runs of the drawn top on the working tree over commit b24476e, with the ring
+before its stage change, between the ring held at VRING0 and the free oscillator on its own rail, as
+(f_free / f_held - 1) / (VRING - VRING0):
 
 .. list-table::
    :header-rows: 1
@@ -53,11 +54,12 @@ the slow rail sits 30 to 45 mV below VRING0. In the same runs the ring held at e
 within 0.2% of the free oscillator at every 0.1 V of Vc, and the rail's log fit stayed within 2.3 mV of the free
 rail, so the held ring on its own rail stands in for the whole oscillator.
 
-The table holds Vc = 0.4 to 1.4 V in 0.1 V steps without 0.9 V, plus the midpoint of every 0.1 V step that the
-band covers, as the scouts place it (0.85, 0.95 and 1.05 V at slow). Across the 0.2 V gap around 0.9 V a natural
-spline of the ring held at VRING0 read 1.1 to 2.0% low at Vc = 0.9 V in the same scratch runs at all three
-corners, where the curve turns up into the band, and with 0.85 and 0.95 V added it read within 0.3%. The midpoints
-never land on the 0.1 V grid, so 0.9 V stays out of the table and f_err_pct still covers the interpolation.
+The table holds Vc = 0.4 to 1.4 V in 0.1 V steps without 0.9 V, plus the midpoint of every 0.1 V step that the band
+covers, as the scouts place it (0.75, 0.85, 0.95 and 1.05 V at slow in the sign-off run of commit 83fe61b). Across
+the 0.2 V gap around 0.9 V a natural spline of the ring held at VRING0 read 1.1 to 2.0% low at Vc = 0.9 V in the
+same scratch runs at all three corners, where the curve turns up into the band, and with 0.85 and 0.95 V added it
+read within 0.3%. The midpoints never land on the 0.1 V grid, so 0.9 V stays out of the table and f_err_pct still
+covers the interpolation.
 
 The ring toggles every half period of f, which is worked out from vc and vdd at the start of each half. Each
 toggle reaches OUT, inverted, t_out(vdd) later, with vdd taken at the toggle, so OUT rises t_out after the ring
@@ -151,7 +153,7 @@ net xdut.vring. The bench starts four ngspice processes, one after another:
        Vc = 0.9 V, each from 150 ns on for six periods, then Vc = 1.0 V under the ripple for 720 ns, with
        the ripple's first edge at 120 ns
    * - model_held
-     - the 13 or so table points, each on its own rail, and the 2 raised-rail points, from 30 ns on for six
+     - the 13 or 14 table points, each on its own rail, and the 2 raised-rail points, from 30 ns on for six
        periods
    * - model_band_1
      - the whole oscillator at the grid points of the band that model_free left out, and at the nearest point on
@@ -172,6 +174,65 @@ every whole run at the corner's supply, and vring_held_vcX_v each table point's 
 
 Results
 -------
+
+The model bench of the sign-off run of commit 83fe61b gave these figures at tt, slow and fast. The band's points
+are those of the 0.1 V grid whose whole-oscillator frequency lies in 100 to 250 MHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - slow
+     - fast
+   * - whole oscillator at the band's points (MHz)
+     - 120.52, 189.81, 244.39
+     - 136.64, 185.54, 217.39, 239.89
+     - 164.42, 239.75
+   * - at Vc (V)
+     - 0.7, 0.8, 0.9
+     - 0.8, 0.9, 1.0, 1.1
+     - 0.7, 0.8
+   * - model against it (%)
+     - +0.048, +0.011, -0.007
+     - +0.064, +0.036, +0.001, -0.003
+     - +0.121, +0.030
+   * - f_band_err_pct (%)
+     - 0.048
+     - 0.064
+     - 0.121
+   * - f_err_pct, at Vc = 0.9 V (3% at most)
+     - 0.007
+     - 0.036
+     - 0.009
+   * - model at Vc = 1.4 V, and the whole oscillator (MHz)
+     - 360.26, 360.26
+     - 280.01, 280.01
+     - 426.78, 426.78
+   * - VRING of the whole run at Vc = 0.9 V, and of the model (V)
+     - 0.9938, 0.9938
+     - 0.9767, 0.9768
+     - 1.0119, 1.0119
+   * - k_rail at 0.8 and 1.0 V, and their mean (1/V)
+     - 0.76, 1.58, 1.17
+     - 1.01, 2.22, 1.62
+     - 0.33, 1.06, 0.70
+   * - t_out0 (ps), k_out (1/V)
+     - 475, -0.185
+     - 737, -0.258
+     - 283, -0.164
+   * - model pushing, and the supply bench's (%)
+     - 0.34, 0.37
+     - 0.49, 0.55
+     - 0.20, 0.21
+
+The model follows the whole oscillator within 0.13% at every point of the band at every corner, and within 0.04%
+at Vc = 0.9 V. At fast only 0.7 and 0.8 V of the grid lie in the band, because 0.9 V runs at 297 MHz. The
+model's pushing reads 6 to 11% under the supply bench's. For a steady supply change k_out would be -0.107,
+-0.019 and -0.162 /V at tt, slow and fast, so a fast supply edge moves OUT's rise by 4.4 ps at tt and 9.5 ps at
+slow (step_shift_ps) where a steady change of the same size gives 2.5 and 0.7 ps.
+
+The figures below come from earlier runs, all on the ring before its stage change, and each names its run.
 
 The model bench at tt, slow and fast, one ``signoff sim signoff/safro.toml model`` run at each corner on the
 working tree over commit b24476e, gave these figures before and after the table moved to the loaded rail. The
@@ -226,21 +287,21 @@ the same points and lengths, which the bench after repeated to within 0.25%.
      - 101, 130
      - 124, 159
 
-At fast only 0.8 V of the grid lies in the band, because 0.9 V runs at 278 MHz. The model now follows the whole
-oscillator to within 0.1% at every point of the table at every corner, and f_err_pct, which still covers the
-spline across 0.8 to 1.0 V, is the largest error left. The CPU times are user and system time of the whole
+At fast only 0.8 V of the grid lay in the band, because 0.9 V ran at 278 MHz. After the change the model followed
+the whole oscillator to within 0.1% at every point of the table at every corner, and f_err_pct, which still covered
+the spline across 0.8 to 1.0 V, was the largest error left. The CPU times are user and system time of the whole
 ``signoff sim`` command, two corners at a time on a machine that other runs shared. The new work is model_band_1
 (6, 16 and 8 s at tt, slow and fast) and three more held points (4 to 12 s), and the rest of the rise is the load:
 model_free, whose runs did not change, took 20 to 48% longer in the runs after.
 
-A k_rail zeroed in the include after the fit puts the model 7.9% high at Vc = 1.1 V at slow and 2.4% high at 0.9 V,
+A k_rail zeroed in the include after the fit put the model 7.9% high at Vc = 1.1 V at slow and 2.4% high at 0.9 V,
 and a negated one 15.9% and 4.8% (the model's equation on the slow include of the run above). The fit itself no
 longer tests k_rail, though, because the table is referred through the same k_rail that the model applies. A wrong
 k_rail in the fit only moves the pushing, which ``make model-check`` compares with the supply bench.
 
-The figures below are from the first model, whose table was held at VRING0. They are from one ``make long`` run on commit 625e123, whose model, bench and circuits equal those of
-the sign-off run of commit 61d20b9 (the drawn top, flat extraction), and the sign-off run gave the same
-model_agreement figures.
+The figures below are from the first model, whose table was held at VRING0. They are from one ``make long`` run on
+commit 625e123, whose model, bench and circuits equal those of the sign-off run of commit 61d20b9 (the drawn top,
+flat extraction), and the sign-off run gave the same model_agreement figures.
 
 .. list-table::
    :header-rows: 1
@@ -292,9 +353,10 @@ of commit c5ef5f4 (``signoff sim signoff/safro.toml model`` at the three corners
 fast, where a steady supply's slope alone would give -0.109, -0.025 and -0.157 /V. ``make model-check`` then
 gives 0.187% against the clock bench's 0.237% at tt. ``make long`` was not run again after the flip.
 
-The agreement is only weakly sensitive to k_rail, because at Vc = 0.9 V the drawn rail stays within 14 mV of
-VRING0 at all three corners. The rail term is 2.1% of f at slow and 1.4% at fast. The first model's includes
-(spline in ln f), run in Icarus with k_rail set to zero or negated, gave these errors at Vc = 0.9 V:
+In the ``make long`` run on commit 625e123 the agreement was only weakly sensitive to k_rail, because at Vc = 0.9 V
+the drawn rail stayed within 14 mV of VRING0 at all three corners. The rail term was 2.1% of f at slow and 1.4% at
+fast. The first model's includes (spline in ln f), run in Icarus with k_rail set to zero or negated, gave these
+errors at Vc = 0.9 V:
 
 .. list-table::
    :header-rows: 1
@@ -316,7 +378,7 @@ VRING0 at all three corners. The rail term is 2.1% of f at slow and 1.4% at fast
      - +0.94%
      - -3.32%
 
-A negated k_rail misses at fast only, by 0.32 points, and a zero k_rail passes everywhere. The model check below is
+A negated k_rail missed at fast only, by 0.32 points, and a zero k_rail passed everywhere. The model check below is
 what catches either.
 
 Model check
@@ -335,8 +397,8 @@ any of them is missing.
      - reason
    * - supply pushing against supply.fsup_pct
      - within half of the bench's figure
-     - the model takes k_rail as the mean of 0.8 and 1.0 V and the line slope at 1.0 V, so it reads a fifth or so
-       high, and a zero k_rail must still fail
+     - the model takes k_rail as the mean of 0.8 and 1.0 V and the line slope at 1.0 V, so it can be a fifth or
+       so off, and a zero k_rail must still fail
    * - frequency change from 1.62 to 1.98 V
      - the same sign as the supply bench's
      - pushing alone is blind to a negated k_rail
@@ -346,8 +408,8 @@ any of them is missing.
        kicks VRING through the follower and can reach the shifter mid-switch, so the model reads low
 
 For the ripple the model is trimmed to 200 MHz by its own equation and run with 50 mV peak to peak at 20 MHz with
-0.2 ns edges, over 20 phases 0.25 ns apart, as the clock bench does. ``make model-check`` after the sign-off run
-of commit 61d20b9 gave:
+0.2 ns edges, over 20 phases 0.25 ns apart, as the clock bench does. The comparison of ``make model-check``, run
+on the folder of the sign-off run of commit 83fe61b after that run, gave:
 
 .. list-table::
    :header-rows: 1
@@ -356,14 +418,17 @@ of commit 61d20b9 gave:
      - model
      - transistors
    * - supply pushing (%)
-     - 0.402
-     - 0.328
+     - 0.339
+     - 0.373
    * - frequency change from 1.62 to 1.98 V (%)
-     - +0.402
-     - +0.328
+     - +0.339
+     - +0.373
    * - period deviation under the ripple (%)
-     - 0.432
-     - 0.646
+     - 0.176
+     - 0.238
+
+Every comparison holds. After the sign-off run of commit 61d20b9 it gave 0.402% against 0.328% for pushing and
+0.432% against 0.646% for the ripple.
 
 With k_rail set to zero the pushing and sign checks fail, and with k_rail negated the sign check fails.
 
@@ -375,7 +440,7 @@ model over Vc = 0.4 to 1.4 V in 10 mV steps and a 20 us record at 200 MHz under 
 supply. build/long/model_kvco.csv keeps the sweep and build/long/model_long.txt the summary. The target fails
 with the bench's verdict after the long figures are written. The spur is the 20 MHz component of the edges'
 phase, taken as the deviation of the edge times from a straight line. From the ``make long`` run on commit
-625e123:
+625e123, with the ring before its stage change:
 
 .. list-table::
    :header-rows: 1
@@ -407,5 +472,5 @@ phase, taken as the deviation of the edge times from a straight line. From the `
 
 The model's frequency rises at every 10 mV step at every corner. The model bench took about 2 minutes on one
 core at each corner (127, 122 and 143 s at tt, slow and fast in the sign-off run of commit 61d20b9). With the
-loaded-rail table and the band's runs it takes about 2.5 minutes (see Results). ``make long`` was not run again
-after that change.
+loaded-rail table and the band's runs it took about 2.5 minutes (working tree over commit b24476e, see Results).
+``make long`` has not been run since, so its figures are not yet on the present ring.

@@ -13,7 +13,7 @@ XPULLDOWN OUT IN STARVED VSS sky130_fd_pr__nfet_01v8_lvt w=4 l=0.15 ad=1.16 as=1
 
 * starving path
 * 1.6/0.5 lvt, straightens the tuning curve
-* The low threshold puts the knee below Vc = 0.5 V at tt, and the long channel keeps the current
+* The low threshold brings the knee down to about Vc = 0.5 V at tt, and the long channel keeps the current
 * near linear in Vc. The width sets Vc = 0.9 V inside the band at tt (244 MHz) while f at 1.4 V
 * stays above 275 MHz at slow (280 MHz), and 1.8 um already ran at 260 MHz at tt.
 XSTARVE STARVED VC VSS VSS sky130_fd_pr__nfet_01v8_lvt w=1.6 l=0.5 ad=0.464 as=0.464 pd=3.78 ps=3.78

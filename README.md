@@ -2,8 +2,8 @@
 
 SAFRO is a supply-hardened, current-starved ring VCO on SKY130 for the core clock of a small RISC-V accelerator.
 It tunes over 100 to 250 MHz and sits on the same 1.8 V rail as the processor's switching logic. The same ring
-straight on that rail moves by up to 3.6% over the supply range, so SAFRO runs its ring from a rail of its own,
-which cuts that to 0.41% at worst: an nfet_01v8_lvt source
+straight on that rail moves by up to 11.1% over the supply range, so SAFRO runs its ring from a rail of its own,
+which cuts that to 0.55% at worst: an nfet_01v8_lvt source
 follower, whose gate sits on a filtered 1.55 V reference, makes VRING (about 1.0 V), and the logic rail reaches
 the ring only through the follower's output conductance. A cross-coupled level shifter brings the ring's swing back
 to 1.8 V, and an inverter chain drives the 30 fF clock load.
@@ -20,73 +20,86 @@ to 1.8 V, and an inverter chain drives the 30 fF clock load.
                  [ skewed VRING complement + level shifter ] --> [ driver ] --> OUT (30 fF)
 ```
 
-Each ring stage is a pfet_01v8_lvt pull-up on VRING over an nfet_01v8 pull-down, whose source goes to VSS through
-the starving device on VC and an always-on floor device. A small nfet_01v8 from the starved node to VSS is gated by
-the following stage's output. While a stage's output rises, that bypass is still on, so the stage trips only when
-its input has fallen near mid-rail, and once the next stage has tripped the bypass finishes the fall at full
-current. Without it the strong pull-up tripped within a threshold of VRING at small starved currents, and the ring
-nodes swung only about half of VRING at the bottom of the band at fast.
+Each ring stage is a pfet_01v8_lvt pull-up on VRING over an nfet_01v8_lvt pull-down, whose source goes to VSS
+through the starving device on VC (a long nfet_01v8_lvt) and an always-on floor device. A small nfet_01v8 from the
+starved node to VSS is gated by the following stage's output. While a stage's output rises, that bypass is still
+on, so the stage trips only when its input has fallen near mid-rail, and once the next stage has tripped the
+bypass finishes the fall at full current. Without it the strong pull-up tripped within a threshold of VRING at
+small starved currents, and the ring nodes swung only about half of VRING at the bottom of the band at fast.
+
+The pull-down and the starving device are both low-threshold. The pull-down's gate only reaches VRING, about
+1.0 V, and with an lvt pull-down the stack's current keeps growing up to Vc = 1.4 V. The long lvt starving device
+turns on at about 0.5 V at tt, so the band of 100 to 250 MHz takes 0.24 V of Vc there (0.67 to 0.91 V). Its
+width of 1.6 um keeps Vc = 0.9 V inside the band at tt (244.4 MHz) while the top at slow stays at 280.0 MHz,
+above the 275 MHz that the plan asks of a change to the ring. The largest over smallest Kvco over Vc = 0.5 to
+1.3 V is 4.18 at tt, against a stretch goal of 2. It is set at the top of the curve by b, the part of the period
+that the starved current does not set. The tune bench's fit of the period against the starve-stage current gives
+b = 2.69 ns at tt, and 2:1 would need about 1.1 ns even with a current linear in Vc (Design failures, section
+"Tuning curve far from 2:1").
 
 The pull-up is a departure from the specification, which names pfet_01v8. At ss and 0 C a pfet_01v8's |Vt| is
 close to the 1.0 V rail, and the first cut with a pfet_01v8 8/0.15 pull-up ran at only 173.0 MHz at Vc = 1.4 V at
-slow, short of the specification's 250 MHz (design review, finding 1; doc/failures.rst). The lvt pull-up has a
-cost. Its off-state leakage came close to the starved current at Vc = 0.4 V, so each stage needs the always-on
-floor device, and that floor flattens the tuning curve below about 0.7 V, which is most of why the Kvco ratio
-misses its stretch goal.
+slow, short of the specification's 250 MHz (Design failures, section "pfet_01v8 pull-up too slow at slow"). The
+lvt pull-up has a cost. Its off-state leakage came close to the starved current at Vc = 0.4 V, so each stage
+needs the always-on floor device, which holds the bottom of the range (18.7 MHz at Vc = 0.4 V at tt) and without
+which the ring stalls there at slow. With the starving device on from about 0.5 V, the floor shapes the curve
+only below that.
 
 ```
           VRING                 stage k: IN = Pk, OUT = Pk+1, NEXT = Pk+2
             |
    IN --| pull-up 7.5/0.35 lvt
             +---------- OUT
-   IN --| pull-down 5/0.15
-            +---------- STARVED -----+-----------------+
-            |                        |                 |
-   VC --| starve 1.6/0.15   VRING --| floor 0.42/8   NEXT --| bypass 0.42/0.15
-            |                        |                 |
-           VSS                      VSS               VSS
+   IN --| pull-down 4/0.15 lvt
+            +---------- STARVED -----------+-----------------------+
+            |                              |                       |
+   VC --| starve 1.6/0.5 lvt   VRING --| floor 0.42/8   NEXT --| bypass 0.42/0.15
+            |                              |                       |
+           VSS                            VSS                     VSS
 ```
 
 ## Results
 
 The whole oscillator is drawn (layout/), and every row runs on the top cell's flat extraction (capacitance only),
-with every block and the wires between them. The figures are from one sign-off run (`signoff run` on every
-configuration in signoff/, as `make test` runs it) of commit 6604feb on 2026-12-26, except the model's k_out
-(model bench of commit c5ef5f4, whose model_agreement figures equal these). Corners are tt (1.80 V, 27 C), slow
-(ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C), with VREF at 1.55 V.
-doc/datasheet.rst gives every row with its limit and margin.
+with every block and the wires between them. The figures are from the sign-off run of commit 83fe61b on
+2026-12-26 (`make signoff`, which runs `signoff run` on every configuration in signoff/). Corners are tt (1.80 V,
+27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C), with VREF at 1.55 V. The
+[SAFRO datasheet](doc/datasheet.rst) gives every row with its limit and margin.
 
 | figure | bench | tt | slow | fast | specification |
 |---|---|---|---|---|---|
-| frequency at Vc = 0.9 V (MHz) | osc | 201.5 | 130.3 | 278.0 | 100 to 250 at tt |
-| frequency at Vc = 0.4 V (MHz) | tune | 17.4 | 11.3 | 17.0 | 100 or less |
-| frequency at Vc = 1.4 V (MHz) | tune | 362.2 | 271.6 | 443.3 | 250 or more |
-| supply pushing, 1.62 to 1.98 V (%) | supply | 0.34 | 0.43 | 0.25 | 2 or less |
-| period deviation under 50 mV ripple at 200 MHz (%) | clock | 0.24 | 0.45 | 0.11 | 2 or less |
-| the ring node's period deviation, same runs (%) | clock | 0.08 | 0.16 | 0.05 | |
-| OUT's falling-edge deviation, same runs (%) | clock | 0.68 | 1.63 | 0.32 | |
-| OUT duty across the band, least and greatest (%) | tune | 47.8, 50.9 | 47.5, 52.3 | 48.2, 52.0 | 42 to 58 |
-| OUT duty at 100 and 250 MHz (%) | edges | 48.0, 50.8 | 47.5, 52.2 | 48.3, 52.1 | |
-| ring-node swing across the band, least (% of VRING) | tune | 104.7 | 107.3 | 101.9 | 80 or more |
-| lowest VRING across the tuning range (V) | tune | | 0.956 | | 0.78 or more at slow |
-| start-up after a 20 ns ramp (ns) | startup | 4.6 | 12.7 | 1.8 | 100 or less |
-| supply power at 200 MHz (mW) | clock | 0.204 | 0.162 | 0.278 | 0.4 or less at tt |
-| model against transistors at Vc = 0.9 V (%) | model | 2.04 | 1.69 | 1.44 | 3 or less |
-| phase noise at 1 MHz, estimate from .noise (dBc/Hz) | noise | -105.1 | | | -90 or less (stretch) |
-| largest over smallest Kvco, Vc 0.5 to 1.3 V | tune | 21.7 | | | 2 or less (stretch) |
+| frequency at Vc = 0.9 V (MHz) | osc | 244.4 | 185.6 | 297.2 | 100 to 250 at tt |
+| frequency at Vc = 0.4 V (MHz) | tune | 18.7 | 13.1 | 18.2 | 100 or less |
+| frequency at Vc = 1.4 V (MHz) | tune | 360.3 | 280.0 | 426.8 | 250 or more |
+| Kvco at Vc = 0.9 V (MHz/V) | tune | 461 | 404 | 491 | |
+| b, the part of the period that the starved current does not set (ns) | tune | 2.69 | 2.88 | 1.91 | |
+| supply pushing, 1.62 to 1.98 V (%) | supply | 0.37 | 0.55 | 0.21 | 2 or less |
+| period deviation under 50 mV ripple at 200 MHz (%) | clock | 0.24 | 0.42 | 0.12 | 2 or less |
+| the ring node's period deviation, same runs (%) | clock | 0.06 | 0.14 | 0.02 | |
+| OUT's falling-edge deviation, same runs (%) | clock | 0.67 | 1.61 | 0.31 | |
+| OUT duty across the band, least and greatest (%) | tune | 48.3, 51.3 | 47.7, 52.4 | 49.3, 52.6 | 42 to 58 |
+| OUT duty at 100 and 250 MHz (%) | edges | 48.3, 51.3 | 47.7, 52.4 | 49.4, 52.6 | |
+| ring-node swing across the band, least (% of VRING) | tune | 103.5 | 106.3 | 101.2 | 80 or more |
+| lowest VRING across the tuning range (V) | tune | | 0.957 | | 0.78 or more at slow |
+| start-up after a 20 ns ramp (ns) | startup | 1.9 | 6.7 | 0.2 | 100 or less |
+| supply power at 200 MHz (mW) | clock | 0.199 | 0.157 | 0.281 | 0.4 or less at tt |
+| model against transistors at Vc = 0.9 V (%) | model | 0.007 | 0.036 | 0.009 | 3 or less |
+| phase noise at 1 MHz, estimate from .noise (dBc/Hz) | noise | -109.4 | | | -90 or less (stretch) |
+| largest over smallest Kvco, Vc 0.5 to 1.3 V | tune | 4.18 | 4.80 | 4.18 | 2 or less at tt (stretch) |
 
-Every row of the specification is met at every corner. Over the locked 10 mismatch samples at each of tt, slow
-and fast, duty across the band lies between 44.6 and 53.9%, and the 30-sample run at the band's edges
-(doc/crossings.rst) between 43.3 and 54.1%. The swing runs above 100% because each node overshoots the rails
-slightly on its fast edges.
+Every row of the specification is met at every corner. The locked 10 mismatch samples at each of tt, slow and fast
+trim the band's two edges, and duty there lies between 46.9 and 53.9%. The 30-sample run at the band's edges
+(`make mismatch` on commit 83fe61b) gave 45.5 to 54.2% ([Crossings and long mismatch
+runs](doc/crossings.rst), section "Mismatch after the straighter tuning curve"). The swing runs above 100%
+because each node overshoots the rails slightly on its fast edges.
 
 OUT rises on the shifter's falling output, which the lvt pair pulls down with its gates at VRING, through a chain
-of three inverters. The shifter's slow pMOS edge therefore times only OUT's fall, which moves 1.63% under the
-ripple at slow but sets no period. The ripple figure of 0.45% at slow is a stretch row of our own (ripple_budget,
-0.5% at every corner), and the ring node alone accounts for 0.16% of it. The price is a duty that climbs by 3 to
-5% from 100 to 250 MHz, because the pMOS edge's extra delay is a fixed time. Nominal duty at 100 MHz sits at 47.5
-to 48.3% against the plan's 50 ± 1% (duty_budget_100, open), which leaves 1.3% to the specification's limit in
-the worst of the 90 mismatch samples there.
+of three inverters. The shifter's slow pMOS edge therefore times only OUT's fall, which moves 1.61% under the
+ripple at slow but sets no period. The ripple figure of 0.42% at slow is a stretch row of our own (ripple_budget,
+0.5% at every corner), and the ring node alone accounts for 0.14% of it. The price is a duty that climbs by 2.9 to
+4.7% from 100 to 250 MHz, because the pMOS edge's extra delay is a fixed time. Nominal duty at 100 MHz sits at 47.7
+to 49.4% against the plan's 50 ± 1% (duty_budget_100, open at tt and slow). The worst of the locked mismatch
+samples runs at 46.9% duty, 4.9% above the specification's limit.
 
 ### Supply rejection
 
@@ -96,15 +109,17 @@ at Vc = 0.9 V, the baseline's at 200 MHz.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| supply pushing, SAFRO (%) | 0.34 | 0.43 | 0.25 |
-| supply pushing, ring on VDD (%) | 1.32 | 3.65 | 1.28 |
-| ratio | 3.8 | 8.5 | 5.0 |
-| period deviation under the ripple, SAFRO (%) | 0.24 | 0.45 | 0.11 |
-| period deviation under the ripple, ring on VDD (%) | 1.09 | 2.55 | 0.91 |
-| ratio | 4.6 | 5.7 | 8.5 |
+| supply pushing, SAFRO (%) | 0.37 | 0.55 | 0.21 |
+| supply pushing, ring on VDD (%) | 11.08 | 8.85 | 10.85 |
+| ratio | 29.7 | 16.0 | 51.7 |
+| period deviation under the ripple, SAFRO (%) | 0.24 | 0.42 | 0.12 |
+| period deviation under the ripple, ring on VDD (%) | 2.25 | 2.00 | 1.56 |
+| ratio | 9.5 | 4.7 | 13.4 |
 
 The rail takes out most of the pushing, and with OUT's rise timed by the shifter's nMOS-driven fall most of the
-ripple too. The baseline shares the new shifter and driver, so its own ripple figure fell with them.
+ripple too. On VDD the ring slows as the supply rises (212.2 MHz at 1.62 V and 190.1 MHz at 1.98 V at tt), as a
+ring on a nearly constant starved current does when its swing grows with the supply. With the old ring's short
+starving device the baseline moved by 3.65% at most (sign-off run of commit 6604feb).
 
 ### Blocks
 
@@ -114,26 +129,30 @@ KLayout and Magic, an LVS match, and one row on the block alone at every corner.
 | cell | layout | size (um) | row of its own | tt | slow | fast |
 |---|---|---|---|---|---|---|
 | safro_rail | layout/safro_rail.tcl | 131.04 x 97.40 | VRING under the ring's largest current, 150 uA (V) | | 0.912 | |
-| safro_ring | layout/safro_ring.tcl | 19.49 x 42.06 | ring-node swing across the band, least (% of VRING) | 104.8 | 107.2 | 102.0 |
+| safro_ring | layout/safro_ring.tcl | 19.49 x 41.06 | ring-node swing across the band, least (% of VRING) | 103.5 | 106.1 | 101.3 |
 | safro_shifter | layout/safro_shifter.tcl | 9.00 x 6.58 | shifter output swing at 100 and 250 MHz (% of VDD) | 100.7 | 101.3 | 100.2 |
 | safro_driver | layout/safro_driver.tcl | 8.26 x 10.50 | OUT swing into 30 fF at 100 and 250 MHz (% of VDD) | 106.9 | 109.6 | 104.9 |
-| safro | layout/safro.tcl | 131.04 x 146.90 | frequency at Vc = 0.9 V (MHz) | 201.5 | | |
+| safro | layout/safro.tcl | 131.04 x 146.90 | frequency at Vc = 0.9 V (MHz) | 244.4 | | |
 
 Faults planted in copies of the project check that the checks can fail. The ring's pull-up length typed 0.53 for
 0.35 in its script and the driver's ground strap left out of the top are LVS failures. A reference filter tied to
-VDD fails supply pushing, and starving devices drawn and written as lvt run the ring above the band at tt. Two
-rail slips are caught by rows of the rail's own on a short deck (benches/vring.sp): with the follower's p-well
-tapped to VSS, VRING at Vc = 1.4 V falls to 0.860 V at slow, under rail_headroom's 0.90 V, and with C_D returned to
-VDD a 50 mV supply step lifts VRING by 47.9 mV, over rail_step's 5 mV. Against the specification's rows that they
-were first aimed at (supply pushing and start-up) the same slips stay inside the limits, so those two entries
-remain listed misses in signoff/pending, and a release fails on them. The model's own planted slip, the rail
-term's sign flipped, fails the comparison of its pushing with the supply bench (tests/test_model.py).
+VDD fails supply pushing, and starving devices drawn and written at 0.15 um in place of 0.5 um run the ring at
+335.9 MHz at Vc = 0.9 V at tt, above the band. Two rail slips are caught by rows of the rail's own on a short deck
+(benches/vring.sp): with the follower's p-well tapped to VSS, VRING at Vc = 1.4 V falls to 0.856 V at slow, under
+rail_headroom's 0.90 V, and with C_D returned to VDD a 50 mV supply step lifts VRING by 47.5 mV at slow, over
+rail_step's 5 mV. Against the specification's rows that they were first aimed at (supply pushing and start-up) the
+same slips stay inside the limits, at 0.95% and 67.7 ns at slow, so those two entries remain listed misses in
+signoff/pending, and a release fails on them. The model's own planted slip, the rail term's sign flipped, fails the
+comparison of its pushing with the supply bench (tests/test_model.py).
 
-Still open, and listed in signoff/pending: those two listed misses, P5's wiring in the drawn top (9.8% more than
-the other ring nodes, doc/failures.rst), and the stretch goals that miss (Kvco ratio, the plan's duty budget at
-100 MHz, the follower's line figure, the shifter bench's duty at 100 MHz at slow, and the baseline's rows, which
-miss on purpose). The runs at the range crossings, the 30-sample mismatch runs at the band's edges and the
-model's long records are make targets outside CI, recorded in doc/crossings.rst and doc/model.rst.
+Still open, and listed in signoff/pending: those two listed misses, P5's wiring in the drawn top, 10.1% more than
+the other ring nodes in the top's extraction in the sign-off run of commit 83fe61b (Design failures, section "P5 carries more wiring than
+the other ring nodes"), and the stretch goals that miss (Kvco ratio, the plan's duty budget at 100 MHz, the
+follower's line figure, the shifter bench's duty at 100 MHz at slow, and the baseline's rows, which miss on
+purpose). The runs at the range crossings, the 30-sample mismatch runs at the band's edges and the model's long
+records are make targets outside CI, recorded in Crossings and long mismatch runs and in Real-number model. The
+crossings and the 30-sample mismatch run were made again on the present ring (commit 83fe61b), and the model's
+long records were not.
 
 ## Using it
 
@@ -190,6 +209,7 @@ generated devices and paints the wires between them.
 Benches are plain ngspice decks in benches/. The tuning sweep, the trim to 200 MHz with its ripple sweep, the
 phase-noise estimate, the band-edge trims, the model bench and the baseline bench are Python commands in measure/,
 which also reads the waveforms of the other benches; its tests are in tests/. model/safro_vco.sv is the
-real-number model, described in doc/model.rst.
-doc/design_review.rst keeps the design review's findings and what covers each, doc/failures.rst the design
-failures met so far, and doc/crossings.rst the runs outside CI.
+real-number model, described in [Real-number model](doc/model.rst).
+[Design review](doc/design_review.rst) keeps the design review's findings and what covers each, [Design
+failures](doc/failures.rst) the design failures met so far, and [Crossings and long mismatch
+runs](doc/crossings.rst) the runs outside CI.
