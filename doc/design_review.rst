@@ -111,7 +111,7 @@ datasheet gives every row from the latter.
      - The CPU table lacked the noise bench and the long windows.
      - Minor
      - The sign-off run's time is recorded with each landing; the longest benches are tune and clock.
-     - CI log ("CI took N s").
+     - CI log ("CI took N s wall, M CPU s").
    * - A
      - The oscillator is only drawn block by block, so the wiring between blocks (P5 to the shifter, VRING, the
        shifter to the driver) would leave sign-off once all four blocks are drawn, and a 30 um P5 wire adds 6 fF
@@ -281,7 +281,8 @@ datasheet gives every row from the latter.
        corner starts from that corner's nominal Vc and steps along its slope, so a sample meets an edge in one or
        two runs. The rows, sample counts and corners of the lock are unchanged. ``make signoff`` on commit
        83fe61b, the whole sign-off stage of CI, took 7,211 CPU seconds and 1,013 s on 8 cores, against about
-       13,000 CPU seconds for the same stage of the clean-clone CI of commit b24476e.
+       13,000 CPU seconds for the same stage of the clean-clone CI of commit b24476e. The whole clean-clone CI
+       of commit c63cfbd (``bash .ci/run`` with an empty HOME) took 1,034 s and 7,139 CPU seconds on 8 cores.
      - The CPU time in .ci/run's last line.
    * - I
      - Minor findings of the third round: the budgets against today's figures; the shifter bench's P5 and its
