@@ -266,6 +266,8 @@ EDGE_TOLERANCE = 1e-2
 # A sample's edge runs keep only what steady() reads, at a largest step of 1/400 of the edge's period.
 SAMPLE_NODES = ["out", "xdut.vring"]
 EDGE_STEPS = 400
+
+
 def edge_figures(corner, names=NODES, steps=None):
     """Vc, frequency and duty at each band edge, and the duties. steps sets each run's largest step to that
     share of the edge's period, and without it the runs take the trim's own step."""
