@@ -125,8 +125,8 @@ Tuning curve
 The tune bench runs the whole top at Vc = 0.4 to 1.4 V in 0.1 V steps at each corner (sign-off run). Kvco at
 0.9 V is the slope between 0.8 and 1.0 V. The ratio is the largest over the smallest slope between neighbouring
 points from 0.5 to 1.3 V, which the stretch row kvco_linearity judges at tt. b is the part of the period that the
-starved current does not set. It comes from a fit of the period against the starve-stage current I,
-T = a/I + b, over the points in the band and the nearest point on either side (0.6 to 1.0 V at tt).
+starved current does not set. It comes from a fit of the extracted top's period against the starve-stage
+current I, a .dc sweep of one ring stage's schematic (benches/starve_stage.sp), T = a/I + b, over the points in the band and the nearest point on either side (0.6 to 1.0 V at tt).
 
 .. list-table::
    :header-rows: 1

@@ -232,7 +232,7 @@ datasheet gives every row from the latter.
      - Serious
      - Three recorded attempts, in the order b, ceiling, knee (doc/failures.rst, "Tuning curve far from 2:1").
        No faster free edge kept the top of the band at slow, so b stays: the tune bench's fit of the period
-       against the starve-stage current gives 2.69, 2.88 and 1.91 ns at tt, slow and fast, against 3.04 ns at tt
+       against the starve-stage current (one ring stage's schematic) gives 2.69, 2.88 and 1.91 ns at tt, slow and fast, against 3.04 ns at tt
        on the old ring. The ceiling and the knee brought the ratio from 21.7 to 4.18 at tt, with f(1.4) at slow
        280.0 MHz and f(0.4) at fast 18.2 MHz (tune bench, sign-off run of commit 83fe61b). kvco_linearity stays
        unmet with that best figure.
@@ -243,7 +243,7 @@ datasheet gives every row from the latter.
        ceiling on the stage's current.
      - Serious
      - The pull-down is nfet_01v8_lvt 4/0.15, so the stack keeps growing up to Vc = 1.4 V. The starve-stage
-       current at tt rises from 74.2 uA at 1.0 V to 138.6 uA at 1.4 V, and f(1.4) at slow is 280.0 MHz with
+       current (schematic stage) at tt rises from 74.2 uA at 1.0 V to 138.6 uA at 1.4 V, and f(1.4) at slow is 280.0 MHz with
        the 1.6/0.5 lvt starving device (tune bench, same run).
      - tune at slow (f_vc1p4_mhz, tune_high) and the starve-stage currents that the tune bench prints.
    * - 18

@@ -229,7 +229,7 @@ things set it.
   exponentially into the band. Kvco is 42 MHz/V at 0.55 V and 930 MHz/V at 0.85 V.
 * The ceiling. The pull-down's gate only reaches VRING, about 1.0 V, so the starved node can fall no lower than
   VRING minus the pull-down's Vgs, about 0.5 V. Above about 0.7 V the starving device is in triode and the stack
-  current (4.7, 44.3, 123.2 and 178.7 uA at 0.7, 0.9, 1.1 and 1.3 V, starve-stage deck at tt) grows more slowly.
+  current (4.7, 44.3, 123.2 and 178.7 uA at 0.7, 0.9, 1.1 and 1.3 V, starve-stage deck on one ring stage's schematic at tt, tune bench on the working tree over commit b24476e) grows more slowly.
 * b. A fit of the period against 1/I over 0.8 to 1.4 V gives b = 2.25, 2.98 and 1.83 ns at tt, slow and fast, and
   the sum of the rise delays is 1.24 ns at tt, which is r = 45% at 1.4 V.
 
@@ -290,7 +290,8 @@ slow    13.1 14.8 29.0 74.2 136.6 185.5 217.4 239.9 256.7 269.7 280.0   4.80   4
 fast    18.2 33.0 84.6 164.4 239.8 297.2 338.0 368.4 392.1 411.2 426.8  4.18   491 MHz/V    1.91
 ======  ==============================================================  =====  ===========  ======
 
-b is the tune bench's fit of the period against the starve-stage current over the band and its two neighbours.
+b is the tune bench's fit of the extracted top's period against the starve-stage current, a .dc sweep of one
+ring stage's schematic, over the band and its two neighbours.
 The same fit gave 3.04 ns at tt on the old ring (tune bench on the working tree over commit b24476e). The
 ratio of 4.18 at tt stays in signoff/pending as the best figure of three attempts. Swing, duty with mismatch,
 start-up, pushing and the ripple row hold at every corner in the same run, with supply pushing at 0.37, 0.55

@@ -33,7 +33,8 @@ turns on at about 0.5 V at tt, so the band of 100 to 250 MHz takes 0.24 V of Vc 
 width of 1.6 um keeps Vc = 0.9 V inside the band at tt (244.4 MHz) while the top at slow stays at 280.0 MHz,
 above the 275 MHz that the plan asks of a change to the ring. The largest over smallest Kvco over Vc = 0.5 to
 1.3 V is 4.18 at tt, against a stretch goal of 2. It is set at the top of the curve by b, the part of the period
-that the starved current does not set. The tune bench's fit of the period against the starve-stage current gives
+that the starved current does not set. The tune bench's fit of the extracted top's period against the starve-stage current (one ring stage's
+schematic, swept in Vc) gives
 b = 2.69 ns at tt, and 2:1 would need about 1.1 ns even with a current linear in Vc (Design failures, section
 "Tuning curve far from 2:1").
 
