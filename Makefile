@@ -9,7 +9,7 @@ CORNER ?= tt
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCKS := $(basename $(notdir $(wildcard layout/*.tcl)))
 
-.PHONY: setup osc bench test unit signoff layout pictures crossings mismatch shape lock clean
+.PHONY: setup osc bench test unit signoff layout pictures crossings mismatch shape lock clean quad-long
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -87,6 +87,20 @@ shape: setup layout
 mismatch: setup layout
 	mkdir -p build
 	signoff sim sweeps/mismatch.toml edges --corner tt,slow,fast --samples 30 --out build/mismatch | tee build/mismatch.log
+
+# The quadrature version's long runs, for doc/quadrature.rst: 30 mismatch samples at tt, slow and fast with both
+# band edges trimmed, seeded random starts, the ripple's full phase sweep and the tuning sweep. Every part runs,
+# and the target then fails if any of them did.
+QUAD_CORNERS ?= tt,slow,fast
+QUAD_SAMPLES ?= 30
+quad-long: setup
+	mkdir -p build
+	status=0; \
+	signoff sim sweeps/quad_long.toml quad_band --corner $(QUAD_CORNERS) --samples $(QUAD_SAMPLES) \
+		--out build/quad_long/band | tee build/quad_long_band.log || status=$$?; \
+	signoff sim sweeps/quad_long.toml quad_starts quad_ripple quad_tune --corner $(QUAD_CORNERS) --samples 0 \
+		--out build/quad_long/rest | tee build/quad_long_rest.log || status=$$?; \
+	exit $$status
 
 # The model over the tuning range in 10 mV steps and a 20 us rippled record at 200 MHz, each corner fitted by a
 # model bench run of its own, for doc/model.rst. The long runs go on when the bench's row misses, and the target

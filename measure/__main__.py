@@ -3,7 +3,7 @@
 import sys
 from pathlib import Path
 
-from . import baseline, benches, model, spice, sweeps
+from . import baseline, benches, model, quad, spice, sweeps
 from .waves import MeasureError
 
 
@@ -26,6 +26,15 @@ COMMANDS = {
     "shape": lambda: sweeps.shape(),
     "baseline": lambda: baseline.baseline(),
     "model": lambda: model.bench(),
+    "quad_osc": lambda: quad.osc(folder(), vdd()),
+    "quad_modes": lambda: quad.modes(folder(), vdd()),
+    "quad_supply": lambda: quad.supply(folder()),
+    "quad_edges": lambda: quad.edges(),
+    "quad_clock": lambda: quad.clock(),
+    "quad_band": lambda: quad.band(),
+    "quad_starts": lambda: quad.starts(),
+    "quad_ripple": lambda: quad.ripple(),
+    "quad_tune": lambda: quad.tune(),
 }
 
 
