@@ -213,7 +213,13 @@ def start_times(table, vdd, settled):
 
 def osc(folder, vdd):
     table = read_table(folder / "quad_osc.txt")
-    settled = Window(table, vdd, table["time"][-1] - SETTLED)
+    try:
+        settled = Window(table, vdd, table["time"][-1] - SETTLED)
+    except MeasureError as error:
+        # A slow wrong mode can leave too few periods in the last 60 ns, and a longer window still names it.
+        settled = segment_end(table, vdd, table["time"][-1])
+        if not settled.wrong_mode:
+            raise error
     report(settled, "quad_osc")
     lines = settled.lines() + [figure("out_swing_pct", min(cycles.swing for cycles in settled.outputs) / vdd * 100),
                                figure("vring_v", settled.rail), figure("power_mw", settled.power * 1e3)]
@@ -314,12 +320,13 @@ def transient(corner, name, params, stop, step=10e-12):
 BOTTOM = 100e6
 BOTTOM_TOLERANCE = 0.05
 BOTTOM_STOP = 160e-9
-# Vc for 100 and 200 MHz at each signed corner and the slope of f there, from the quad_edges and quad_clock benches
-# of the first quadrature runs on the working tree. A trim starts there and steps along the slope.
+# Vc for 100 and 200 MHz at each signed corner and the slope of f there, from sweeps/quad_long.toml's tuning sweep
+# (signoff sim) on commit 7b09e1c with the coupling at 8 um, about 2% faster than today's 8.5 um. A trim starts there and
+# steps along the slope. Move them here when the curve moves.
 GUESSES = {
-    "tt": {100e6: (0.62, 600e6), 200e6: (0.80, 500e6)},
-    "slow": {100e6: (0.70, 500e6), 200e6: (0.95, 300e6)},
-    "fast": {100e6: (0.57, 700e6), 200e6: (0.72, 700e6)},
+    "tt": {100e6: (0.716, 590e6), 200e6: (0.905, 430e6)},
+    "slow": {100e6: (0.787, 500e6), 200e6: (1.119, 170e6)},
+    "fast": {100e6: (0.655, 620e6), 200e6: (0.810, 600e6)},
 }
 # the band's ends, each long enough for a few periods at its frequency
 ENDS = {0.4: 500e-9, 1.4: 160e-9}
