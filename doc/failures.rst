@@ -322,3 +322,98 @@ After ``make shape`` refitted P5 for the new ring, the shifter bench stopped at 
 ``make crossings`` with "Timestep too small" at 11 ns, the P5 source's first repeat at 100 MHz, on the shifter's
 schematic (crossings run on the working tree over commit 83fe61b). The extracted shifter in its own
 configuration ran through. The bench now holds the step to 1/500 of a period, and both corners run.
+
+Quadrature version
+------------------
+
+The entries below are the quadrature version's first cut, on its schematics with estimated wire loads.
+"Variants" are copies of the quadrature top's netlist with one change, run through ``signoff sim`` of the
+quad_modes or quad_osc deck on the working tree of commits 7b09e1c and 66b9bb1 and not kept.
+
+The array's other mode
+~~~~~~~~~~~~~~~~~~~~~~
+
+Four rings in a twisted loop have two modes whose links lie under 90 degrees: the wanted one, each ring 18
+degrees behind the one before, and one with each ring 72 degrees ahead, in which all four taps fall together.
+Started in the latter's state, the array must come back to 18 degrees within 300 ns (quad_modes). Three
+arrangements of the coupling were tried for a single attractor.
+
+Attempt 1, the coupling's strength. With each output-path copy's input device at 2/0.15 (before the path's
+input grew), coupling capacitors of 5 to 10 um a side (54 to 204 fF) gave, at tt: 5 and 6 um settled in a mode
+whose links alternate near -17 and -127 degrees (149 and 124 MHz), 7 um wandered without settling, 8 um came back
+to 18 degrees (0.68 degrees from it at 300 ns), and 9 and 10 um wandered at about 164 MHz. At slow, 8 um ended
+with the rings unlocked at 51.8 to 57.2 MHz. Once every node carried the path's 10/0.18 input device, 8, 9 and
+9.5 um left the rings unlocked at tt (167 to 192 MHz) and 8.5 um came back (0.27 degrees). The couple is 8.5 um.
+The window moves with the node's load, so it is a narrow one.
+
+Attempt 2, a second capacitor from each node to the next ring's node k+3, which leads by 54 degrees in the
+wanted mode and by 144 degrees in the other, so that the pair's first harmonic makes the other mode unstable.
+On a first netlist with VRING held (4 um beside 5 um) the array stayed in the other mode. On the whole top, 8
+beside 8, 6 beside 6 and 5 beside 8 um made every one of quad_modes' four starts fail at tt: new modes with all
+links near 108 degrees or alternating near -136 and -8 degrees, which also took the array after the Vc steps.
+
+Attempt 3, capacitors between rings two apart (A to C, B to D, and C's node k to A's node k+2, D's to B's), which
+sit 36 degrees apart in the wanted mode and 144 degrees in the other, beside 8 um between neighbours. 4 and 6 um
+both left the other mode's start failing at tt, and 3 and 4 of the four starts failed at slow.
+
+The result stands: at 8.5 um every start of quad_modes ends in the wanted mode at tt and fast, and at slow the
+start from the other mode's state does not (quad_modes in the quadrature sign-off run). Power-up at slow also
+fails: from a 20 ns supply ramp the array runs in a slow mode near 44 MHz for about 190 ns and is still unlocked
+at 300 ns (quad_osc at slow, same run). This is listed in signoff/pending, and the watchdog of the plan, OUT1
+and OUT3 sampled on OUT0's rise with a restart from all rings equal through the enable's rail header, is the next
+step.
+
+Output path on the tap's rising edge
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+OUT is timed from the tap's fast rise through the pair's input device XNA, with the driver on the shifter's other
+output. With the single version's sizes the path's delay spread 14.0 and 6.0 ps sigma at 100 and 250 MHz (quad_path
+bench at tt, 10 samples), against 8.3 and 3.3 ps, because XNA's threshold offset goes straight into the delay. A
+5/0.35 XNA with a stronger XPA spread more (10.7 and 4.7 ps over 20 samples) than 4/0.35 had: XPA moved the
+switching point to the top of the tap's ramp, where the slope flattens. XNA is now a wide, short 10/0.18. Lowering
+the driver's first-stage trip for duty, or skewing its output stage, moved the edge by -13.4 and -10.3 ps under
+the 50 mV supply step at slow, because a weak pull-up's slow rise follows VDD, so XP1 stays 5 um. A long XPA
+(3/0.3) for matching lifted duty at slow and 250 MHz to 64.6%. The path now spreads 4.48 and 3.01 ps at slow
+(quadrature sign-off run), with a thin margin at 250 MHz.
+
+LO gates that track across corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A NOR driving 100 fF directly gave LO gaps of 55.5, 133 and 21.6 ps at tt, slow and fast (quad_lo bench), because
+an inverter and a series pfet stack against one nfet do not track. A small NOR with a two-stage buffer, all of
+standard devices, gave -2.6, 19.1 and -9.8 ps, since the standard pfets slow more at slow. An lvt output pull-up
+slowed the buffer's first stage (gaps near -50 ps). Small timing devices spread one junction's gap from -19 to
++20 ps over 10 samples at slow. The gate is now an lvt pull-up stack, a wider NOR input pair and inverter, and an
+oversized standard output pull-up, with gaps of 10.7, 18.5 and 8.0 ps and 10.5 to 24.9 ps over the samples at slow
+(quad_lo bench, runs on the working tree before commit 7b09e1c).
+
+One follower for four rings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Growing today's 10/1 follower three to four times did not keep VRING: 24 fingers gave 0.904 V at slow under
+0.7 mA, and 40 fingers (0.940 V) needed C_F of 69 pF, whose kick during the supply ramp took 177 ns to drain at
+slow (scratch decks of the rail). At L = 0.5 um, 32 fingers of 10/0.5 give 0.936 V with 2.5 times less gate, so
+C_F is 29.1 pF. With R_F C_F kept at 11 ns the rail settled in 105.4 ns at slow under 0.1 mA, where the follower's
+gm is smallest, so R_F is now 186 ohm and the rail settles in 90.4 ns (quad_rail bench). The shorter follower
+moves VRING by 4.8 to 5.2 mV over the supply range, over the single rail's 3 mV goal (stretch row quad_rail_line).
+
+Windows at the bottom of the range
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the coupling the array runs at only 10 MHz at Vc = 0.4 V at slow. The first quad_modes checks took three
+periods and at most half a segment, and read the Vc = 0.4 V segments as wrong modes for want of periods; the
+tuning sweep stopped at slow at 0.4 and 0.6 V for the same reason; and the first trim to 100 MHz started at
+0.62 V at tt, where the array held two periods in its window. Checks at a segment's end now take 2.2 periods or
+60 ns, up to 200 ns, with one whole period at the least; runs below 0.8 V last 500 ns; and a trim steers on the
+last two edges and takes its window only in the run that meets its target. The supply deck first named its
+files after ``$level.txt``, which ngspice reads as a variable of that name, and every run stopped.
+
+Lock time from paired edges only
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+quad_osc first read a lock time of 65.3 ns at tt (quadrature sign-off run on commit 66b9bb1), while OUT0 only
+settled 139.8 ns after the ramp. The array powers up in the other mode at 71 MHz and switches to the wanted mode
+near 150 ns. The lock measurement paired each edge with the nearest edge of the next ring at the settled
+period, dropped the edges it could not pair, and then indexed the shorter list as if nothing had been dropped,
+so the unpaired stretch vanished. An edge with no partner now counts as unlocked, and the same waveform reads
+145.4 ns. A test with one ring standing still until 80 ns covers it.

@@ -35,21 +35,28 @@ def wrap(degrees):
     return (np.asarray(degrees, float) + 180.0) % 360.0 - 180.0
 
 
-def lags(reference, later, period, expected):
-    """For each reference edge, how far the nearest edge of later lies behind it, in degrees about expected.
-    Edges of later that fall before the reference's first edge or after its last are not paired."""
+def paired_lags(reference, later, period, expected):
+    """For each reference edge, how far the nearest edge of later lies behind it, in degrees about expected, or
+    NaN where no edge of later lies within half a period of the expected lag."""
     reference, later = np.asarray(reference, float), np.asarray(later, float)
     if not len(reference) or not len(later):
         raise MeasureError("a lag needs edges on both waves")
-    deviations = []
-    for edge in reference:
+    found = np.full(len(reference), np.nan)
+    for index, edge in enumerate(reference):
         target = edge + expected / 360.0 * period
         nearest = later[np.argmin(np.abs(later - target))]
         if abs(nearest - target) <= period / 2:
-            deviations.append(expected + wrap((nearest - edge) / period * 360.0 - expected))
-    if not deviations:
+            found[index] = expected + wrap((nearest - edge) / period * 360.0 - expected)
+    return found
+
+
+def lags(reference, later, period, expected):
+    """The paired lags alone. Raises where no edge pairs."""
+    found = paired_lags(reference, later, period, expected)
+    found = found[np.isfinite(found)]
+    if not len(found):
         raise MeasureError("no edge pairs within half a period of the expected lag")
-    return np.array(deviations)
+    return found
 
 
 class Window:
@@ -202,8 +209,9 @@ def start_times(table, vdd, settled):
         reference = crossings(time, column(table, first_node), settled.rail / 2)
         reference = reference[(reference > RAMP_END) & (reference < time[-1] - settled.period)]
         later = crossings(time, column(table, second_node), settled.rail / 2)
-        deviations = np.abs(lags(reference, later, settled.period, LINK_DEG) - settled.link(name))
-        outside = np.nonzero(deviations > LOCK_TOLERANCE_DEG)[0]
+        # an edge with no partner within half a period counts as unlocked
+        deviations = np.abs(paired_lags(reference, later, settled.period, LINK_DEG) - settled.link(name))
+        outside = np.nonzero(~(deviations <= LOCK_TOLERANCE_DEG))[0]
         if len(outside) and outside[-1] >= len(reference) - 2:
             raise MeasureError(f"link {name} is still moving at the end of the run")
         if len(outside):

@@ -135,3 +135,43 @@ def test_a_window_with_too_few_periods_fails(tmp_path):
     write(tmp_path / "run.txt", array_table())
     with pytest.raises(MeasureError):
         quad.Window(read_table(tmp_path / "run.txt"), VDD, 110e-9)
+
+
+def test_lock_waits_for_the_wanted_mode(tmp_path):
+    # the other mode until 80 ns, then the wanted one: lock comes after the switch, never from edges left unpaired
+    wrong, right = array_table(links=(-72.0, -72.0, -72.0)), array_table()
+    switch = 80e-9
+    spliced = {name: np.where(right["time"] < switch, wrong[name], right[name]) for name in right}
+    write(tmp_path / "run.txt", spliced)
+    table = read_table(tmp_path / "run.txt")
+    settled = quad.Window(table, VDD, 90e-9)
+    running, lock = quad.start_times(table, VDD, settled)
+    assert switch - quad.RAMP_END <= lock <= switch - quad.RAMP_END + PERIOD
+    assert running < 2 * PERIOD + quad.RAMP_END
+
+
+def test_lock_is_early_when_the_mode_holds_from_the_start(tmp_path):
+    write(tmp_path / "run.txt", array_table())
+    table = read_table(tmp_path / "run.txt")
+    _, lock = quad.start_times(table, VDD, quad.Window(table, VDD, 60e-9))
+    assert lock <= PERIOD
+
+
+def test_paired_lags_mark_an_edge_without_a_partner():
+    reference = np.array([0.0, 5e-9, 10e-9])
+    later = np.array([0.25e-9, 10.25e-9])
+    found = quad.paired_lags(reference, later, 5e-9, 18.0)
+    assert found[0] == pytest.approx(18.0) and found[2] == pytest.approx(18.0)
+    assert np.isnan(found[1])
+
+
+def test_lock_counts_a_stalled_ring_as_unlocked(tmp_path):
+    # ring B sits still until 80 ns, so its link has no edges to pair there
+    right = array_table()
+    switch = 80e-9
+    for node in ("v(xdut.b1)", "v(xdut.b3)"):
+        right[node] = np.where(right["time"] < switch, 0.0, right[node])
+    write(tmp_path / "run.txt", right)
+    table = read_table(tmp_path / "run.txt")
+    _, lock = quad.start_times(table, VDD, quad.Window(table, VDD, 90e-9))
+    assert switch - quad.RAMP_END - PERIOD <= lock <= switch - quad.RAMP_END + PERIOD
