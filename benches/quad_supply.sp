@@ -21,7 +21,7 @@ save v(out0) v(out1) v(out2) v(out3) v(lo0) v(lo1) v(lo2) v(lo3) v(xdut.vring) v
 foreach level 1.62 1.80 1.98
   alterparam vdd=$level
   reset
-  tran 10p 150n 0 10p
+  tran 20p 150n 0 20p
   wrdata quad_supply_{$level}.txt v(out0) v(out1) v(out2) v(out3) v(lo0) v(lo1) v(lo2) v(lo3) v(xdut.vring) v(xdut.a1) v(xdut.a3) v(xdut.b1) v(xdut.c1) v(xdut.d1) i(vsupply)
   destroy all
 end

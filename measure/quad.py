@@ -337,7 +337,7 @@ GUESSES = {
     "fast": {100e6: (0.655, 620e6), 200e6: (0.810, 600e6)},
 }
 # the band's ends, each long enough for a few periods at its frequency
-ENDS = {0.4: 500e-9, 1.4: 160e-9}
+ENDS = {0.4: 500e-9, 1.4: 120e-9}
 
 
 def rough_frequency(table, vdd):
@@ -346,14 +346,19 @@ def rough_frequency(table, vdd):
     return 1 / (rises[-1] - rises[-2]) if len(rises) >= 3 else None
 
 
-def trimmed(corner, target, stop, prefix):
+# A mismatch sample's runs take a 20 ps step, which costs about 0.1 degree of interpolation in the quadrature
+# error against 0.01 at 10 ps (quad_osc at tt), small beside the samples' 2 degree limit.
+SAMPLE_STEP = 20e-12
+
+
+def trimmed(corner, target, stop, prefix, step=10e-12):
     """Vc within BOTTOM_TOLERANCE of target and the settled window of the run that met it."""
     start, slope = GUESSES.get(corner.name, {}).get(target, (0.7, None))
     count = iter(range(100))
 
     def evaluate(vc):
         name = f"{prefix}_{next(count)}"
-        table = transient(corner, name, {"vc": vc}, stop)
+        table = transient(corner, name, {"vc": vc}, stop, step)
         frequency = rough_frequency(table, corner.vdd)
         if frequency is None:
             raise MeasureError(f"the trim to {target / 1e6:g} MHz stopped at Vc = {vc:.4f} V ({name}): OUT0 has "
@@ -372,7 +377,7 @@ def trimmed(corner, target, stop, prefix):
 
 def edges():
     corner = spice.Corner()
-    vc, found = trimmed(corner, BOTTOM, BOTTOM_STOP, "bottom")
+    vc, found = trimmed(corner, BOTTOM, BOTTOM_STOP, "bottom", SAMPLE_STEP if sampled() else 10e-12)
     report(found, "quad_edges at the band's bottom")
     lines = [figure("vc_100_v", vc), *found.lines("_100")]
     if sampled():
@@ -394,7 +399,7 @@ def edges():
 CLOCK = 200e6
 RIPPLE = 0.05
 RIPPLE_PHASES = 3
-RIPPLE_STOP = 180e-9
+RIPPLE_STOP = 170e-9
 # two whole ripple periods
 RIPPLE_WINDOW = 110e-9
 
