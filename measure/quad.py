@@ -435,7 +435,7 @@ def band():
     corner = spice.Corner()
     lines = []
     for target, stop, prefix in ((BOTTOM, BOTTOM_STOP, "bottom"), (TOP, TOP_STOP, "top")):
-        vc, found = trimmed(corner, target, stop, prefix)
+        vc, found = trimmed(corner, target, stop, prefix, SAMPLE_STEP if sampled() else 10e-12)
         report(found, f"quad_band at {target / 1e6:g} MHz")
         lines += [figure(f"vc_{target / 1e6:g}_v", vc), *found.lines(f"_{target / 1e6:g}")]
     return lines
