@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn, a second reading of the plan and the specification added
 two cases, and a second round (findings 11 to 15) read the revised plan after the first cut. The stage change
 that closed the swing was reviewed once more before it was adopted (rows C to E), and a third round (findings 16
-to 20 and row I) read the plan after the whole oscillator was drawn. Of the later rounds on the enable and
-the quadrature version, finding 29 (CI's CPU time) bears on the single version today and has its row here. This table keeps each finding
+to 20 and row I) read the plan after the whole oscillator was drawn. Of the later rounds, the fifth
+round's findings 26 to 31 on the quadrature version have their rows here, and the fourth round's (21 to 25) will
+come with the enable. This table keeps each finding
 with the case that fails, what we changed, and the bench or run that shows it now. Each figure names its run and
 says whether it comes from the schematic or from extracted blocks. "Sign-off run" means the CI run (``bash .ci/run``, which runs
 ``make test``) of commit 611fbd9 on a clean clone, in which ``signoff run signoff/safro.toml`` simulates the ring, shifter and
@@ -272,6 +273,31 @@ datasheet gives every row from the latter.
        ring on its way to OUT. The shifter bench's delay step reports the same edge.
      - The model bench (model_agreement), ``make model-check`` with the planted k_rail fault, and
        tests/test_model.py.
+   * - 26
+     - The quadrature array misses the band's top at slow: the coupling costs 11 to 20% of the single top's
+       271.6 MHz there, and a run at tt alone hides it.
+     - Serious
+     - The quadrature ring is safro_ring's stage at twice its widths, so that the coupling's 151 fF and the output
+       path's input device weigh less on each node. Not yet enough: f at Vc = 1.4 V is 228.5 MHz at slow against
+       275, with 195.7 MHz at Vc = 0.9 V at tt (quadrature sign-off run of commit aa052aa, schematics). Listed in
+       signoff/pending for the work on corners.
+     - quad_edges, f at Vc = 0.4 and 1.4 V at every corner (quad_tune_low, quad_tune_high).
+   * - 27
+     - The phase-error split forgot the reference path: OUTk's error carries the array's and two output paths'.
+     - Serious
+     - Each output path is timed from the tap's fast rise through the pair's input device (10/0.18), with the
+       driver on the shifter's other output. One path spreads 4.48 and 3.01 ps sigma at 100 and 250 MHz at slow,
+       against 8.3 and 3.3 ps (quad_path, 10 samples, same run). The array's own share is not met yet: the
+       quadrature error at the band's bottom spreads 0.84 degree sigma over 10 samples at slow, and four samples
+       exceed 2 degrees (listed in signoff/pending).
+     - quad_path's two stretch rows, quad_edges' samples (quad_error_mismatch, quad_error_sigma), ``make quad-long``.
+   * - 28
+     - Samples at Vc = 0.9 V sit where mismatch is smallest.
+     - Serious
+     - quad_edges trims each sample to within 5% of 100 MHz, the band's bottom, and judges the quadrature error,
+       LO width and gap and OUT duty there. ``make quad-long`` runs 30 samples at tt, slow and fast at both band
+       edges (Quadrature version, section "Long runs").
+     - quad_edges with 10 samples at slow; ``make quad-long``.
    * - 29
      - The CPU budget did not add up. The tune bench's 30 mismatch samples swept all 11 Vc points, about 7,500
        of the 13,000 CPU seconds of CI, although only the band's points bear on the duty rows that samples judge.
@@ -283,7 +309,29 @@ datasheet gives every row from the latter.
        83fe61b, the whole sign-off stage of CI, took 7,211 CPU seconds and 1,013 s on 8 cores, against about
        13,000 CPU seconds for the same stage of the clean-clone CI of commit b24476e. The whole clean-clone CI
        of commit c63cfbd (``bash .ci/run`` with an empty HOME) took 1,034 s and 7,139 CPU seconds on 8 cores.
+       The quadrature version's own configuration took 2,540 CPU seconds (quadrature sign-off run of commit
+       aa052aa, with ``make quad-long`` sharing the machine), against its 3,000. Each of its benches is one short
+       transient a corner and sample, released with every ring equal, with its samples at slow only, and the long
+       runs are ``make quad-long``.
      - The CPU time in .ci/run's last line.
+   * - 30
+     - One rail for four rings breaks the area budget, and today's follower loses VRING at 600 uA.
+     - Serious
+     - safro_quad_rail has 32 fingers of 10/0.5 (VRING 0.936 V at slow under 0.7 mA on the rail alone and 0.959
+       V at Vc = 1.4 V on the array, quadrature sign-off run), C_F of 29.1 pF (21.8 times the follower's gate)
+       and C_D of 36.4 pF (4.6 mV or less under one edge's 150 fC), both as cap_mim_m3_2 over cap_mim_m3_1: 18
+       stacked pairs of 30 x 30 um, 0.0162 mm² of plate. The area row waits for the layout (signoff/pending).
+     - quad_rail_headroom on the array at slow, quad_rail's rows; the area once drawn.
+   * - 31
+     - The loop's other mode persists: started in it, the array need not come back to 18 degrees.
+     - Serious
+     - Three arrangements of the coupling were tried for a single attractor (Design failures, "The array's other
+       mode"): the coupling's strength from 54 to 204 fF, a second capacitor to the next ring's node k+3, and
+       capacitors between rings two apart. Only a narrow range of strength comes back, and 8.5 um (151 fF) does
+       at tt and fast. At slow the other mode's start and a power-up stay unlocked at 300 ns, and at tt the
+       power-up leaves the other mode only near 150 ns (quad_modes and quad_osc, quadrature sign-off run). The
+       watchdog is the next step and is listed in signoff/pending.
+     - quad_modes and quad_osc (wrong_mode) at every corner; ``make quad-long``'s seeded random starts.
    * - I
      - Minor findings of the third round: the budgets against today's figures; the shifter bench's P5 and its
        step budget of 7 ps; the driver as a chain of three; a light load on the shifter's output; OUT's
@@ -296,3 +344,12 @@ datasheet gives every row from the latter.
        corner. The README and the datasheet state the lvt pull-up, why and what it costs. The noise estimate's
        node charge comes from the drawn top with VRING held through a meter.
      - shifter and clock at every corner; noise at tt; the README and the datasheet.
+   * - J
+     - Minor findings of the fifth round: D's node k+2 falls 72 degrees after A's node k, not before; an LO width
+       of 25 ± 1.5% conflicted with a 2 degree quadrature error and a 30 ps gap.
+     - Minor
+     - safro_couple joins D's node k to A's node k+2, which lags it by 72 degrees (Quadrature version, section
+       "How the phases come about"). The LO rows take 25 ± 1% nominally and 25 ± 2.5% in each sample, with a gap
+       of 0 to 30 ps at every corner and sample.
+     - quad_osc and quad_edges (lo_width_low, lo_width_high and their bottom and mismatch rows, lo_gap rows); the
+       twist fault (tests/faults/twist_to_k3.patch), which quad_supply catches.

@@ -155,6 +155,54 @@ records are make targets outside CI, recorded in Crossings and long mismatch run
 crossings and the 30-sample mismatch run were made again on the present ring (commit 83fe61b), and the model's
 long records were not.
 
+## Quadrature version
+
+SAFRO-Q is the N-path receiver's LO: four SAFRO rings on one rail and one Vc, coupled by MIM capacitors so that
+they lock 18 degrees apart, with one tap per ring at 0, 90, 180 and 270 degrees and four 25% pulses made from the
+taps' rising edges. It is schematics with estimated wire loads so far, in its own configuration,
+signoff/safro_quad.toml, whose rows are the product's own.
+
+```
+      VDD  VREF                                    VC (all four rings)
+       |    |
+ [ safro_quad_rail: one follower, stacked MIM ] -- VRING (shared)
+       |
+ ring A --Cc-- ring B --Cc-- ring C --Cc-- ring D --Cc (D's node k to A's node k+2) --> back to A
+   | A.P1        | B.P3        | C.P5        | D.P2
+ shifter + driver, one a ring, timed on the tap's rise --> OUT0 .. OUT3 (0, 90, 180, 270 degrees)
+                        |
+          [ safro_quad_lo: LOk = OUTk and not OUT(k+1) ] --> LO0 .. LO3 (25% pulses, 100 fF each)
+```
+
+Each node of a ring is joined to the same node of the next ring by a capacitor of about 151 fF, and ring D's node
+k to ring A's node k+2, which lags it by 72 degrees. The loop shares that twist out evenly, so each ring lags the
+one before by 18 degrees. The loop also holds a second mode, each ring 72 degrees ahead of the one before with
+all four taps together, and the benches name it a wrong mode wherever they find it.
+
+| row (schematic, quadrature sign-off run of commit aa052aa) | bench | tt | slow | fast | limit |
+|---|---|---|---|---|---|
+| f at Vc = 0.9 V (MHz) | quad_osc | 195.7 | 70.7, unlocked | 247.6 | 100 to 250 at tt |
+| starts that miss the 18 degree mode within 300 ns | quad_modes | 0 | 1 of 4 | 0 | 0 |
+| quadrature error at Vc = 0.9 V (deg) | quad_osc | 0.007 | unlocked | 0.003 | 0.5 or less |
+| quadrature error at the band's bottom (deg) | quad_edges | 0.004 | 0.015 | 0.004 | 0.5 or less |
+| quadrature error in 10 samples at the bottom (deg) | quad_edges | | 0.50 to 2.94 | | 2 or less |
+| quadrature error's peak under the ripple (deg) | quad_clock | 0.23 | 0.54 | 0.13 | 1 or less |
+| LO width at the bottom (% of period) | quad_edges | 24.92 | 24.85 | 24.94 | 24 to 26 |
+| LO gap at Vc = 0.9 V (ps) | quad_osc | 7.8 to 8.0 | unlocked | 5.5 to 5.6 | 0 to 30 |
+| f at Vc = 0.4 and 1.4 V (MHz) | quad_edges | 16.4, 305.0 | 10.0, 228.5 | 22.9, 378.3 | 90 or less, 275 or more |
+| supply pushing (%) | quad_supply | 0.30 | 0.54 | 0.10 | 2 or less |
+| OUT0's period deviation under the ripple (%) | quad_clock | 0.09 | 0.23 | 0.03 | 2 or less |
+| OUT0 settled after the supply ramp (ns) | quad_osc | 139.8 | not settled | 58.6 | 100 or less |
+| supply power at 200 MHz (mW) | quad_clock | 1.84 | | | 2 or less at tt |
+
+At tt and fast every row but the start time is met. The array powers up in the other mode and leaves it only
+near 150 ns at tt, and at slow neither a power-up nor a start in the other mode's state locks within 300 ns.
+Three arrangements of the coupling were tried for a single attractor, so the plan's watchdog, a restart from all
+rings equal through the enable's rail header, comes next. The top of the band at slow (228.5 MHz) and the
+mismatch samples at slow (four of ten over 2 degrees) are the next work on corners, with the layout. [Quadrature
+version](doc/quadrature.rst) gives every row, the blocks and the benches, [Design failures](doc/failures.rst),
+section "Quadrature version", every attempt, and signoff/pending every open row.
+
 ## Using it
 
 Two commands do all the set-up on a fresh machine (they install the Python packages that the measurements use):
@@ -178,6 +226,7 @@ verdict, and then compares the model with the supply and clock benches (`make mo
 | `make mismatch` | duty at 100 and 250 MHz over 30 mismatch samples at tt, slow and fast (sweeps/mismatch.toml), outside CI |
 | `make shape` | refits the shifter bench's P5 from the drawn top at every corner it runs (benches/shifter_p5.spice), outside CI |
 | `make long` | the model over the tuning range in 10 mV steps and a 20 us rippled record at each corner, outside CI |
+| `make quad-long` | the quadrature version's 30 samples at both band edges, seeded random starts, the ripple's full phase sweep and the tuning sweep at tt, slow and fast (sweeps/quad_long.toml), outside CI |
 | `make model-check` | the model of the last sign-off run against its supply and clock benches at tt (part of `make test`) |
 | `make plots RUN="..."` | the datasheet's plots doc/plot_*.png from the last sign-off run (doc/plots.py) |
 | `python3 doc/tables.py --run "..."` | the datasheet's tables doc/datasheet_tables.rst from the last sign-off run |
@@ -191,6 +240,13 @@ verdict, and then compares the model with the supply and clock benches (`make mo
 | safro_shifter | VDD VRING IN OUT VSS | spice/safro_shifter.spice | layout/safro_shifter.tcl |
 | safro_driver | VDD IN OUT VSS | spice/safro_driver.spice | layout/safro_driver.tcl |
 | safro (top) | VDD VSS VREF VC OUT | spice/safro.spice | layout/safro.tcl |
+| safro_quad_rail | VDD VREF VRING VSS | spice/safro_quad_rail.spice | not drawn yet |
+| safro_quad_ring | VRING VC P1 P2 P3 P4 P5 VSS | spice/safro_quad_ring.spice | not drawn yet |
+| safro_couple | A1..A5 B1..B5 C1..C5 D1..D5 | spice/safro_couple.spice | not drawn yet |
+| safro_quad_shifter | VDD VRING IN OUT OUTB VSS | spice/safro_quad_shifter.spice | not drawn yet |
+| safro_quad_driver | VDD IN OUT VSS | spice/safro_quad_driver.spice | not drawn yet |
+| safro_quad_lo | VDD OUT0 OUT1 OUT2 OUT3 LO0 LO1 LO2 LO3 VSS | spice/safro_quad_lo.spice | not drawn yet |
+| safro_quad (top) | VDD VSS VREF VC OUT0 OUT1 OUT2 OUT3 LO0 LO1 LO2 LO3 | spice/safro_quad.spice | not drawn yet |
 
 The ring's five stages sit in one row in the order 1 5 2 4 3, with a dummy device at each end, the four copies of
 the shifter's input in a row above, one n-well on VRING and a substrate ring on VSS. The shifter draws its input
