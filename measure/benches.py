@@ -78,6 +78,23 @@ def supply(folder):
 RAMP_END = 21e-9
 
 
+def settled_rise(time, out, vdd, period, after, least):
+    """The first rising crossing of out after `after` from which every period is within 5% of period at full swing.
+    Raises where fewer than least such periods follow it."""
+    rises = crossings(time, out, vdd / 2)
+    rises = rises[rises > after]
+    good = []
+    for begin, end in zip(rises[:-1], rises[1:]):
+        inside = (time >= begin) & (time <= end)
+        full = out[inside].max() > 0.9 * vdd and out[inside].min() < 0.1 * vdd
+        good.append(full and abs((end - begin) / period - 1) <= 0.05)
+    bad = [index for index, fine in enumerate(good) if not fine]
+    first = bad[-1] + 1 if bad else 0
+    if len(good) - first < least:
+        raise MeasureError(f"the output has not settled to its steady period ({period * 1e9:.4g} ns) by the end of the run")
+    return float(rises[first])
+
+
 def startup(folder, vdd):
     """Time from the ramp's end to the first OUT edge after which every period is within 5% of the settled period
     at full swing. The settled period comes from a separate steady run."""
@@ -85,20 +102,10 @@ def startup(folder, vdd):
     whole, _, _ = steady(settled, vdd)
     table = read_table(folder / "startup_ramp.txt")
     time, out = table["time"], column(table, "out")
-    rises = crossings(time, out, vdd / 2)
-    rises = rises[rises > RAMP_END]
-    good = []
-    for begin, end in zip(rises[:-1], rises[1:]):
-        inside = (time >= begin) & (time <= end)
-        full = out[inside].max() > 0.9 * vdd and out[inside].min() < 0.1 * vdd
-        good.append(full and abs((end - begin) / whole.period - 1) <= 0.05)
-    bad = [index for index, fine in enumerate(good) if not fine]
-    first = bad[-1] + 1 if bad else 0
-    if len(good) - first < 5:
-        raise MeasureError(f"OUT has not settled to its steady period ({whole.period * 1e9:.4g} ns) by the end of the run")
+    running = settled_rise(time, out, vdd, whole.period, RAMP_END, 5)
     gate = column(table, "xdut.xrail.vg")
     steady_gate = average(settled, "xdut.xrail.vg", whole.rises[0], whole.rises[-1])
-    return [figure("t_start_ns", (rises[first] - RAMP_END) * 1e9),
+    return [figure("t_start_ns", (running - RAMP_END) * 1e9),
             figure("period_settled_ns", whole.period * 1e9),
             figure("vg_dev_mv", (np.interp(RAMP_END, time, gate) - steady_gate) * 1e3),
             figure("vg_dev100_mv", (np.interp(RAMP_END + 100e-9, time, gate) - steady_gate) * 1e3)]

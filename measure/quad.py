@@ -5,7 +5,7 @@ import sys
 import numpy as np
 
 from . import spice
-from .benches import SUPPLIES, supply_pushing, supply_tag
+from .benches import RAMP_END, SUPPLIES, settled_rise, supply_pushing, supply_tag
 from .sweeps import sampled, secant, tag
 from .waves import Cycles, MeasureError, column, crossings, figure, read_table
 
@@ -180,8 +180,6 @@ def report(window, what):
         print(message, file=sys.stderr)
 
 
-# the supply ramp of quad_osc ends here (held 1 ns, then 20 ns)
-RAMP_END = 21e-9
 # the settled window is the last this long of a run
 SETTLED = 60e-9
 
@@ -190,19 +188,8 @@ def start_times(table, vdd, settled):
     """Time from the ramp's end to OUT0 running (the first rise after which every period is within 5% of the
     settled one at full swing), and to lock (the first edge of ring A after which every link stays within 1 degree
     of its settled value)."""
-    time, out = table["time"], column(table, "out0")
-    rises = crossings(time, out, vdd / 2)
-    rises = rises[rises > RAMP_END]
-    good = []
-    for begin, end in zip(rises[:-1], rises[1:]):
-        inside = (time >= begin) & (time <= end)
-        full = out[inside].max() > 0.9 * vdd and out[inside].min() < 0.1 * vdd
-        good.append(full and abs((end - begin) / settled.period - 1) <= 0.05)
-    bad = [index for index, fine in enumerate(good) if not fine]
-    first = bad[-1] + 1 if bad else 0
-    if len(good) - first < LEAST:
-        raise MeasureError(f"OUT0 has not settled to its period ({settled.period * 1e9:.4g} ns) by the end of the run")
-    running = rises[first] - RAMP_END
+    time = table["time"]
+    running = settled_rise(time, column(table, "out0"), vdd, settled.period, RAMP_END, LEAST) - RAMP_END
 
     late = 0.0
     for name, (first_node, second_node) in LINKS.items():
@@ -404,19 +391,25 @@ RIPPLE_STOP = 170e-9
 RIPPLE_WINDOW = 110e-9
 
 
-def clock():
-    corner = spice.Corner()
+def ripple_sweep(corner, count, what):
+    """Vc trimmed to 200 MHz, the trim's window without ripple, the ripple's phases (count over one period), and
+    at each phase OUT0's peak-to-peak period deviation as a share of the clean period and the quadrature error."""
     vc, clean = trimmed(corner, CLOCK, BOTTOM_STOP, "clean")
-    report(clean, "quad_clock without ripple")
+    report(clean, f"{what} without ripple")
     deviations, errors = [], []
-    phases = [index / RIPPLE_PHASES / clean.frequency for index in range(RIPPLE_PHASES)]
+    phases = [index / count / clean.frequency for index in range(count)]
     for index, phase in enumerate(phases):
         table = transient(corner, f"ripple_{index}", {"vc": vc, "ripple": RIPPLE, "phase": phase}, RIPPLE_STOP)
         found = Window(table, corner.vdd, table["time"][-1] - RIPPLE_WINDOW)
-        report(found, f"quad_clock at ripple phase {phase * 1e9:.3g} ns")
+        report(found, f"{what} at ripple phase {phase * 1e9:.3g} ns")
         periods = found.outputs[0].periods
         deviations.append((periods.max() - periods.min()) / clean.period)
         errors.append(found.quadrature_error)
+    return vc, clean, phases, deviations, errors
+
+
+def clock():
+    vc, clean, phases, deviations, errors = ripple_sweep(spice.Corner(), RIPPLE_PHASES, "quad_clock")
     worst = int(np.argmax(deviations))
     return [figure("vc_200_v", vc), figure("f_200_mhz", clean.frequency / 1e6),
             figure("quad_error_200_deg", clean.quadrature_error), figure("power_200_mw", clean.power * 1e3),
@@ -475,17 +468,7 @@ PHASES = 10
 
 def ripple():
     """The ripple's full phase sweep at 200 MHz: PHASES phases over one period."""
-    corner = spice.Corner()
-    vc, clean = trimmed(corner, CLOCK, BOTTOM_STOP, "clean")
-    deviations, errors = [], []
-    phases = [index / PHASES / clean.frequency for index in range(PHASES)]
-    for index, phase in enumerate(phases):
-        table = transient(corner, f"ripple_{index}", {"vc": vc, "ripple": RIPPLE, "phase": phase}, RIPPLE_STOP)
-        found = Window(table, corner.vdd, table["time"][-1] - RIPPLE_WINDOW)
-        report(found, f"quad_ripple at phase {phase * 1e9:.3g} ns")
-        periods = found.outputs[0].periods
-        deviations.append((periods.max() - periods.min()) / clean.period)
-        errors.append(found.quadrature_error)
+    vc, _, phases, deviations, errors = ripple_sweep(spice.Corner(), PHASES, "quad_ripple")
     worst = int(np.argmax(deviations))
     return [figure("vc_200_v", vc), figure("period_dev_pct", deviations[worst] * 100),
             figure("worst_phase_ns", phases[worst] * 1e9), figure("quad_error_ripple_deg", max(errors))]
