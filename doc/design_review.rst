@@ -279,25 +279,26 @@ datasheet gives every row from the latter.
      - Serious
      - The quadrature ring is safro_ring's stage at twice its widths, so that the coupling's 151 fF and the output
        path's input device weigh less on each node. Not yet enough: f at Vc = 1.4 V is 228.5 MHz at slow against
-       275, with 195.7 MHz at Vc = 0.9 V at tt (quadrature sign-off run of commit aa052aa, schematics). Listed in
+       275, with 195.7 MHz at Vc = 0.9 V at tt (quadrature sign-off run of commit 0bab6df, schematics). Listed in
        signoff/pending for the work on corners.
      - quad_edges, f at Vc = 0.4 and 1.4 V at every corner (quad_tune_low, quad_tune_high).
    * - 27
      - The phase-error split forgot the reference path: OUTk's error carries the array's and two output paths'.
      - Serious
      - Each output path is timed from the tap's fast rise through the pair's input device (10/0.18), with the
-       driver on the shifter's other output. One path spreads 4.48 and 3.01 ps sigma at 100 and 250 MHz at slow,
-       against 8.3 and 3.3 ps (quad_path, 10 samples, same run). The array's own share is not met yet: the
-       quadrature error at the band's bottom spreads 0.84 degree sigma over 10 samples at slow, and four samples
-       exceed 2 degrees (listed in signoff/pending).
+       driver on the shifter's other output. One path spreads at most 6.76 ps sigma at 100 MHz (fast) and 3.01 ps
+       at 250 MHz (slow), against 8.3 and 3.3 ps (quad_path, 10 samples at each corner, same run). The array's
+       own share is not met yet: the quadrature error at the band's bottom spreads 1.01 degree sigma over 10
+       samples at fast, and four samples exceed 2 degrees (listed in signoff/pending).
      - quad_path's two stretch rows, quad_edges' samples (quad_error_mismatch, quad_error_sigma), ``make quad-long``.
    * - 28
      - Samples at Vc = 0.9 V sit where mismatch is smallest.
      - Serious
      - quad_edges trims each sample to within 5% of 100 MHz, the band's bottom, and judges the quadrature error,
-       LO width and gap and OUT duty there. ``make quad-long`` runs 30 samples at tt, slow and fast at both band
-       edges (Quadrature version, section "Long runs").
-     - quad_edges with 10 samples at slow; ``make quad-long``.
+       LO width and gap and OUT duty there. ``make quad-long`` on commit aa052aa ran 30 samples at tt, slow and fast
+       at both band edges (Quadrature version, section "Long runs"), and its largest error, 3.55 degrees at fast
+       and 100 MHz, moved CI's 10 samples from slow to fast.
+     - quad_edges with 10 samples at fast; ``make quad-long``.
    * - 29
      - The CPU budget did not add up. The tune bench's 30 mismatch samples swept all 11 Vc points, about 7,500
        of the 13,000 CPU seconds of CI, although only the band's points bear on the duty rows that samples judge.
@@ -309,16 +310,16 @@ datasheet gives every row from the latter.
        83fe61b, the whole sign-off stage of CI, took 7,211 CPU seconds and 1,013 s on 8 cores, against about
        13,000 CPU seconds for the same stage of the clean-clone CI of commit b24476e. The whole clean-clone CI
        of commit c63cfbd (``bash .ci/run`` with an empty HOME) took 1,034 s and 7,139 CPU seconds on 8 cores.
-       The quadrature version's own configuration took 2,540 CPU seconds (quadrature sign-off run of commit
-       aa052aa, with ``make quad-long`` sharing the machine), against its 3,000. Each of its benches is one short
-       transient a corner and sample, released with every ring equal, with its samples at slow only, and the long
+       The quadrature version's own configuration took 2,252 CPU seconds (quadrature sign-off run of commit
+       0bab6df), against its 3,000. Each of its benches is one short
+       transient a corner and sample, released with every ring equal, with its samples at one corner only, and the long
        runs are ``make quad-long``.
      - The CPU time in .ci/run's last line.
    * - 30
      - One rail for four rings breaks the area budget, and today's follower loses VRING at 600 uA.
      - Serious
      - safro_quad_rail has 32 fingers of 10/0.5 (VRING 0.936 V at slow under 0.7 mA on the rail alone and 0.959
-       V at Vc = 1.4 V on the array, quadrature sign-off run), C_F of 29.1 pF (21.8 times the follower's gate)
+       V at Vc = 1.4 V on the array, quadrature sign-off run of commit 0bab6df), C_F of 29.1 pF (21.8 times the follower's gate)
        and C_D of 36.4 pF (4.6 mV or less under one edge's 150 fC), both as cap_mim_m3_2 over cap_mim_m3_1: 18
        stacked pairs of 30 x 30 um, 0.0162 mm² of plate. The area row waits for the layout (signoff/pending).
      - quad_rail_headroom on the array at slow, quad_rail's rows; the area once drawn.
@@ -329,7 +330,7 @@ datasheet gives every row from the latter.
        mode"): the coupling's strength from 54 to 204 fF, a second capacitor to the next ring's node k+3, and
        capacitors between rings two apart. Only a narrow range of strength comes back, and 8.5 um (151 fF) does
        at tt and fast. At slow the other mode's start and a power-up stay unlocked at 300 ns, and at tt the
-       power-up leaves the other mode only near 150 ns (quad_modes and quad_osc, quadrature sign-off run). The
+       power-up leaves the other mode only near 150 ns (quad_modes and quad_osc, quadrature sign-off run of commit 0bab6df). The
        watchdog is the next step and is listed in signoff/pending.
      - quad_modes and quad_osc (wrong_mode) at every corner; ``make quad-long``'s seeded random starts.
    * - I

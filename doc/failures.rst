@@ -357,7 +357,7 @@ sit 36 degrees apart in the wanted mode and 144 degrees in the other, beside 8 u
 both left the other mode's start failing at tt, and 3 and 4 of the four starts failed at slow.
 
 The result stands: at 8.5 um every start of quad_modes ends in the wanted mode at tt and fast, and at slow the
-start from the other mode's state does not (quad_modes in the quadrature sign-off run). Power-up at slow also
+start from the other mode's state does not (quad_modes in the quadrature sign-off run of commit 0bab6df). Power-up at slow also
 fails: from a 20 ns supply ramp the array runs in a slow mode near 44 MHz for about 190 ns and is still unlocked
 at 300 ns (quad_osc at slow, same run). This is listed in signoff/pending, and the watchdog of the plan, OUT1
 and OUT3 sampled on OUT0's rise with a restart from all rings equal through the enable's rail header, is the next
@@ -373,8 +373,9 @@ bench at tt, 10 samples), against 8.3 and 3.3 ps, because XNA's threshold offset
 switching point to the top of the tap's ramp, where the slope flattens. XNA is now a wide, short 10/0.18. Lowering
 the driver's first-stage trip for duty, or skewing its output stage, moved the edge by -13.4 and -10.3 ps under
 the 50 mV supply step at slow, because a weak pull-up's slow rise follows VDD, so XP1 stays 5 um. A long XPA
-(3/0.3) for matching lifted duty at slow and 250 MHz to 64.6%. The path now spreads 4.48 and 3.01 ps at slow
-(quadrature sign-off run), with a thin margin at 250 MHz.
+(3/0.3) for matching lifted duty at slow and 250 MHz to 64.6%. The path now spreads at most 6.76 and 3.01 ps sigma
+at 100 and 250 MHz over the three corners (quadrature sign-off run of commit 0bab6df), with a thin margin at
+250 MHz.
 
 LO gates that track across corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -96,7 +96,7 @@ edges trimmed, eight seeded random starts, the ripple at ten phases and the tuni
 Results
 -------
 
-The figures below come from ``signoff run signoff/safro_quad.toml`` on commit aa052aa, "the quadrature sign-off
+The figures below come from ``signoff run signoff/safro_quad.toml`` on commit 0bab6df, "the quadrature sign-off
 run", on the schematics. The run ends SIGNOFF OPEN: every row that misses is listed in signoff/pending.
 
 .. list-table::
@@ -148,8 +148,8 @@ run", on the schematics. The run ends SIGNOFF OPEN: every row that misses is lis
    * - quadrature error in 10 samples at the bottom (deg)
      - quad_edges
      -
-     - 0.50 to 2.94, sigma 0.84
      -
+     - 0.72 to 3.55, sigma 1.01
      - 2 or less, sigma 0.5 (stretch)
    * - quadrature error's peak under the ripple (deg)
      - quad_clock
@@ -172,8 +172,8 @@ run", on the schematics. The run ends SIGNOFF OPEN: every row that misses is lis
    * - LO width in 10 samples (% of period)
      - quad_edges
      -
-     - 24.21 to 25.62
      -
+     - 24.22 to 25.95
      - 22.5 to 27.5
    * - LO gap at Vc = 0.9 V (ps)
      - quad_osc
@@ -184,8 +184,8 @@ run", on the schematics. The run ends SIGNOFF OPEN: every row that misses is lis
    * - LO gap in 10 samples (ps)
      - quad_edges
      -
-     - 4.9 to 23.4
      -
+     - 1.1 to 9.7
      - 0 to 30
    * - f at Vc = 0.4 V (MHz)
      - quad_edges
@@ -244,8 +244,8 @@ run", on the schematics. The run ends SIGNOFF OPEN: every row that misses is lis
    * - OUT duty in 10 samples at the bottom (%)
      - quad_edges
      -
-     - 52.7 to 54.4
      -
+     - 51.3 to 53.2
      - 42 to 58
    * - supply power at 200 MHz (mW)
      - quad_clock
@@ -255,9 +255,9 @@ run", on the schematics. The run ends SIGNOFF OPEN: every row that misses is lis
      - 2 or less at tt
    * - one output path's delay sigma, 100 and 250 MHz (ps)
      - quad_path
-     -
+     - 5.91, 2.72
      - 4.48, 3.01
-     -
+     - 6.76, 2.86
      - 8.3 and 3.3 (stretch)
 
 At tt and fast the array runs in the wanted mode in every bench, and every row but the start time is met. The
@@ -266,9 +266,9 @@ identical and every node carries the same load. The start time misses at tt beca
 other mode, running at 71 MHz, and only leaves it near 150 ns (Design failures, "Lock time from paired edges
 only"). At slow the same power-up is still unlocked at 300 ns, the start from the other mode's state stays
 unlocked, and the top of the band reaches only 228.5 MHz. Started from a powered rail with every ring equal, the
-array locks at slow as well (quad_edges, quad_supply and quad_clock). The mismatch samples at slow miss 2 degrees
-in four of ten, and since one output path spreads only 4.5 ps (0.16 degree at 100 MHz) the array's own mismatch
-dominates. These rows, the watchdog, and the layout with its area row are listed in signoff/pending for the work
+array locks at slow as well (quad_edges, quad_supply and quad_clock). The mismatch samples at fast miss 2 degrees
+in four of ten (3.55 degrees at most), and since one output path spreads at most 6.8 ps (0.24 degree at 100 MHz)
+the array's own mismatch dominates. These rows, the watchdog, and the layout with its area row are listed in signoff/pending for the work
 on corners and layout.
 
 Power at 200 MHz is 1.84 mW at tt. The LO gates take about 0.5 mW of it (quad_lo bench) and the four output paths
@@ -278,8 +278,86 @@ CPU time
 --------
 
 One quad_osc run of 300 ns costs about 62 CPU seconds at tt with a 10 ps step (``signoff sim``, one thread). The
-whole quadrature sign-off run took 2,540 CPU seconds (42 min 5 s user and 15 s system) and 12 min 39 s on 8 cores,
-while ``make quad-long`` shared the machine, against the plan's 3,000. quad_modes' 1.5 us transient at three
+whole quadrature sign-off run took 2,252 CPU seconds (37 min 17 s user and 15 s system) and 7 min 11 s on 8 cores,
+against the plan's 3,000, while ``make quad-long`` finished its last runs beside it. quad_modes' 1.5 us transient at three
 corners is the largest part. The supply deck and the mismatch samples run at a 20 ps step, which costs about 0.1
 degree of interpolation in the quadrature error against 0.01 degree at 10 ps (quad_osc at tt, one ``signoff sim``
 run each).
+
+Long runs
+---------
+
+``make quad-long`` on commit aa052aa ran the rest outside CI. Its samples take a 20 ps step, like CI's.
+
+Thirty mismatch samples at each corner, with each band edge trimmed to within 5% (quad_band):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 14 24 24 24
+
+   * - Corner
+     - Edge
+     - Quadrature error, largest and sigma (deg)
+     - LO width and gap (% of period, ps)
+     - OUT duty (%)
+   * - tt
+     - 100 MHz
+     - 3.17, 0.70
+     - 24.10 to 25.77, 0.59 to 14.48
+     - 51.4 to 53.4
+   * - tt
+     - 241.3 to 241.8 MHz
+     - 1.79, 0.42
+     - 24.26 to 25.30, 0.79 to 14.65
+     - 51.3 to 52.5
+   * - slow
+     - 100 MHz
+     - 2.94, 0.68
+     - 24.07 to 25.64, 3.05 to 25.00
+     - 52.6 to 54.4
+   * - slow
+     - 237.6 to 241.5 MHz
+     - 2.56, 0.53
+     - 24.01 to 25.14, 3.05 to 25.02
+     - 52.6 to 54.2
+   * - fast
+     - 100 MHz
+     - 3.55, 0.78
+     - 24.06 to 25.95, 0.47 to 10.52
+     - 51.0 to 53.3
+   * - fast
+     - 241.5 to 241.9 MHz
+     - 1.93, 0.46
+     - 24.28 to 25.40, 1.09 to 10.82
+     - 49.7 to 51.1
+
+The quadrature error's sigma sits at 0.68 to 0.78 degree at the band's bottom and 0.42 to 0.53 degree at its top,
+against the plan's 0.5, and the largest error is at fast and 100 MHz, so CI's 10 samples run at fast. Every LO
+pulse stays inside 22.5 to 27.5% and every gap inside 0 to 30 ps, though the smallest gap is 0.47 ps. One fast
+sample at 100 MHz has a link 3.4 degrees from 18 and counts as a wrong mode in quad_band's log, a mismatch error
+rather than the other mode. At slow the trim for the top edge needed Vc of 1.52 to 1.60 V, beyond the specified
+1.4 V, and stopped within 5% of 250 MHz at 237.6 to 241.5 MHz, because the array reaches only 228.5 MHz at 1.4 V
+there. At tt and fast the top edge's trim stopped near 241.5 MHz, inside the 5% it allows. The duty column gives
+the lowest and highest duty of any output in any sample.
+
+Eight seeded random starts at each corner (quad_starts, every ring node drawn between 0 and 1 V with Vc = 0.9 V)
+all ended in the wanted mode within 300 ns, with the links 0.25, 0.24 and 0.37 degree from 18 at tt, slow and
+fast. Random starts therefore do not find the other mode, which only the start in its own state and the power-up
+reach.
+
+The ripple at ten phases over one period at 200 MHz (quad_ripple) gives OUT0's period deviation at 0.11, 0.23 and
+0.08% and the quadrature error's peak at 0.28, 0.46 and 0.17 degree at tt, slow and fast, against CI's three
+phases at 0.09, 0.23 and 0.03% and 0.23, 0.54 and 0.13 degree.
+
+The tuning sweep (quad_tune), f in MHz at Vc = 0.4, 0.5, ... 1.4 V:
+
+======  ==================================================================
+corner  f (MHz)
+======  ==================================================================
+tt      16.4 19.9 40.1 88.9 146.8 195.7 231.1 256.9 276.7 292.3 304.9
+slow    10.0 11.1 20.8 55.4 104.1 144.9 173.0 192.9 207.8 219.3 228.5
+fast    22.9 32.2 66.7 127.8 192.8 247.6 288.7 319.4 343.3 362.6 378.3
+======  ==================================================================
+
+The quadrature error stays under 0.06 degree at every point of the sweep, and every link within 1.1 degrees of
+18, down to Vc = 0.4 V.

@@ -179,13 +179,13 @@ k to ring A's node k+2, which lags it by 72 degrees. The loop shares that twist 
 one before by 18 degrees. The loop also holds a second mode, each ring 72 degrees ahead of the one before with
 all four taps together, and the benches name it a wrong mode wherever they find it.
 
-| row (schematic, quadrature sign-off run of commit aa052aa) | bench | tt | slow | fast | limit |
+| row (schematic, quadrature sign-off run of commit 0bab6df) | bench | tt | slow | fast | limit |
 |---|---|---|---|---|---|
 | f at Vc = 0.9 V (MHz) | quad_osc | 195.7 | 70.7, unlocked | 247.6 | 100 to 250 at tt |
 | starts that miss the 18 degree mode within 300 ns | quad_modes | 0 | 1 of 4 | 0 | 0 |
 | quadrature error at Vc = 0.9 V (deg) | quad_osc | 0.007 | unlocked | 0.003 | 0.5 or less |
 | quadrature error at the band's bottom (deg) | quad_edges | 0.004 | 0.015 | 0.004 | 0.5 or less |
-| quadrature error in 10 samples at the bottom (deg) | quad_edges | | 0.50 to 2.94 | | 2 or less |
+| quadrature error in 10 samples at the bottom (deg) | quad_edges | | | 0.72 to 3.55 | 2 or less |
 | quadrature error's peak under the ripple (deg) | quad_clock | 0.23 | 0.54 | 0.13 | 1 or less |
 | LO width at the bottom (% of period) | quad_edges | 24.92 | 24.85 | 24.94 | 24 to 26 |
 | LO gap at Vc = 0.9 V (ps) | quad_osc | 7.8 to 8.0 | unlocked | 5.5 to 5.6 | 0 to 30 |
@@ -197,9 +197,11 @@ all four taps together, and the benches name it a wrong mode wherever they find 
 
 At tt and fast every row but the start time is met. The array powers up in the other mode and leaves it only
 near 150 ns at tt, and at slow neither a power-up nor a start in the other mode's state locks within 300 ns.
-Three arrangements of the coupling were tried for a single attractor, so the plan's watchdog, a restart from all
+A planted slip, the twist wired to A's node k+3, turns the rings 18 degrees the other way, and the
+faults stage catches it on quad_supply's quadrature error (108 degrees at tt). Three arrangements of the coupling
+were tried for a single attractor, so the plan's watchdog, a restart from all
 rings equal through the enable's rail header, comes next. The top of the band at slow (228.5 MHz) and the
-mismatch samples at slow (four of ten over 2 degrees) are the next work on corners, with the layout. [Quadrature
+mismatch samples at fast (four of ten over 2 degrees) are the next work on corners, with the layout. [Quadrature
 version](doc/quadrature.rst) gives every row, the blocks and the benches, [Design failures](doc/failures.rst),
 section "Quadrature version", every attempt, and signoff/pending every open row.
 
