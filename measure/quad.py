@@ -6,7 +6,7 @@ import numpy as np
 
 from . import spice
 from .benches import RAMP_END, SUPPLIES, settled_rise, supply_pushing, supply_tag
-from .sweeps import sampled, secant, tag
+from .sweeps import CONTROLS, sampled, secant, tag
 from .waves import Cycles, MeasureError, column, crossings, figure, read_table
 
 OUTPUTS = ("out0", "out1", "out2", "out3")
@@ -68,7 +68,6 @@ class Window:
         inside = (time >= start) & (time <= stop)
         if inside.sum() < 10:
             raise MeasureError(f"the window {start * 1e9:.4g} to {stop * 1e9:.4g} ns holds too few points")
-        self.vdd = vdd
         self.rail = float(column(table, RAIL)[inside].mean())
         self.outputs = [Cycles(time, column(table, name), vdd / 2, start, stop, least=least) for name in OUTPUTS]
         self.period = self.outputs[0].period
@@ -89,7 +88,7 @@ class Window:
         self.links = {name: lags(self.ring_edges[first][:-1], self.ring_edges[second], self.period, LINK_DEG)
                       for name, (first, second) in LINKS.items()}
         reference = self.outputs[0].rises[:-1]
-        self.errors = [wrap(lags(reference, cycles.rises, self.period, 90.0 * index) - 90.0 * index)
+        self.errors = [lags(reference, cycles.rises, self.period, 90.0 * index) - 90.0 * index
                        for index, cycles in enumerate(self.outputs[1:], 1)]
 
         self.pulses = [Cycles(time, column(table, name), vdd / 2, start, stop, least=least) for name in PULSES]
@@ -304,10 +303,14 @@ def vectors():
     return " ".join(name if name.startswith("i(") else f"v({name})" for name in NODES)
 
 
-def transient(corner, name, params, stop, step=10e-12):
-    """One run of the top with params over the deck's defaults. Returns its table."""
+# largest time step of a nominal run
+STEP = 10e-12
+
+
+def transient(corner, name, params, stop, step=STEP, states=RING_STARTS):
+    """One run of the top with params over the deck's defaults, released from states. Returns its table."""
     control = [f"save {vectors()}", f"tran {step:.4g} {stop:.6g} 0 {step:.4g}", f"wrdata {name}.txt {vectors()}"]
-    spice.run(corner, name, deck(corner, params, control), [f"{name}.txt"])
+    spice.run(corner, name, deck(corner, params, control, states), [f"{name}.txt"])
     return read_table(corner.folder / f"{name}.txt")
 
 
@@ -338,7 +341,11 @@ def rough_frequency(table, vdd):
 SAMPLE_STEP = 20e-12
 
 
-def trimmed(corner, target, stop, prefix, step=10e-12):
+def run_step():
+    return SAMPLE_STEP if sampled() else STEP
+
+
+def trimmed(corner, target, stop, prefix, step=STEP):
     """Vc within BOTTOM_TOLERANCE of target and the settled window of the run that met it."""
     start, slope = GUESSES.get(corner.name, {}).get(target, (0.7, None))
     count = iter(range(100))
@@ -364,7 +371,7 @@ def trimmed(corner, target, stop, prefix, step=10e-12):
 
 def edges():
     corner = spice.Corner()
-    vc, found = trimmed(corner, BOTTOM, BOTTOM_STOP, "bottom", SAMPLE_STEP if sampled() else 10e-12)
+    vc, found = trimmed(corner, BOTTOM, BOTTOM_STOP, "bottom", run_step())
     report(found, "quad_edges at the band's bottom")
     lines = [figure("vc_100_v", vc), *found.lines("_100")]
     if sampled():
@@ -428,7 +435,7 @@ def band():
     corner = spice.Corner()
     lines = []
     for target, stop, prefix in ((BOTTOM, BOTTOM_STOP, "bottom"), (TOP, TOP_STOP, "top")):
-        vc, found = trimmed(corner, target, stop, prefix, SAMPLE_STEP if sampled() else 10e-12)
+        vc, found = trimmed(corner, target, stop, prefix, run_step())
         report(found, f"quad_band at {target / 1e6:g} MHz")
         lines += [figure(f"vc_{target / 1e6:g}_v", vc), *found.lines(f"_{target / 1e6:g}")]
     return lines
@@ -447,10 +454,7 @@ def starts():
         levels = generator.uniform(0.0, 1.0, size=20)
         states = [f".ic v(xdut.{ring}{node})={level:.4f}" for (ring, node), level in
                   zip(((ring, node) for ring in "abcd" for node in range(1, 6)), levels)]
-        name = f"start_{index}"
-        control = [f"save {vectors()}", f"tran 10p {START_STOP:.6g} 0 10p", f"wrdata {name}.txt {vectors()}"]
-        spice.run(corner, name, deck(corner, {}, control, states), [f"{name}.txt"])
-        table = read_table(corner.folder / f"{name}.txt")
+        table = transient(corner, f"start_{index}", {}, START_STOP, states=states)
         try:
             found = segment_end(table, corner.vdd, START_STOP)
             error = found.mode_error
@@ -472,9 +476,6 @@ def ripple():
     worst = int(np.argmax(deviations))
     return [figure("vc_200_v", vc), figure("period_dev_pct", deviations[worst] * 100),
             figure("worst_phase_ns", phases[worst] * 1e9), figure("quad_error_ripple_deg", max(errors))]
-
-
-CONTROLS = [round(0.4 + 0.1 * step, 1) for step in range(11)]
 
 
 def tune():
