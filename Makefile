@@ -34,8 +34,11 @@ build/layout/%.mag: layout/$$(notdir $$*).tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< > magic.log 2>&1 < /dev/null
 	@grep -q '^<< end >>' $@ || { echo "layout: $< wrote no finished $(@F); see $(@D)/magic.log" >&2; exit 1; }
 
-# the top cell places the drawn blocks
-build/layout/safro/safro.mag: $(foreach block,$(filter-out safro,$(BLOCKS)),build/layout/$(block)/$(block).mag)
+# The core places the drawn analog blocks, and the top places the core beside the logic's routed block.
+LEAVES := safro_rail safro_ring safro_shifter safro_driver safro_detect
+build/layout/safro_core/safro_core.mag: $(foreach block,$(LEAVES),build/layout/$(block)/$(block).mag)
+build/layout/safro/safro.mag: build/layout/safro_core/safro_core.mag build/layout/safro_ctrl/safro_ctrl.mag
+build/layout/safro_ctrl/safro_ctrl.mag: build/flow/results/sky130hd/safro_ctrl/base/6_final.gds
 
 # the committed layout pictures, doc/layout_CELL.png
 pictures: layout
@@ -50,7 +53,7 @@ plots: setup
 # Only SIGNOFF PASS is signed off; OPEN means that every failure is on signoff/pending. Every configuration
 # runs at once, the whole oscillator's beside the drawn blocks' own, and each log is printed when all are done.
 CONFIGS := $(filter-out signoff/safro.toml %.limits.toml,$(wildcard signoff/*.toml)) signoff/safro.toml
-signoff: setup layout
+signoff: setup layout ctrl
 	mkdir -p build
 	for config in $(CONFIGS); do \
 		signoff run $$config > build/signoff_$$(basename $$config .toml).log 2>&1 & \
@@ -125,3 +128,21 @@ lock:
 
 clean:
 	rm -rf build
+
+# The enable's control block: the stock OpenROAD flow into build/flow, then the transistor netlist from the flow's
+# final Verilog. make ctrl-netlist copies it to spice/safro_ctrl.spice, which must equal the one built.
+CTRL_RESULTS := build/flow/results/sky130hd/safro_ctrl/base
+CELL_SPICE := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.PHONY: ctrl ctrl-netlist
+ctrl: build/ctrl/safro_ctrl.spice
+
+$(CTRL_RESULTS)/6_final.gds: rtl/safro_ctrl.sv $(wildcard flow/*.mk flow/*.tcl flow/*.sdc flow/*.sh)
+	flow/run.sh
+
+$(CTRL_RESULTS)/6_final.v: $(CTRL_RESULTS)/6_final.gds
+
+build/ctrl/safro_ctrl.spice: $(CTRL_RESULTS)/6_final.v flow/netlist.py
+	$(PYTHON) flow/netlist.py $< $(CELL_SPICE) $@
+
+ctrl-netlist: build/ctrl/safro_ctrl.spice
+	cp $< spice/safro_ctrl.spice

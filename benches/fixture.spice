@@ -1,4 +1,4 @@
-* Sources, oscillator and load shared by the whole-circuit benches
+* Sources, oscillator and loads shared by the whole-top benches
 
 
 * supply with its ramp and ripple, 1 ohm
@@ -12,8 +12,12 @@ Rreference reference vref 1k
 Vcontrol control 0 pwl(0 {vc} 1n {vc})
 Rcontrol control vc 1k
 
-xdut vdd 0 vref vc out safro
+* EN through 1 kohm from the node enable, which each bench drives itself
+Renable enable en 1k
+
+xdut vdd 0 vref vc en out rdy safro
 Cload out 0 30f
+Cready rdy 0 10f
 
 * release from the all-equal state
 .ic v(xdut.p1) = {kick}

@@ -11,7 +11,7 @@ vsupply vdd 0 {vdd}
 vreference reference 0 {vref}
 rreference reference vref 1k
 vcontrol vc 0 {vc}
-xrail vdd vref vring 0 safro_rail
+xrail vdd vref vring 0 0 safro_rail
 
 * switching point
 * A stage with its input, output and NEXT tied settles where a ring would sit with every node equal.

@@ -3,7 +3,9 @@
 .include ../spice/safro.spice
 .include fixture.spice
 
-.param vdd=1.8 vref=1.55 vc=0.9 start=1 ramp=1n ripple=0 phase=0 kick=0
+* The supply and EN rise together in 1 ns, so the logic leaves the detector's reset in a known state.
+.param vdd=1.8 vref=1.55 vc=0.9 start=0 ramp=1n ripple=0 phase=0 kick=0
+Venable enable 0 pwl(0 0 1n 0 {1n + ramp} {vdd})
 
 .control
 save v(out) v(xdut.vring) v(xdut.p1) i(vsupply)

@@ -1,5 +1,5 @@
 * safro_rail: rail level, line and load regulation, supply-ramp start-up, R_F noise
-.param vdd=1.8 vref=1.55
+.param vdd=1.8 vref=1.55 sleep=1
 .include ../spice/safro_rail.spice
 
 * supply and reference
@@ -9,19 +9,26 @@ rsupply supply vdd 1
 vreference reference 0 dc {vref} ac 1
 rreference reference vref 1k
 
-xrail vdd vref vring 0 safro_rail
+* header gate, from the logic through 1 kohm
+* RUNB rises at the param sleep, which stays out of every run but the sleep run below.
+vrunb runb_source 0 dc 0 pwl(0 0 {sleep} 0 {sleep + 0.2n} {vdd})
+rrunb runb_source runb 1k
+
+xrail vdd vref vring 0 runb safro_rail
 
 * ring load
 * At Vc = 1.4 V the ring and the shifter draw a mean 149 uA from VRING at fast and 73 uA at slow
 * (osc deck copied with Vc = 1.4 V and 0 V sense sources between the rail and those two blocks,
 * mean over 100 to 300 ns, signoff sim at fast and slow with the drawn ring, shifter and driver),
 * so the rail is loaded with 150 uA. Line regulation stays at its earlier 40 uA.
-* The sink ramps with the supply, because a ring on a dead rail draws nothing.
-iload vring 0 dc 150u pwl(0 0 1n 0 21n 150u)
+* The sink ramps with the supply, because a ring on a dead rail draws nothing, and it stops over
+* 20 ns once RUNB rises, as the ring does when its rail falls.
+iload vring 0 dc 150u pwl(0 0 1n 0 21n 150u {sleep} 150u {sleep + 20n} 0)
 
-.save v(supply) v(vring) v(xrail.vg)
+.save v(supply) v(vdd) v(vring) v(xrail.vg) v(xrail.vd)
 
 .control
+set num_threads=1
 
 * KLU breaks .noise.
 option sparse
@@ -40,6 +47,10 @@ set supply_settled = "$&v(supply)"
 set vring_settled = "$&v(vring)"
 set vg_settled = "$&v(xrail.vg)"
 echo "vring_v = $&vring_v"
+
+* header drop at 150 uA
+let header_drop_mv = 1000*(v(vdd) - v(xrail.vd))
+echo "header_drop_mv = $&header_drop_mv"
 
 * line regulation at 40 uA
 alter iload dc = 40u
@@ -121,6 +132,36 @@ if ( vg_dev_mv = 1e9 | vg_dev100_mv = 1e9 )
 end
 echo "vg_dev_mv = $&vg_dev_mv"
 echo "vg_dev100_mv = $&vg_dev100_mv"
+
+* sleep
+* RUNB rises at 300 ns. VRING then drains through the bleed (about 1 us), and the currents are
+* averaged over the last 2 us of 12 us, once the rail has reached its sleeping state.
+alterparam sleep = 300n
+reset
+save v(vring) v(xrail.vg) i(vsupply) i(vreference)
+tran 2n 12u 0 20n
+let sleep_supply_na = 1e9
+let sleep_vref_na = 1e9
+let sleep_vring_mv = 1e9
+let sleep_vg_mv = 1e9
+meas tran sleep_supply avg i(vsupply) from=10u to=12u
+meas tran sleep_vref avg i(vreference) from=10u to=12u
+meas tran sleep_vring avg v(vring) from=10u to=12u
+meas tran sleep_vg avg v(xrail.vg) from=10u to=12u
+let sleep_supply_na = -1e9*sleep_supply
+let sleep_vref_na = -1e9*sleep_vref
+let sleep_vring_mv = 1000*sleep_vring
+let sleep_vg_mv = 1000*(sleep_vg - $vg_settled)
+if ( sleep_supply_na = 1e9 | sleep_vref_na = 1e9 | sleep_vring_mv = 1e9 | sleep_vg_mv = 1e9 )
+  echo "Error: sleep run failed"
+  quit 1
+end
+echo "sleep_supply_na = $&sleep_supply_na"
+echo "sleep_vref_na = $&sleep_vref_na"
+echo "sleep_vring_mv = $&sleep_vring_mv"
+echo "sleep_vg_mv = $&sleep_vg_mv"
+alterparam sleep = 1
+reset
 
 * R_F noise at 1 kHz
 * C_F is about 15 Mohm at 1 kHz, so R_F and the bench's 1 kohm carry no current: VG shows the

@@ -28,7 +28,9 @@ vinput p5_source 0 pwl(0 0 {rise_end*period} {vring} {fall_start*period} {vring}
 rinput p5_source p5 1k
 
 xshifter vdd vring p5 shifted 0 safro_shifter
-xdriver vdd shifted out 0 safro_driver
+xdriver vdd shifted vdd out clk 0 safro_driver
+* the wire to the logic and its clock pin
+cclock clk 0 15f
 cload out 0 30f
 
 * The step is held to 1/500 of a period because, with the slow corner's P5 shape, ngspice's step collapsed

@@ -11,7 +11,7 @@ rreference reference vref 1k
 vcontrol control 0 0.9
 rcontrol control vc 1k
 
-xrail vdd vref vring 0 safro_rail
+xrail vdd vref vring 0 0 safro_rail
 
 * output hold at VRING/2
 ehalf half 0 vring 0 0.5

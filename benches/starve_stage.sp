@@ -11,7 +11,7 @@ vreference reference 0 {vref}
 rreference reference vref 1k
 vcontrol control 0 0.9
 rcontrol control vc 1k
-xrail vdd vref vring 0 safro_rail
+xrail vdd vref vring 0 0 safro_rail
 
 * pull-down stage, input at VRING, output held at VRING/2, bypass off
 * This is xdown of benches/stage.sp. The tune command fits the ring's period against this current.

@@ -1,7 +1,7 @@
 * SAFRO supply pushing at Vc = 0.9 V
 
-.include ../spice/safro.spice
-.include fixture.spice
+.include ../spice/safro_core.spice
+.include core_fixture.spice
 
 * The supply is set here to 1.62, 1.80 and 1.98 V in turn at every corner, so the deck overrides vdd.
 .param vdd=1.62 vref=1.55 vc=0.9 start=1 ramp=1n ripple=0 phase=0 kick=0

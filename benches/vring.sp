@@ -1,7 +1,7 @@
 * SAFRO rail at the top of the band, and under one 50 mV supply step
 
-.include ../spice/safro.spice
-.include fixture.spice
+.include ../spice/safro_core.spice
+.include core_fixture.spice
 
 .param vdd=1.8 vref=1.55 vc=1.4 start=1 ramp=1n ripple=0 phase=0 kick=0.3
 

@@ -1,10 +1,10 @@
-# safro: the rail below, the ring, shifter and driver in a row above it, straight wires between
+# safro: the core with the logic's routed block to its right, the wires between them and the supplies
 
-foreach block {safro_rail safro_ring safro_shifter safro_driver} {
+foreach block {safro_core safro_rail safro_ring safro_shifter safro_driver safro_detect safro_ctrl} {
     addpath ../$block
 }
 load safro
-source ../safro_ring/safro_ring_ports.tcl
+source ../safro_core/safro_core_ports.tcl
 
 proc um {value} { return [format %.3fum $value] }
 
@@ -13,41 +13,48 @@ proc rect {layer x1 y1 x2 y2} {
     paint $layer
 }
 
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
 proc place {cell x y} {
     box 0 0 0 0
     getcell $cell child 0 0 parent [um $x] [um $y]
 }
 
-# via1 and via2 centred on a point, metal stretched along y for the directional enclosure
-proc via1 {x y} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.19}] [expr {$x + 0.13}] [expr {$y + 0.19}]
-    rect metal2 [expr {$x - 0.13}] [expr {$y - 0.19}] [expr {$x + 0.13}] [expr {$y + 0.19}]
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+proc via2 {x y} {
+    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
+    square metal3 $x $y 0.3
+    square via2 $x $y 0.14
 }
 
 proc via3 {x y} {
-    rect metal3 [expr {$x - 0.19}] [expr {$y - 0.16}] [expr {$x + 0.19}] [expr {$y + 0.16}]
-    rect metal4 [expr {$x - 0.17}] [expr {$y - 0.17}] [expr {$x + 0.17}] [expr {$y + 0.17}]
-    rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
+    square metal3 $x $y 0.3
+    square metal4 $x $y 0.3
+    square via3 $x $y 0.16
 }
 
-proc via2 {x y} {
-    rect metal2 [expr {$x - 0.14}] [expr {$y - 0.19}] [expr {$x + 0.14}] [expr {$y + 0.19}]
-    rect metal3 [expr {$x - 0.19}] [expr {$y - 0.165}] [expr {$x + 0.19}] [expr {$y + 0.165}]
-    rect via2 [expr {$x - 0.14}] [expr {$y - 0.14}] [expr {$x + 0.14}] [expr {$y + 0.14}]
+# Magic draws via4 with its metal4 enclosure, 1.18 um in all.
+proc via4 {x y} {
+    square metal4 $x $y 0.65
+    square metal5 $x $y 0.8
+    square via4 $x $y 0.59
 }
 
-# a row of vias along x, for the supply straps
-proc via1_row {x1 x2 y} {
-    for {set x [expr {$x1 + 0.3}]} {$x <= $x2 - 0.3} {set x [expr {$x + 0.6}]} { via1 $x $y }
+# a core label repainted and named in this cell, so that its net keeps that name in the flat extraction
+proc core_label {name} {
+    foreach entry $::core_labels {
+        lassign $entry label layer x1 y1 x2 y2
+        if {$label eq $name} {
+            rect $layer $x1 $y1 $x2 $y2
+            return [list $layer $x1 $y1 $x2 $y2]
+        }
+    }
+    error "safro_core has no label $name"
 }
 
-proc via2_row {x1 x2 y} {
-    for {set x [expr {$x1 + 0.35}]} {$x <= $x2 - 0.35} {set x [expr {$x + 0.7}]} { via2 $x $y }
-}
-
-proc label_net {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
+proc label_net {name core_name} {
+    lassign [core_label $core_name] layer x1 y1 x2 y2
     box values [um $x1] [um $y1] [um $x2] [um $y2]
     label $name c $layer
 }
@@ -59,132 +66,93 @@ proc pin {name index layer x1 y1 x2 y2} {
 }
 
 # blocks
-# The shifter's input sits level with P5's track, and the driver's input level with the
-# shifter's output, so both signal wires are straight.
-set y_p5 19.575
-set x_shifter 19.9
-set y_shifter [expr {$y_p5 - 3.0}]
-set shifter_width 9.0
-set x_driver [expr {$x_shifter + $shifter_width + 1.5}]
-set y_driver [expr {$y_shifter + 4.43 - 3.8}]
-# the driver's outline and its output track
-set driver_width 8.26
-set driver_height 10.5
-place safro_ring 0 0
-place safro_shifter $x_shifter $y_shifter
-place safro_driver $x_driver $y_driver
+# The logic sits in the free corner above the rail's capacitors and right of the driver, pins facing the core.
+set x_ctrl 50.0
+set y_ctrl -6.0
+set ctrl_width 60.0
+set ctrl_height 46.0
+place safro_core 0 0
+place safro_ctrl $x_ctrl $y_ctrl
 
-# The rail's ports all sit on its top edge, with VRING under the ring's left end.
-set y_rail_top -8.0
-set x_rail -17.7
-place safro_rail $x_rail [expr {$y_rail_top - 97.4}]
-
-# P5 along its own track to the shifter
-# The vias land on the shifter's own input stub.
-set x_p5 [expr {$x_shifter + 0.15}]
-rect metal3 12.07 [expr {$y_p5 - 0.17}] [expr {$x_p5 + 0.19}] [expr {$y_p5 + 0.17}]
-via2 $x_p5 $y_p5
-via1 $x_p5 $y_p5
-
-# shifter output to the driver
-set y_shifted [expr {$y_shifter + 4.43}]
-set x_turn [expr {$x_driver - 0.6}]
-rect metal2 [expr {$x_shifter + $shifter_width - 0.3}] [expr {$y_shifted - 0.13}] [expr {$x_turn + 0.13}] [expr {$y_shifted + 0.13}]
-via1 $x_turn $y_shifted
-rect metal1 [expr {$x_turn - 0.13}] [expr {$y_shifted - 0.145}] [expr {$x_driver + 0.3}] [expr {$y_shifted + 0.145}]
-label_net shifted metal2 [expr {$x_shifter + $shifter_width + 0.1}] [expr {$y_shifted - 0.13}] [expr {$x_shifter + $shifter_width + 0.6}] [expr {$y_shifted + 0.13}]
-
-# OUT to the right edge, in met3 over the VDD drop
-set y_out [expr {$y_driver + 4.9}]
-set x_edge_right [expr {$x_driver + $driver_width + 3.0}]
-via2 [expr {$x_driver + $driver_width - 0.15}] $y_out
-rect metal3 [expr {$x_driver + $driver_width - 0.34}] [expr {$y_out - 0.17}] $x_edge_right [expr {$y_out + 0.17}]
-
-# VC from the ring's left edge to the left edge
-set x_edge_left $x_rail
-set y_vc $ring_y_vc
-rect metal3 $x_edge_left [expr {$y_vc - 0.17}] 0.725 [expr {$y_vc + 0.17}]
-
-# VDD from the shifter and driver rails up to a bus over the driver
-set y_vdd_bus 27.2
-set x_vdd_drop [expr {$x_edge_right - 1.5}]
-set x_vdd [expr {$x_shifter + 7.0}]
-rect metal2 $x_vdd [expr {$y_shifter + 6.02}] [expr {$x_vdd + 0.8}] [expr {$y_vdd_bus + 0.8}]
-via1_row $x_vdd [expr {$x_vdd + 0.8}] [expr {$y_shifter + 6.26}]
-rect metal2 [expr {$x_driver + 4.0}] [expr {$y_driver + $driver_height - 0.48}] [expr {$x_driver + 4.8}] [expr {$y_vdd_bus + 0.8}]
-via1_row [expr {$x_driver + 4.0}] [expr {$x_driver + 4.8}] [expr {$y_driver + $driver_height - 0.24}]
-rect metal2 $x_vdd $y_vdd_bus $x_vdd_drop [expr {$y_vdd_bus + 0.8}]
-
-# VDD from the rail in met4 above its top edge, then up the right side in met2
-set y_vdd_run [expr {$y_rail_top + 1.5}]
-set x_vdd_rail [expr {$x_rail + 11.2}]
-rect metal2 [expr {$x_vdd_rail - 1.0}] [expr {$y_rail_top - 1.0}] [expr {$x_vdd_rail + 1.0}] [expr {$y_vdd_run + 0.5}]
-foreach x [list $x_vdd_rail [expr {$x_vdd_drop - 0.5}]] {
-    via2_row [expr {$x - 0.7}] [expr {$x + 0.7}] $y_vdd_run
-    via3 [expr {$x - 0.25}] $y_vdd_run
-    via3 [expr {$x + 0.25}] $y_vdd_run
-}
-rect metal3 [expr {$x_vdd_rail - 0.7}] [expr {$y_vdd_run - 0.3}] [expr {$x_vdd_rail + 0.7}] [expr {$y_vdd_run + 0.3}]
-rect metal3 [expr {$x_vdd_drop - 1.2}] [expr {$y_vdd_run - 0.3}] [expr {$x_vdd_drop + 0.2}] [expr {$y_vdd_run + 0.3}]
-rect metal4 [expr {$x_vdd_rail - 0.7}] [expr {$y_vdd_run - 0.5}] [expr {$x_vdd_drop + 0.2}] [expr {$y_vdd_run + 0.5}]
-rect metal2 [expr {$x_vdd_drop - 1.0}] [expr {$y_vdd_run - 0.5}] $x_vdd_drop [expr {$y_vdd_bus + 0.8}]
-
-# VSS bus under the row, strapped to each block's ground rail
-set y_vss_bus -4.0
-rect metal2 0.7 $y_vss_bus [expr {$x_driver + 2.0}] [expr {$y_vss_bus + 1.0}]
-rect metal1 1.0 [expr {$y_vss_bus + 0.1}] 18.6 [expr {$ring_y_vss + 0.05}]
-via1_row 1.0 18.6 [expr {$y_vss_bus + 0.5}]
-rect metal2 [expr {$x_shifter + 0.6}] $y_vss_bus [expr {$x_shifter + 1.6}] [expr {$y_shifter + 0.44}]
-via1_row [expr {$x_shifter + 0.6}] [expr {$x_shifter + 1.6}] [expr {$y_shifter + 0.24}]
-rect metal2 [expr {$x_driver + 1.0}] $y_vss_bus [expr {$x_driver + 2.0}] [expr {$y_driver + 0.44}]
-via1_row [expr {$x_driver + 1.0}] [expr {$x_driver + 2.0}] [expr {$y_driver + 0.24}]
-
-# the rail's ground up to the bus
-set x_vss_rail [expr {$x_rail + 30.4}]
-rect metal3 [expr {$x_vss_rail - 1.5}] [expr {$y_rail_top - 1.0}] [expr {$x_vss_rail + 1.5}] [expr {$y_vss_bus + 1.0}]
-via2_row [expr {$x_vss_rail - 1.5}] [expr {$x_vss_rail + 1.5}] [expr {$y_vss_bus + 0.5}]
-
-# VRING into the ring's left end, and over the ring to the shifter
-set x_vring -3.0
-set y_vring_top 41.0
-rect metal2 [expr {$x_vring - 0.5}] 25.71 2.73 26.09
-rect metal2 [expr {$x_vring - 0.5}] [expr {$y_rail_top - 1.0}] [expr {$x_vring + 0.5}] [expr {$y_vring_top + 0.5}]
-set x_drop [expr {$x_shifter + 0.5}]
-rect metal2 [expr {$x_vring - 0.5}] [expr {$y_vring_top - 0.5}] [expr {$x_drop + 0.2}] [expr {$y_vring_top + 0.5}]
-rect metal2 [expr {$x_drop - 0.2}] [expr {$y_shifter + 6.26}] [expr {$x_drop + 0.2}] [expr {$y_vring_top + 0.5}]
-via1 $x_drop [expr {$y_shifter + 6.26}]
-label_net vring metal2 [expr {$x_vring - 0.5}] 30.0 [expr {$x_vring + 0.5}] 31.0
-
-# the follower's gate, under its flat name
-set x_gate [expr {$x_rail + 3.65}]
-label_net xrail_vg metal2 [expr {$x_gate - 0.25}] [expr {$y_rail_top - 1.0}] [expr {$x_gate + 0.25}] $y_rail_top
-
-# the reference
-set x_vref [expr {$x_rail + 1.8}]
-rect metal2 [expr {$x_vref - 0.5}] [expr {$y_rail_top - 1.0}] [expr {$x_vref + 0.5}] [expr {$y_rail_top + 2.0}]
-
-# ring nodes, named in this cell so that they keep their names in any extraction
-foreach node {1 2 3 4 5} x {8.63 9.05 15.09 16.91 12.07} y {20.775 18.375 20.775 18.375 19.575} {
-    label_net p$node metal3 $x [expr {$y - 0.17}] [expr {$x + 0.4}] [expr {$y + 0.17}]
+# the core's ports at its right edge, as x and y of their centres
+foreach name {RUNB RSTB GATE CLK OUT} {
+    lassign [core_label $name] layer x1 y1 x2 y2
+    set core_x($name) $x2
+    set core_y($name) [expr {($y1 + $y2) / 2.0}]
 }
 
-# Each block but the rail sits on its own substrate, so a block whose ground strap is
-# missing is an open in LVS and not a short through the substrate.
-rect isosub 0.0 -2.3 19.7 40.0
-rect isosub [expr {$x_shifter - 0.2}] [expr {$y_shifter - 0.2}] [expr {$x_shifter + $shifter_width + 0.2}] [expr {$y_shifter + 6.7}]
-rect isosub [expr {$x_driver - 0.2}] [expr {$y_driver - 0.2}] [expr {$x_driver + $driver_width + 0.2}] [expr {$y_driver + $driver_height + 0.2}]
+# The four logic nets cross the gap on met2 columns, the core's met4 ports dropping to met3 first. Each
+# column's met3 stub enters the logic's pin at its own height.
+foreach {name pin x_column} {GATE 17.34 46.6 CLK 22.78 47.4 RSTB 35.02 48.2 RUNB 28.9 49.0} {
+    set y_core $core_y($name)
+    set y_pin [expr {$y_ctrl + $pin}]
+    if {$name eq "RSTB" || $name eq "RUNB"} {
+        rect metal4 [expr {$core_x($name) - 0.2}] [expr {$y_core - 0.3}] [expr {$x_column + 0.3}] [expr {$y_core + 0.3}]
+        via3 $x_column $y_core
+    } else {
+        rect metal3 [expr {$core_x($name) - 0.2}] [expr {$y_core - 0.17}] [expr {$x_column + 0.19}] [expr {$y_core + 0.17}]
+    }
+    via2 $x_column $y_core
+    rect metal2 [expr {$x_column - 0.15}] [expr {min($y_core, $y_pin) - 0.19}] [expr {$x_column + 0.15}] [expr {max($y_core, $y_pin) + 0.19}]
+    via2 $x_column $y_pin
+    rect metal3 [expr {$x_column - 0.19}] [expr {$y_pin - 0.15}] [expr {$x_ctrl + 0.8}] [expr {$y_pin + 0.15}]
+}
+
+# VDD down to the logic's middle met5 strap, from the core's VDD bus
+set x_vdd 43.9
+lassign [core_label VDD] layer x1 y1 x2 y2
+set y_vdd_bus [expr {($y1 + $y2) / 2.0}]
+set y_vdd_strap [expr {$y_ctrl + 29.92}]
+via2 $x_vdd $y_vdd_bus
+via3 $x_vdd $y_vdd_bus
+via4 $x_vdd $y_vdd_bus
+rect metal5 [expr {$x_vdd - 0.8}] [expr {$y_vdd_strap - 0.8}] [expr {$x_vdd + 0.8}] [expr {$y_vdd_bus + 0.8}]
+rect metal5 [expr {$x_vdd - 0.8}] [expr {$y_vdd_strap - 0.8}] [expr {$x_ctrl + 3.0}] [expr {$y_vdd_strap + 0.8}]
+
+# The logic's own ground strap, from the core's VSS bus up to its lower met5 strap. The logic sits on an
+# isolated substrate, so a missing strap is an open in LVS.
+set x_vss 31.9
+lassign [core_label VSS] layer x1 y1 x2 y2
+set y_vss_bus [expr {($y1 + $y2) / 2.0}]
+set y_vss_strap [expr {$y_ctrl + 16.32}]
+via2 $x_vss $y_vss_bus
+via3 $x_vss $y_vss_bus
+via4 $x_vss $y_vss_bus
+rect metal5 [expr {$x_vss - 0.8}] [expr {$y_vss_bus - 0.8}] [expr {$x_vss + 0.8}] [expr {$y_vss_strap + 0.8}]
+rect metal5 [expr {$x_vss - 0.8}] [expr {$y_vss_strap - 0.8}] [expr {$x_ctrl + 3.0}] [expr {$y_vss_strap + 0.8}]
+rect isosub $x_ctrl $y_ctrl [expr {$x_ctrl + $ctrl_width}] [expr {$y_ctrl + $ctrl_height}]
+
+# EN and RDY up to the top edge
+set y_top 41.5
+foreach {name x_pin} {EN 30.13 RDY 24.15} {
+    set x [expr {$x_ctrl + $x_pin}]
+    rect metal2 [expr {$x - 0.07}] [expr {$y_ctrl + 45.51}] [expr {$x + 0.07}] $y_top
+    set edge($name) $x
+}
+
+# inner nets under their flat names
+foreach {name core_name} {shifted shifted vring vring xrail_vg xrail_vg p1 p1 p2 p2 p3 p3 p4 p4 p5 p5
+                          runb RUNB rstb RSTB gate GATE clk CLK} {
+    label_net $name $core_name
+}
 
 # ports in the subcircuit's order
-pin VDD 1 metal2 [expr {$x_vdd_drop - 1.0}] $y_vdd_bus $x_vdd_drop [expr {$y_vdd_bus + 0.8}]
-pin VSS 2 metal2 0.7 $y_vss_bus 1.7 [expr {$y_vss_bus + 1.0}]
-pin VREF 3 metal2 [expr {$x_vref - 0.5}] [expr {$y_rail_top + 1.0}] [expr {$x_vref + 0.5}] [expr {$y_rail_top + 2.0}]
-pin VC 4 metal3 $x_edge_left [expr {$y_vc - 0.17}] [expr {$x_edge_left + 0.4}] [expr {$y_vc + 0.17}]
-pin OUT 5 metal3 [expr {$x_edge_right - 0.4}] [expr {$y_out - 0.16}] $x_edge_right [expr {$y_out + 0.16}]
+foreach {name index} {VDD 1 VSS 2 VREF 3 VC 4} {
+    lassign [core_label $name] layer x1 y1 x2 y2
+    pin $name $index $layer $x1 $y1 $x2 $y2
+}
+pin EN 5 metal2 [expr {$edge(EN) - 0.07}] [expr {$y_top - 0.5}] [expr {$edge(EN) + 0.07}] $y_top
+lassign [core_label OUT] layer x1 y1 x2 y2
+pin OUT 6 $layer $x1 $y1 $x2 $y2
+pin RDY 7 metal2 [expr {$edge(RDY) - 0.07}] [expr {$y_top - 0.5}] [expr {$edge(RDY) + 0.07}] $y_top
 
 select top cell
 drc check
 drc catchup
 puts "drc: [drc list count total]"
+
+# LEF abstract for an integrator's flow
+lef write safro.lef -hide
 
 # Only the top is saved: the blocks belong to their own folders.
 save safro

@@ -128,10 +128,44 @@ via3 $x_vg [expr {$y_gap + 2.4}]
 via1 $xr [expr {$yr + 2.5475}]
 rect metal2 [expr {$xr - 0.5}] [expr {$yr + 2.4}] [expr {$xr + 0.5}] $top
 
-# VDD: drains on a met2 bar, then straight up
+# header below the follower, clear of the deep n-well
+# Its strips sit 0.48 apart, 1.92 either side of its centre at most, sources on the outer and every
+# other strip. The gate pads alternate between the top and the bottom of the fingers, so a met1 loop
+# on the left joins both rows.
+set xh $xf
+set yh 69.5
+place xheader pfet_01v8 $xh $yh w 5 l 0.15 nf 8 guard 1 full_metal 1 topc 0 botc 1 viagt 100
+set y_source [expr {$yh - 1.2}]
+set y_drain [expr {$yh + 1.2}]
+foreach dx {-1.92 -0.96 0 0.96 1.92} { via1 [expr {$xh + $dx}] $y_source }
+foreach dx {-1.44 -0.48 0.48 1.44} { via1 [expr {$xh + $dx}] $y_drain }
+rect metal2 [expr {$xh - 2.05}] [expr {$y_source - 0.13}] [expr {$xh + 2.88}] [expr {$y_source + 0.13}]
+rect metal2 [expr {$xh - 1.57}] [expr {$y_drain - 0.13}] [expr {$xh + 2.1}] [expr {$y_drain + 0.13}]
+
+# header's n-well ring to VDD on the right
+via1 [expr {$xh + 2.75}] $y_source
+rect metal1 [expr {$xh + 2.62}] $y_source [expr {$xh + 2.88}] [expr {$yh + 3.445}]
+rect metal1 [expr {$xh + 2.4}] [expr {$yh + 3.215}] [expr {$xh + 2.88}] [expr {$yh + 3.445}]
+
+# RUNB: both gate rows, the loop, then a met2 column to the top edge
+rect metal1 [expr {$xh - 2.6}] [expr {$yh - 2.935}] [expr {$xh + 1.345}] [expr {$yh - 2.705}]
+rect metal1 [expr {$xh - 2.6}] [expr {$yh + 2.705}] [expr {$xh + 1.825}] [expr {$yh + 2.935}]
+rect metal1 [expr {$xh - 2.6}] [expr {$yh - 2.935}] [expr {$xh - 2.37}] [expr {$yh + 2.935}]
+set x_runb 7.0
+via1 [expr {$xh - 2.485}] $yh
+rect metal2 [expr {$x_runb - 0.25}] [expr {$yh - 0.13}] [expr {$xh - 2.355}] [expr {$yh + 0.13}]
+rect metal2 [expr {$x_runb - 0.25}] [expr {$yh - 0.13}] [expr {$x_runb + 0.25}] $top
+
+# VD: follower drains on a met2 bar, down to the header's drains
 foreach dx {-2.58 0 2.58} { via1 [expr {$xf + $dx}] $yf }
 rect metal2 [expr {$xf - 2.71}] [expr {$yf - 0.25}] [expr {$xf + 2.71}] [expr {$yf + 0.25}]
-rect metal2 [expr {$xf - 1}] $yf [expr {$xf + 1}] $top
+rect metal2 [expr {$xf + 1.3}] [expr {$y_drain - 0.13}] [expr {$xf + 2.1}] $yf
+
+# VDD: port on met2, a met3 column over the follower down to the header's sources
+rect metal2 [expr {$xf - 1}] [expr {$top - 2}] [expr {$xf + 1}] $top
+via2 $xf [expr {$top - 1}]
+rect metal3 [expr {$xf - 0.4}] $y_source [expr {$xf + 0.4}] [expr {$top - 0.6}]
+via2 $xf $y_source
 
 # VRING: sources up to the p-well guard ring, then a met1 plate to the deep n-well's ring
 foreach dx {-3.87 -1.29 1.29 3.87} {
@@ -175,11 +209,16 @@ rect metal3 [expr {$xb + 0.9}] [expr {$pad_top - 0.4}] [expr {$cx(2) - 17.09}] [
 box values [um [expr {$x_vg - 0.25}]] [um [expr {$top - 1}]] [um [expr {$x_vg + 0.25}]] [um $top]
 label VG c metal2
 
+# inner net VD, the header's drain, for the bench's drop
+box values [um [expr {$xf + 1.3}]] [um [expr {$yf - 1}]] [um [expr {$xf + 2.1}]] [um [expr {$yf - 0.5}]]
+label VD c metal2
+
 # ports in the subcircuit's order
 pin VDD 1 metal2 [expr {$xf - 1}] [expr {$top - 2}] [expr {$xf + 1}] $top
 pin VREF 2 metal2 [expr {$xr - 0.5}] [expr {$top - 2}] [expr {$xr + 0.5}] $top
 pin VRING 3 metal2 [expr {$x_vring - 1}] [expr {$top - 2}] [expr {$x_vring + 1}] $top
 pin VSS 4 metal3 [expr {$cx(2) - 20.09}] [expr {$top - 1.6}] [expr {$cx(2) - 17.09}] $top
+pin RUNB 5 metal2 [expr {$x_runb - 0.25}] [expr {$top - 2}] [expr {$x_runb + 0.25}] $top
 
 select top cell
 writeall force

@@ -3,7 +3,7 @@
 import sys
 from pathlib import Path
 
-from . import baseline, benches, model, quad, spice, sweeps
+from . import baseline, benches, enable, model, quad, spice, sweeps
 from .waves import MeasureError
 
 
@@ -26,6 +26,7 @@ COMMANDS = {
     "shape": lambda: sweeps.shape(),
     "baseline": lambda: baseline.baseline(),
     "model": lambda: model.bench(),
+    "enable": lambda: enable.bench(),
     "quad_osc": lambda: quad.osc(folder(), vdd()),
     "quad_modes": lambda: quad.modes(folder(), vdd()),
     "quad_supply": lambda: quad.supply(folder()),

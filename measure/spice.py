@@ -1,4 +1,4 @@
-"""ngspice runs of the whole oscillator for the command benches (trim searches and sweeps)."""
+"""ngspice runs of the oscillator core for the command benches (trim searches and sweeps)."""
 
 import os
 import re
@@ -8,8 +8,10 @@ from pathlib import Path
 from .waves import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
-TOP = "safro"
-LEAVES = ("safro_rail", "safro_ring", "safro_shifter", "safro_driver")
+# The long sweeps run on the core, whose logic nets the fixture drives, because the logic as transistors would
+# cost five times as much in every run.
+TOP = "safro_core"
+LEAVES = ("safro_rail", "safro_ring", "safro_shifter", "safro_driver", "safro_detect")
 
 # ngspice goes on after many of these, so any one voids the run.
 TROUBLE = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
@@ -40,7 +42,7 @@ SUBCIRCUIT = re.compile(r"(?im)^\s*\.subckt\s+(\S+)")
 
 def schematics(netlist):
     """The schematic files of the cells that the signed-off netlist leaves out. A configuration of one drawn
-    block hands over that block alone, and the rest of the oscillator stays schematic. The drawn top comes
+    block hands over that block alone, and the rest of the oscillator stays schematic. The drawn core comes
     flat, with every leaf inside it."""
     defined = {name.lower() for name in SUBCIRCUIT.findall(Path(netlist).read_text())}
     if TOP in defined:
@@ -54,12 +56,12 @@ def signed_cells(corner):
             *(f".include {path}" for path in schematics(corner.netlist))]
 
 
-def deck(corner, params, control, lines=()):
-    """A deck of the whole oscillator in its bench fixture, with the corner's models and the cells as signed off.
-    lines are the bench's own elements around the fixture."""
+def deck(corner, params, control, lines=(), fixture="core_fixture.spice"):
+    """A deck of the oscillator core in its bench fixture, with the corner's models and the cells as signed off.
+    lines are the bench's own elements around the fixture, and fixture.spice puts the whole top there instead."""
     values = {"vdd": corner.vdd, "vref": corner.vref, "vc": 0.9, "start": 1, "ramp": 1e-9,
               "ripple": 0, "phase": 0, "kick": 0} | params
-    lines = [f"* {corner.name}", *signed_cells(corner), f".include {ROOT / 'benches' / 'fixture.spice'}", *lines]
+    lines = [f"* {corner.name}", *signed_cells(corner), f".include {ROOT / 'benches' / fixture}", *lines]
     lines += [".param " + " ".join(f"{name}={value:.9g}" for name, value in values.items()),
               ".control", "set wr_singlescale", "set wr_vecnames", *control, ".endc", ".end"]
     return "\n".join(lines) + "\n"

@@ -14,7 +14,7 @@ module safro_vco_tb;
   real supply;
   logic out;
 
-  safro_vco dut (.vc(vc), .vdd(supply), .out(out));
+  safro_vco dut (.vc(vc), .vdd(supply), .en(1'b1), .out(out), .rdy());
 
   // settings in volts, seconds and hertz
   initial begin

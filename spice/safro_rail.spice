@@ -1,5 +1,5 @@
 * SAFRO ring rail
-.subckt safro_rail VDD VREF VRING VSS
+.subckt safro_rail VDD VREF VRING VSS RUNB
 
 * reference filter
 * 1 kohm keeps R_F C_F near 11 ns. The follower's channel charge kicks VG by about 25 mV during the
@@ -13,16 +13,29 @@ XCFILTER4 VG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCFILTER5 VG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCFILTER6 VG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
+* header
+* Eight 5/0.15 fingers, 16.8 mV at 150 uA at slow. RUNB high cuts the follower's drain, so VRING
+* drains through the bleed while C_F keeps its charge. Its leakage, 624 nA at fast, then sets the
+* rail's sleep current. Junction areas as for the follower, with sources on the outer strips.
+XHEADER1 VD RUNB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.725 as=1.45 pd=5.29 ps=10.58
+XHEADER2 VD RUNB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XHEADER3 VD RUNB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XHEADER4 VD RUNB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XHEADER5 VD RUNB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XHEADER6 VD RUNB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XHEADER7 VD RUNB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.725 as=0.725 pd=5.29 ps=5.29
+XHEADER8 VD RUNB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.725 as=1.45 pd=5.29 ps=10.58
+
 * follower
 * The body is the source, in an isolated p-well inside a deep n-well on VRING, to remove the body effect.
 * Six 10/1 fingers, the most W L that C_F allows. Junction areas are the drawn ones: every drain
 * strip is shared, and so is every source strip but the two outer ones.
-XFOLLOWER1 VDD VG VRING VRING sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=1.45 as=2.9 pd=10.29 ps=20.58
-XFOLLOWER2 VDD VG VRING VRING sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
-XFOLLOWER3 VDD VG VRING VRING sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
-XFOLLOWER4 VDD VG VRING VRING sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
-XFOLLOWER5 VDD VG VRING VRING sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
-XFOLLOWER6 VDD VG VRING VRING sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=1.45 as=2.9 pd=10.29 ps=20.58
+XFOLLOWER1 VD VG VRING VRING sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=1.45 as=2.9 pd=10.29 ps=20.58
+XFOLLOWER2 VD VG VRING VRING sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XFOLLOWER3 VD VG VRING VRING sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XFOLLOWER4 VD VG VRING VRING sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XFOLLOWER5 VD VG VRING VRING sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=1.45 as=1.45 pd=10.29 ps=10.29
+XFOLLOWER6 VD VG VRING VRING sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=1.45 as=2.9 pd=10.29 ps=20.58
 
 * deep n-well to substrate
 * No XWELL here: Magic extracts no diode from a deep n-well (the kit's Magic technology makes ps2dn

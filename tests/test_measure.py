@@ -409,14 +409,15 @@ def test_bench_deck_sets_params_and_swaps_the_cells(tmp_path, cells):
         assert ring in text and rail in text and "cells.spice" not in text
 
 
-def test_a_flat_top_needs_no_schematic(tmp_path):
+def test_a_flat_core_needs_no_schematic(tmp_path):
     from measure import spice
     netlist = tmp_path / "cells.spice"
-    netlist.write_text(".subckt safro VDD VSS VREF VC OUT\n.ends\n")
+    netlist.write_text(".subckt safro_core VDD VSS VREF VC OUT RUNB GATE CLK RSTB\n.ends\n")
     assert spice.schematics(netlist) == []
     netlist.write_text(".subckt safro_ring VRING VC P1 P2 P3 P4 P5 VSS\n.ends\n")
     names = [path.name for path in spice.schematics(netlist)]
-    assert names == ["safro_rail.spice", "safro_shifter.spice", "safro_driver.spice", "safro.spice"]
+    assert names == ["safro_rail.spice", "safro_shifter.spice", "safro_driver.spice", "safro_detect.spice",
+                     "safro_core.spice"]
 
 
 def test_bench_deck_without_the_param_fails(tmp_path):

@@ -1,0 +1,5 @@
+# timing repair with the clock as built
+estimate_parasitics -placement
+repair_timing_helper
+detailed_placement
+check_placement -verbose
