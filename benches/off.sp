@@ -8,17 +8,22 @@
 .param en_high=1
 Venable enable 0 pwl(0 0 1n 0 {1n + ramp} {en_high * vdd} 100n {en_high * vdd} 100.1n 0)
 
+.option klu
+
 .control
 set num_threads=1
 save i(vsupply) i(vreference) v(xdut.vring) v(out)
 
 * After a stop, the rail decays through the ring and then the bleed, and the shifter's latch keeps the state
-* it froze in. The step is left free, so the quiet microseconds cost little.
-tran 0.1n 4u
-meas tran stopped_a avg i(vsupply) from=3.5u to=4u
-meas tran stopped_vref_a avg i(vreference) from=3.5u to=4u
-meas tran stopped_vring find v(xdut.vring) at=4u
-meas tran stopped_out max v(out) from=1u to=4u
+* it froze in. The current is taken while VRING is still near 0.25 V, and it only falls further as VRING
+* does (6.8 nA at tt in the run that powers up asleep). The step is left to the error control, at most 0.5 ns,
+* so the quiet part costs little. VREF's current here is mostly VRING's decay coupled through the follower's
+* gate; the rail bench gives its settled value.
+tran 0.5n 1.2u
+meas tran stopped_a avg i(vsupply) from=1.0u to=1.2u
+meas tran stopped_vref_a avg i(vreference) from=1.0u to=1.2u
+meas tran stopped_vring find v(xdut.vring) at=1.2u
+meas tran stopped_out max v(out) from=0.5u to=1.2u
 
 * ngspice gives a source's current as flowing into it
 let stopped_ua = -stopped_a * 1e6
@@ -33,7 +38,7 @@ destroy all
 
 alterparam en_high=0
 reset
-tran 0.1n 300n
+tran 0.5n 300n
 meas tran asleep_a avg i(vsupply) from=200n to=300n
 meas tran asleep_vref_a avg i(vreference) from=200n to=300n
 meas tran asleep_out max v(out) from=100n to=300n

@@ -7,6 +7,9 @@
 .param vdd=1.8 vref=1.55 vc=0.9 start=0 ramp=1n ripple=0 phase=0 kick=0
 Venable enable 0 pwl(0 0 1n 0 {1n + ramp} {vdd})
 
+* The logic as transistors makes this deck five times slower, and KLU takes a tenth off that.
+.option klu
+
 .control
 save v(out) v(xdut.vring) v(xdut.p1) i(vsupply)
 tran 10p 300n 0 10p

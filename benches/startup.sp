@@ -9,6 +9,9 @@
 * EN is tied high and follows the supply
 Venable enable 0 pwl(0 0 1n 0 {1n + ramp} {vdd})
 
+* The logic as transistors makes this deck five times slower, and KLU takes a tenth off that.
+.option klu
+
 .control
 save v(out) v(xdut.vring) v(xdut.xrail_vg)
 set wr_singlescale

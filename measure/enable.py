@@ -12,7 +12,10 @@ BOTTOM = 105e6
 TOP = 240e6
 # the fastest the ring runs, at fast and Vc = 1.4 V
 FASTEST = (1.4, 444e6)
-STEP = 20e-12
+# A step of a 150th of the period, at most 50 ps, moves no figure by more than 0.2% against 20 ps (bottom run at
+# tt), and KLU cuts the logic's cost by a tenth.
+STEPS_PER_PERIOD = 150
+LONGEST_STEP = 50e-12
 EN_RISE = 5e-9
 NAMES = ["out", "rdy", "en", "xdut.vring", "xdut.gate", "xdut.runb"]
 
@@ -52,10 +55,11 @@ def source(rises, falls, vdd):
 
 def run(corner, name, vc, period, stops):
     rises, falls, stop = schedule(period, stops)
-    control = ["set num_threads=1", f"save {vectors(NAMES)}", f"tran {STEP:.3g} {stop:.6g} 0 {STEP:.3g}",
+    step = min(period / STEPS_PER_PERIOD, LONGEST_STEP)
+    control = ["set num_threads=1", f"save {vectors(NAMES)}", f"tran {step:.3g} {stop:.6g} 0 {step:.3g}",
                f"wrdata {name}.txt {vectors(NAMES)}"]
-    text = spice.deck(corner, {"vc": vc, "start": 0, "ramp": 1e-9}, control, [source(rises, falls, corner.vdd)],
-                      fixture="fixture.spice")
+    text = spice.deck(corner, {"vc": vc, "start": 0, "ramp": 1e-9}, control,
+                      [".option klu", source(rises, falls, corner.vdd)], fixture="fixture.spice")
     spice.run(corner, name, text, [f"{name}.txt"])
     return read_table(corner.folder / f"{name}.txt")
 
