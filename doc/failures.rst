@@ -418,3 +418,71 @@ near 150 ns. The lock measurement paired each edge with the nearest edge of the 
 period, dropped the edges it could not pair, and then indexed the shorter list as if nothing had been dropped,
 so the unpaired stretch vanished. An edge with no partner now counts as unlocked, and the same waveform reads
 145.4 ns. A test with one ring standing still until 80 ns covers it.
+
+Enable
+------
+
+The entries below are the enable's first cut: the rail's header, the VRING-low detector, the driver's hold and
+clock inverter, and the control block through the stock OpenROAD flow. Block figures come from each block's own
+bench (``signoff sim`` of its configuration on the working tree before commit e57e806), flow figures from the
+flow's reports of the runs named.
+
+GATE's half period at ss with the stock clock tree
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every register moves on CLK's fall and GATE must reach the driver's NAND before OUT's next rise, half a period
+later: 1.125 ns at 444 MHz, less the 5% derate. The stock flow missed it at ss_100C_1v60 with 5% derates. With
+dfrtn_1 registers and the stock clock tree the setup slack was -0.71 ns, because the tree's two levels cost
+0.5 ns and dfrtn_1's clock-to-Q about 0.9 ns. dfrtp_1 behind an inverter with the stock tree gave -0.61 ns, since
+the tree builder cloned an inv_1 at each register and still built two levels, and a tree limited to clkbuf_4
+with clusters of 16 gave -0.62 ns with seven hold violations. Removing the tree after clock tree synthesis, with
+dfrtn_1 and unbuffered ports, gave -0.15 ns, from a 0.19 ns clock slew and GATE and RDY feeding logic inside;
+moving the core against the left edge gave -0.10 ns. Registers of their own for GATE and RDY, which feed nothing
+inside, gave -0.03 ns, and busy's input through a half adder -0.43 ns. The block now bars dfrtn_1, so every
+register is a dfrtp_1 behind one clkinv_4 that the flow must not touch, builds no tree, leaves its ports
+unbuffered and gives run_n a whole period. The setup slack at slow is +0.018 ns and every other slack is positive
+(flow reports after ``make ctrl`` on the working tree of commit e57e806, after GATE was set to close one edge after
+RDY).
+
+Pins that the router left short
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+LVS of the flow's GDS first found clk, rst_n, gate and run_n open: the router stopped each met3 wire at
+x = 0.46 um, while the pin's label sat at 0.40 um on pin-only metal. Pins of 1.6 um made it worse (the wire
+started at 1.38 um), and a special wire never reached the DEF. flow/route.tcl now extends each pin's net wire
+over the pin's whole length.
+
+Detector's pull-up and sense device
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+An always-on pull-up (pfet_01v8_lvt 0.42/20, gate on VSS) drew 1.74 uA at fast with the rail running, close to
+the 2 uA allowed, and a 20 um gate did not fit the block's outline. XPULL's gate is on VRING, so once the rail
+runs it only sees VDD - VRING, and 0.42/8 draws 0.55 uA at fast. A narrow sense device (0.42/1) put the rising
+trip at 0.72 to 0.87 V, too near the rail's 0.9 V at slow, and widening it to 1 to 5 um only brought it to 0.66
+to 0.71 V. XSENSE is 5/0.5, with trips of 0.65 to 0.68 V rising and 0.50 to 0.53 V falling.
+
+Header vias off the source strips
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The header's via1s were first placed at the gate pads' positions, 0.1 um off the strip centres, which gave 104
+met1.2 errors in Magic and 8 m1.2 errors in KLayout. The script now takes the strip centres (0.48 um pitch)
+from the generated cell.
+
+The driver's cell for the NAND and the clock inverter
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Two-finger devices, tried to keep the driver's 10.5 um height, came out 0.31 um taller, with the two fingers'
+gate contacts on opposite sides. The NAND's two 4/0.15 nfets are one finger each. A pfet column at a 2.05 um pitch
+beside a tall nfet overlapped the generator's p-well ring (three "Can't overlap those layers" errors in Magic),
+so those columns stand 2.11 um apart, and the cell grew from 8.26 to 12.48 um wide.
+
+OUT's period under the ripple after the hold
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With the NAND in the driver's second stage and the clock inverter on the shifter's output, the clock bench's
+deviation of OUT's period under the ripple rose from 0.421 to 0.533% at slow on the drawn core (``signoff sim``
+of the clock bench at slow on the working tree of commit e57e806), over the plan's 0.5% (stretch row
+ripple_budget) and well inside the specification's 2%. The shifter's output now carries 3.44 fF of extracted
+wiring against 1.37 fF, because it reaches the clock inverter, which sits apart from the driver's first stage. A
+clean GATE (a DC source in place of the rippled supply behind 1 kohm) took 0.031% off one ripple phase, and
+shorting the rail's header took nothing off, so the driver's path carries the rest.

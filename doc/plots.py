@@ -1,4 +1,5 @@
-"""Writes the generated datasheet plots doc/plot_tuning.png, doc/plot_ripple.png and doc/plot_startup.png from a sign-off run."""
+"""Writes the generated datasheet plots doc/plot_tuning.png, doc/plot_ripple.png, doc/plot_startup.png and
+doc/plot_enable.png from a sign-off run."""
 
 import argparse
 import io
@@ -236,6 +237,30 @@ def startup(plots):
     plots.save(figure, "plot_startup.png")
 
 
+def enable(plots):
+    """Starts and stops near the band's bottom at tt, from the enable bench's run there."""
+    corner = "tt"
+    table = read_table(plots.bench("enable", corner) / "enable_bottom.txt")
+    time = table["time"] * 1e9
+    figure, panels = plt.subplots(3, 1, figsize=SIZE, sharex=True)
+    traces = ((("en", "EN", "tab:orange", 1.2), ("rdy", "RDY", "tab:purple", 1.2)),
+              (("out", "OUT", "0.3", 0.6), ("xdut.gate", "GATE", "tab:red", 1.0)),
+              (("xdut.vring", "VRING", "tab:blue", 1.2), ("xdut.runb", "RUNB", "tab:green", 1.0)))
+    for axes, group in zip(panels, traces):
+        for name, label, colour, width in group:
+            axes.plot(time, column(table, name), color=colour, linewidth=width, label=label)
+        axes.set_ylabel("V")
+        axes.set_ylim(-0.1, 2.1)
+        axes.grid(alpha=0.3)
+        axes.legend(fontsize=8, loc="upper right", ncol=2)
+    found = plots.printed("enable", corner, "command.log")
+    panels[-1].set_xlabel("time (ns)")
+    figure.suptitle(f"EN's starts and stops at {found['f_bottom_mhz']:.1f} MHz at tt: the first OUT rise "
+                    f"{found['first_bottom_ns']:.1f} ns after EN", fontsize=11, x=0.1, ha="left")
+    figure.subplots_adjust(bottom=0.12, hspace=0.12)
+    plots.save(figure, "plot_enable.png")
+
+
 def default_run(folder):
     report = Path(folder) / "report.json"
     if not report.is_file():
@@ -256,6 +281,7 @@ def main(argv):
         tuning(plots)
         ripple(plots)
         startup(plots)
+        enable(plots)
     except (MeasureError, OSError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -10,7 +10,8 @@ import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
-CONFIGURATIONS = ["safro", "safro_top", "safro_rail", "safro_ring", "safro_shifter", "safro_driver"]
+CONFIGURATIONS = ["safro", "safro_top", "safro_core", "safro_rail", "safro_ring", "safro_shifter", "safro_driver",
+                  "safro_detect", "safro_ctrl"]
 CORNERS = ["tt", "slow", "fast"]
 NETLISTS = {"layout": "extracted", "configured": "extracted top", "schematic": "schematic"}
 

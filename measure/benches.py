@@ -97,14 +97,14 @@ def settled_rise(time, out, vdd, period, after, least):
 
 def startup(folder, vdd):
     """Time from the ramp's end to the first OUT edge after which every period is within 5% of the settled period
-    at full swing. The settled period comes from a separate steady run."""
-    settled = read_table(folder / "startup_steady.txt")
-    whole, _, _ = steady(settled, vdd)
+    at full swing. The settled period is the mean over the run's own settled tail, where the rail has stopped
+    moving."""
     table = read_table(folder / "startup_ramp.txt")
+    whole, _, _ = steady(table, vdd)
     time, out = table["time"], column(table, "out")
     running = settled_rise(time, out, vdd, whole.period, RAMP_END, 5)
     gate = column(table, "xdut.xrail.vg")
-    steady_gate = average(settled, "xdut.xrail.vg", whole.rises[0], whole.rises[-1])
+    steady_gate = average(table, "xdut.xrail.vg", whole.rises[0], whole.rises[-1])
     return [figure("t_start_ns", (running - RAMP_END) * 1e9),
             figure("period_settled_ns", whole.period * 1e9),
             figure("vg_dev_mv", (np.interp(RAMP_END, time, gate) - steady_gate) * 1e3),

@@ -406,7 +406,9 @@ def ripple_sweep(corner, count, what):
     deviations, errors = [], []
     phases = [index / count / clean.frequency for index in range(count)]
     for index, phase in enumerate(phases):
-        table = transient(corner, f"ripple_{index}", {"vc": vc, "ripple": RIPPLE, "phase": phase}, RIPPLE_STOP)
+        # The ripple runs take the samples' 20 ps step: the deviation's limit is 2%, and CI's time is short.
+        table = transient(corner, f"ripple_{index}", {"vc": vc, "ripple": RIPPLE, "phase": phase}, RIPPLE_STOP,
+                          SAMPLE_STEP)
         found = Window(table, corner.vdd, table["time"][-1] - RIPPLE_WINDOW)
         report(found, f"{what} at ripple phase {phase * 1e9:.3g} ns")
         periods = found.outputs[0].periods

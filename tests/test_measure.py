@@ -214,23 +214,24 @@ def test_supply_pushing_takes_the_spread_in_any_order(tmp_path, frequencies):
 def test_startup_counts_from_the_ramp_end(tmp_path, gate_name):
     time = grid(300e-9)
     gate = np.full_like(time, 1.55)
-    write(tmp_path / "startup_steady.txt", {"time": time, "v(out)": clock(time, 200e6, 0.5),
-                                            "v(xdut.vring)": np.ones_like(time), gate_name: gate})
     # dead until 37 ns after the ramp, then at the steady period; the first edge crosses mid-rail 25 ps later
     start = benches.RAMP_END + 37e-9
     out = clock(time, 200e6, 0.5, delay=start)
     write(tmp_path / "startup_ramp.txt", {"time": time, "v(out)": out, "v(xdut.vring)": np.ones_like(time),
-                                          gate_name: gate + 0.02 * np.exp(-time / 30e-9)})
+                                          gate_name: gate + 0.02 * np.exp(-time / 10e-9)})
     figures = dict(line.split(" = ") for line in benches.startup(tmp_path, VDD))
     assert float(figures["t_start_ns"]) == pytest.approx(37.025, abs=0.002)
-    assert float(figures["vg_dev_mv"]) == pytest.approx(20 * math.exp(-21 / 30), rel=1e-3)
+    assert float(figures["period_settled_ns"]) == pytest.approx(5, rel=1e-3)
+    # the settled gate comes from the run's own tail, where the kick has died away
+    assert float(figures["vg_dev_mv"]) == pytest.approx(20 * math.exp(-21 / 10), rel=1e-2)
 
 
 def test_startup_that_never_settles_fails(tmp_path):
     time = grid(300e-9)
-    write(tmp_path / "startup_steady.txt", {"time": time, "v(out)": clock(time, 200e6, 0.5),
-                                            "v(xdut.vring)": np.ones_like(time), "v(xdut.xrail.vg)": np.ones_like(time)})
-    write(tmp_path / "startup_ramp.txt", {"time": time, "v(out)": clock(time, 150e6, 0.5),
+    # the frequency sweeps from 150 to 250 MHz over the run, so no tail holds the mean period within 5%
+    phase = 2 * np.pi * (150e6 * time + 100e6 * time ** 2 / (2 * 300e-9))
+    out = np.where(np.sin(phase) > 0, VDD, 0.0)
+    write(tmp_path / "startup_ramp.txt", {"time": time, "v(out)": out,
                                           "v(xdut.vring)": np.ones_like(time), "v(xdut.xrail.vg)": np.ones_like(time)})
     with pytest.raises(MeasureError, match="not settled"):
         benches.startup(tmp_path, VDD)
