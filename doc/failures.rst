@@ -486,3 +486,13 @@ ripple_budget) and well inside the specification's 2%. The shifter's output now 
 wiring against 1.37 fF, because it reaches the clock inverter, which sits apart from the driver's first stage. A
 clean GATE (a DC source in place of the rippled supply behind 1 kohm) took 0.031% off one ripple phase, and
 shorting the rail's header took nothing off, so the driver's path carries the rest.
+
+Most of the deviation comes when the ripple's step lands during the shifter output's fall, after XNO has
+started to pull but before the driver's first stage trips. Screening runs on the flattened core (netlist edits
+at slow, not kept) ranked the levers: less wiring on the shifter's output took the most off, a wider XP1 some,
+and a narrower XNO made it far worse (1.79%), because its slower fall is what the step hits. The recorded
+attempt redrew the driver with the clock inverter at the input's entry and XP2 at 2/0.15 so that the columns
+fit, which cut the input's wiring in the driver to 2.36 fF and brought the deviation to 0.484% at slow, 0.259%
+at tt and 0.137% at fast (clock bench on the drawn core, ``signoff sim`` on a copy of commit 1691f43). The
+bench samples the ripple's phase every 0.25 ns, and between those points the peak can sit a little higher
+(0.570% against 0.533% before the redraw), so the margin on the 0.5% goal is thin.

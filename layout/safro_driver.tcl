@@ -1,4 +1,4 @@
-# safro_driver: two inverters and a NAND in one row, the clock inverter split over the NAND's columns
+# safro_driver: the clock inverter, two inverters and a NAND in one row
 
 load safro_driver
 
@@ -105,9 +105,8 @@ proc inverter {index x nwidth pwidth} {
 
 # row plan
 # A device's well reaches 1.055 um from its centre, and the generator draws a p-well as far
-# round each nfet. The NAND's 4 um nfets only fit under the 0.42 um pfets, so the clock
-# inverter is split over the NAND's columns, and a pfet column beside a tall nfet stands
-# 2.11 um off rather than 2.05 to keep the two wells from overlapping.
+# round each nfet. A pfet column beside a tall nfet stands 2.11 um off rather than 2.05 to
+# keep the two wells from overlapping.
 set first 1.055
 set second [expr {$first + 2.05}]
 set third [expr {$second + 2.11}]
@@ -120,20 +119,34 @@ set gap 1.2
 set rail_high [expr {$rail_low + 2 * [nhalf 2] + $gap + 2 * [phalf 4]}]
 set top [expr {$rail_high + 0.365}]
 
+# track heights
+set signal [expr {$rail_low + 2 * [nhalf 2] + 0.175}]
+set middle [expr {$signal + 0.55}]
+set output [expr {$middle + 0.55}]
+set mid1 6.1
+set clock 9.5
+
+# clock inverter at IN's entry
+# Every bit of wire on IN slows the shifter's fall that times OUT, and the ripple moves that edge
+# the more, so the clock inverter takes IN where it enters and CLK leaves in met2. Its devices sit
+# in from the rails, next to the input track, to keep the gate strip short, and each source strip
+# runs on to its rail and takes the guard ring's bar with it.
+set nclock [expr {$rail_low + 2 * [nhalf 2] - [nhalf 0.42]}]
+set pclock [expr {$rail_high - 2 * [phalf 4] + [phalf 0.42]}]
+device nfet xnc 0.42 $first $nclock
+device pfet xpc 0.42 $first $pclock
+rect metal1 [expr {$first - 0.145}] [expr {$nclock + 0.215}] [expr {$first + 0.145}] [expr {$pclock - 0.235}]
+rect metal1 [expr {$first - 0.335}] [expr {$rail_low - 0.065}] [expr {$first - 0.105}] [expr {$nclock - 0.31}]
+rect metal1 [expr {$first - 0.335}] [expr {$pclock + 0.31}] [expr {$first - 0.105}] [expr {$rail_high + 0.065}]
+
 # first stage
-inverter 1 $first 1 3
+inverter 1 $second 1 3
 
-# clock nfet under P2
-# Its drain is the left strip, so CLK climbs the left of the column and MID2 the right.
-device nfet xnc 0.42 $second [ncentre 0.42]
-nsource $second 0.42 1
-device pfet xp2 3 $second [pcentre 3]
-psource $second 3 -1
-
-# NAND's MID1 nfet under the clock pfet
+# NAND's MID1 pair, MID2 on the left strips and STACK on the nfet's right strip
 device nfet xn2 4 $third [ncentre 4]
-device pfet xpc 0.42 $third [pcentre 0.42]
-psource $third 0.42 -1
+device pfet xp2 2 $third [pcentre 2]
+psource $third 2 1
+ngate $third 4 [expr {[pcentre 2] - 1.0 - 0.025}]
 
 # NAND's GATE pair
 device nfet xng 4 $fourth [ncentre 4]
@@ -152,67 +165,51 @@ inverter 3b $sixth 2 4
 rect nwell 0 [expr {$rail_high - 2 * [phalf 4] - 0.265}] $width [expr {$rail_high + 0.265}]
 box values [um [expr {$second + 1.055}]] [um 0] [um [expr {$fifth - 1.055}]] [um [expr {$rail_high - 2 * [phalf 0.42] - 0.265}]]
 erase nwell
+rect nwell [expr {$second + 1.055}] [expr {$rail_high - 2 * [phalf 2] - 0.265}] [expr {$third + 1.055}] [expr {$rail_high + 0.265}]
 
 # rails
 rect metal1 0 0 $width [expr {$rail_low + 0.115}]
 rect metal1 0 [expr {$rail_high - 0.115}] $width $top
 
-# track heights
-set signal [expr {$rail_low + 2 * [nhalf 2] + 0.175}]
-set middle [expr {$signal + 0.55}]
-set output [expr {$middle + 0.55}]
-set early 2.6
-set late 7.55
-set mid1 5.3
-set clock 6.1
+# input to both gate strips
+rect metal1 0 [expr {$signal - 0.145}] [expr {$second - 0.145}] [expr {$signal + 0.145}]
 
-# input, and to the clock inverter's gates
-rect metal1 0 [expr {$signal - 0.145}] [expr {$first - 0.145}] [expr {$signal + 0.145}]
-ngate $second 0.42 [expr {$early + 0.2}]
-via $first $early
-via $second $early
-rect metal2 [expr {$first - 0.16}] [expr {$early - 0.16}] [expr {$second + 0.16}] [expr {$early + 0.16}]
-pgate $third 0.42 [expr {$late - 0.2}]
-set p1_gate [expr {[pcentre 3] - 1.5 - 0.025}]
-via $first [expr {$p1_gate - 0.25}]
-via $third $late
-rect metal2 [expr {$first - 0.16}] [expr {$p1_gate - 0.41}] [expr {$first + 0.16}] [expr {$late + 0.16}]
-rect metal2 [expr {$first - 0.16}] [expr {$late - 0.16}] [expr {$third + 0.13}] [expr {$late + 0.16}]
-
-# MID1 from the first drain to P2 and the NAND's nfet
-pgate $second 3 [expr {$mid1 - 0.2}]
-ngate $third 4 [expr {$mid1 + 0.2}]
-via [expr {$first + 0.445}] $mid1
-via $second $mid1
+# MID1 from the first drain to the NAND's pair
+via [expr {$second + 0.445}] $mid1
 via $third $mid1
-rect metal2 [expr {$first + 0.285}] [expr {$mid1 - 0.16}] [expr {$third + 0.13}] [expr {$mid1 + 0.16}]
+rect metal2 [expr {$second + 0.285}] [expr {$mid1 - 0.16}] [expr {$third + 0.13}] [expr {$mid1 + 0.16}]
 
 # STACK between the two NAND nfets
 set stack_y [expr {[ncentre 4] - 1.5}]
 rect metal1 [expr {$third + 0.105}] $stack_y [expr {$fourth - 0.105}] [expr {$stack_y + 0.3}]
 
-# MID2: P2's drain down to the NAND nfet's left strip, PG's drain, and both output gates
-set p2_tab [ptab $second 3 1]
-column $second 1 [expr {$middle - 0.2}] $p2_tab
-rect metal1 [expr {$second + 0.3}] [expr {$middle - 0.2}] [expr {$third - 0.105}] [expr {$middle + 0.2}]
+# MID2: the NAND's left drains, PG's drain, and both output gates
+column $third -1 [expr {$middle - 0.2}] [ptab $third 2 -1]
+ntab $third 4 -1
 set pg_tab [ptab $fourth 0.42 1]
 set pg_via [expr {[ncentre 4] + 2.0 + 0.5}]
 column $fourth 1 [expr {$pg_via - 0.2}] $pg_tab
-via [expr {$second + 0.445}] $middle
+via [expr {$third - 0.445}] $middle
 via [expr {$fourth + 0.445}] $pg_via
 via $fifth $middle
 via $sixth $middle
-rect metal2 [expr {$second + 0.285}] [expr {$middle - 0.16}] [expr {$sixth + 0.16}] [expr {$middle + 0.16}]
+rect metal2 [expr {$third - 0.605}] [expr {$middle - 0.16}] [expr {$sixth + 0.16}] [expr {$middle + 0.16}]
 rect metal2 [expr {$fourth + 0.285}] [expr {$middle - 0.16}] [expr {$fourth + 0.605}] [expr {$pg_via + 0.16}]
 
-# CLK: the clock nfet's drain up the left of its column, across, and up to the top edge
-column $second -1 [ntab $second 0.42 -1] [expr {$clock + 0.2}]
-set pc_tab [ptab $third 0.42 1]
-set pc_via [expr {$pc_tab - 0.45}]
-column $third 1 [expr {$pc_via - 0.2}] $pc_tab
-via [expr {$second - 0.445}] $clock
-via [expr {$third + 0.445}] $pc_via
-rect metal2 [expr {$second - 0.605}] [expr {$clock - 0.16}] [expr {$third + 0.605}] [expr {$clock + 0.16}]
+# CLK: the clock drains in met2, then over the first stage to the top edge
+# The tab procs assume a device on its rail, so these two tabs are drawn here.
+set nclock_tab [expr {$nclock + 0.21 - 0.155 - 0.23}]
+set pclock_tab [expr {$pclock - 0.21 + 0.18 + 0.23}]
+rect metal1 [expr {$first + 0.105}] $nclock_tab [expr {$first + 0.59}] [expr {$nclock_tab + 0.23}]
+rect metal1 [expr {$first + 0.105}] [expr {$pclock_tab - 0.23}] [expr {$first + 0.59}] $pclock_tab
+set nclock_via [expr {$nclock_tab - 0.1}]
+set pclock_via [expr {$pclock_tab + 0.1}]
+column $first 1 [expr {$nclock_via - 0.225}] [expr {$nclock_tab + 0.23}]
+column $first 1 [expr {$pclock_tab - 0.23}] [expr {$pclock_via + 0.225}]
+via [expr {$first + 0.445}] $nclock_via
+via [expr {$first + 0.445}] $pclock_via
+rect metal2 [expr {$first + 0.285}] [expr {$nclock_via - 0.16}] [expr {$first + 0.605}] [expr {$clock + 0.16}]
+rect metal2 [expr {$first + 0.285}] [expr {$clock - 0.16}] [expr {$third + 0.605}] [expr {$clock + 0.16}]
 rect metal2 [expr {$third + 0.285}] [expr {$clock - 0.16}] [expr {$third + 0.605}] $top
 
 # GATE from the top edge down to the NAND's gate strip

@@ -15,7 +15,9 @@ XN1 MID1 IN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 p
 * GATE low holds MID2 high and OUT low. GATE only changes while OUT is low, when MID1 is low and
 * MID2 already high, so neither of its edges reaches OUT. In sleep one pull-up of the two is on
 * whatever state the shifter froze in, and the stack is off, so nothing fights.
-XP2 MID2 MID1 VDD VDD sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* 2 um so that it stacks over the MID1 nfet in one column, and a lighter MID1 rises sooner on
+* the timing edge
+XP2 MID2 MID1 VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * minimum, only holds MID2 high while GATE is low
 XPG MID2 GATE VDD VDD sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * twice the old single 2/0.15 each, keeps MID2's fall on the timing edge as fast
