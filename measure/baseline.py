@@ -17,6 +17,11 @@ NODES = ["out", "xdut.vring", "i(vsupply)"]
 # The baseline's rows come last in a sign-off run, when most cores are free again, so its ripple sweep is shared
 # over three ngspice processes.
 RIPPLE_PROCESSES = 3
+# The ring on VDD deviates by about 2%, forty times the clock bench's resolution, so its sweep takes half the
+# clock bench's phases at twice its step, a quarter of the cost. A coarser sweep can only find a smaller worst
+# case, which makes the rail's advantage look smaller, not larger.
+RIPPLE_PHASE_STEP = 2 * PHASE_STEP
+RIPPLE_STEP = 10e-12
 
 # The trim starts where the ring on VDD runs near 200 MHz. Below about 0.65 V the floor device alone sets
 # the frequency, which then barely moves with Vc and would stall the search, so the search stays above it.
@@ -50,8 +55,8 @@ def baseline():
     # The rail here is VDD itself and carries the ripple, so the rail-settling test of steady() cannot
     # pass. Each rippled run is measured from the unrippled run's settled start instead, which is the
     # same start-up with the same deck.
-    phases = [step * PHASE_STEP for step in range(round(1 / TARGET / PHASE_STEP))]
-    runs = [(f"baseline_ripple_{step}.txt", {"vc": vc, "ripple": RIPPLE, "phase": phase}, RIPPLE_STOP, 5e-12)
+    phases = [step * RIPPLE_PHASE_STEP for step in range(round(1 / TARGET / RIPPLE_PHASE_STEP))]
+    runs = [(f"baseline_ripple_{step}.txt", {"vc": vc, "ripple": RIPPLE, "phase": phase}, RIPPLE_STOP, RIPPLE_STEP)
             for step, phase in enumerate(phases)]
     deviations = [period_deviation(rippled, corner.vdd, whole.rises[0], whole.period)
                   for rippled in transients(corner, "baseline_ripple", runs, NODES, TIE, processes=RIPPLE_PROCESSES)]

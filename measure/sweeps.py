@@ -263,9 +263,10 @@ def trim(corner, target=TARGET, starts=(0.9, 1.0), tolerance=TRIM_TOLERANCE, lin
 # few periods. Move them here when the curve moves.
 EDGE_STARTS = {100e6: (0.7, 0.8), 250e6: (0.9, 1.0)}
 EDGE_TOLERANCE = 1e-2
-# A sample's edge runs keep only what steady() reads, at a largest step of 1/400 of the edge's period.
+# A sample's edge runs keep only what steady() reads, at a largest step of 1/200 of the edge's period.
 SAMPLE_NODES = ["out", "xdut.vring"]
-EDGE_STEPS = 400
+# 200 keeps the duty's interpolated crossings within about a picosecond and halves the samples' cost.
+EDGE_STEPS = 200
 
 
 def edge_figures(corner, names=NODES, steps=None):
