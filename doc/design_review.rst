@@ -4,9 +4,9 @@ Design review
 The plan was reviewed before any circuit was drawn, a second reading of the plan and the specification added
 two cases, and a second round (findings 11 to 15) read the revised plan after the first cut. The stage change
 that closed the swing was reviewed once more before it was adopted (rows C to E), and a third round (findings 16
-to 20 and row I) read the plan after the whole oscillator was drawn. Of the later rounds, the fifth
-round's findings 26 to 31 on the quadrature version have their rows here, and the fourth round's (21 to 25) will
-come with the enable. This table keeps each finding
+to 20 and row I) read the plan after the whole oscillator was drawn. The fourth round's findings 21 to 25 and
+row K cover the enable, and the fifth round's findings 26 to 31 and row J the quadrature version. This table
+keeps each finding
 with the case that fails, what we changed, and the bench or run that shows it now. Each figure names its run and
 says whether it comes from the schematic or from extracted blocks. "Sign-off run" means the CI run (``bash .ci/run``, which runs
 ``make test``) of commit 611fbd9 on a clean clone, in which ``signoff run signoff/safro.toml`` simulates the ring, shifter and
@@ -273,6 +273,67 @@ datasheet gives every row from the latter.
        ring on its way to OUT. The shifter bench's delay step reports the same edge.
      - The model bench (model_agreement), ``make model-check`` with the planted k_rail fault, and
        tests/test_model.py.
+   * - 21
+     - EN as an immediate reset makes the runt that the enable exists to prevent, and nothing resets the logic
+       when EN is already high at power-up.
+     - Serious
+     - EN passes only through safro_ctrl's two-flop synchroniser, on both edges, and RUNB is not (EN or busy), a
+       clocked closing state. RDY falls on the first clock fall that sees EN low, GATE one fall later and the
+       rail one after that. The reset comes from safro_detect, a VRING-low detector (trips at 0.65 to 0.68 V
+       rising and 0.50 to 0.53 V falling over the corners, detect bench), which holds the logic through the
+       supply ramp and until the ring runs after each wake. In the enable's sign-off run (``make signoff`` on commit 751f97f) the shortest OUT high time around EN's edges
+       is 98.4% of the settled one and the shortest low time 95.3%, with EN's fall at two phases near the band's
+       bottom, four near its top and four at Vc = 1.4 V at fast (427 MHz). Start-up with EN tied high through the
+       ramp takes 30.3 ns at slow.
+     - enable and startup at every corner; ctrl's reset test (tests/reset, 0 unknowns) and its netlist run
+       (four clock falls from reset to GATE, one from RDY to GATE); the planted fault ctrl_single_sync, which
+       the model's bench catches.
+   * - 22
+     - Waking through a discharged C_F misses the start budgets, and a pMOS on VREF with its well on VDD is
+       forward-biased in the start-up bench.
+     - Serious
+     - A pfet_01v8 header (two fingers of 20/0.15) cuts the follower's drain, so C_F keeps its charge in sleep
+       and VREF carries none. Its drop is 16.4 mV at 150 uA at slow (rail bench), and no pMOS passes VREF. The
+       count is two falls after the synchroniser: the first OUT rise comes 41.2, 50.7 and 43.0 ns after EN at
+       worst at tt, slow and fast (the enable's sign-off run (``make signoff`` on commit 751f97f)), and start-up after the ramp at slow is 30.3 ns.
+     - enable (enable_first_edge) and startup (startup_budget) at every corner; the rail bench's header_drop and
+       sleep rows.
+   * - 23
+     - The logic's clock has the wrong phase, loads the timing edge, and leaves a half-cycle path at 444 MHz.
+     - Serious
+     - The clock is a minimum inverter of its own (0.42/0.15 each) in the driver on the shifter's output, in
+       phase with OUT, and every register moves on its fall, so GATE changes only while OUT is low. GATE's half
+       period is timed in the flow with a 2.25 ns clock and 5% derates: setup slack +0.018 ns at ss_100C_1v60,
+       every other slack positive, after the stock clock tree gave way to one clkinv_4 (Design failures, section
+       "GATE's half period at ss with the stock clock tree"). The shifter bench's step of the timing edge is
+       0.54 ps at slow, inside 7 ps, and OUT's period deviation under the ripple is 0.484% at slow (clock bench,
+       the enable's sign-off run (``make signoff`` on commit 751f97f)).
+     - shifter and clock at every corner; enable (the run at 427 MHz at fast); ctrl's slack figures.
+   * - 24
+     - A hold device that fights a driver stage draws current in sleep.
+     - Serious
+     - The driver's second stage is a NAND of MID1 and GATE, so GATE low holds MID2 high and OUT low with the
+       stack's series nMOS off, whatever state the shifter's latch froze in. Asleep the whole top draws 0.018,
+       0.018 and 0.80 uA at tt, slow and fast after a stop, and 0.0066, 0.0014 and 0.91 uA after a power-up with
+       EN low (off bench, the enable's sign-off run (``make signoff`` on commit 751f97f)).
+     - off at every corner; the driver bench's hold and sleep rows; clock.
+   * - 25
+     - The logic as transistors in every whole-top run puts CI past an hour.
+     - Serious
+     - Measured first, at tt on the extracted netlists with one ngspice thread each: a tune point (Vc = 0.9 V,
+       200 ns) took 10.3 CPU s on the core and 66.1 s on the top with the logic, and a ripple phase (260 ns at
+       5 ps) 26.1 s against 166.6 s. The long sweeps run on safro_core, the drawn top without its logic, with
+       GATE and RUNB driven by the bench; osc, startup, enable and off run on the whole top with KLU, osc and
+       startup at a 20 ps step, which moved f by 0.02 MHz at tt, and the enable's runs at a 150th of the
+       period. The flow runs with ``make layout`` (about 65 CPU s). The enable's sign-off run took 13,730 CPU s
+       and 1,838 s on 8 cores for ``make signoff`` alone, over the plan's 11,000 and 30 minutes for the whole of
+       CI, because every run on the core also costs about a fifth more than on the old top (a tune at tt took
+       313 CPU s against 258 s, and the model bench 263 s against 204 s, ``signoff sim`` at tt of both), mostly
+       for the header's eight fingers, each a device of its own in the extraction. Since then the header is two
+       fingers of 20/0.15, the mismatch samples' edge runs take a 200th of the period (duty within 0.02% of a
+       400th on two samples at slow) and the baseline's ripple sweep half its phases at a 10 ps step. CI's own
+       figures are in .ci/run's last line.
+     - The CPU time in .ci/run's last line.
    * - 26
      - The quadrature array misses the band's top at slow: the coupling costs 11 to 20% of the single top's
        271.6 MHz there, and a run at tt alone hides it.
@@ -354,3 +415,14 @@ datasheet gives every row from the latter.
        of 0 to 30 ps at every corner and sample.
      - quad_osc and quad_edges (lo_width_low, lo_width_high and their bottom and mismatch rows, lo_gap rows); the
        twist fault (tests/faults/twist_to_k3.patch), which quad_supply catches.
+   * - K
+     - Minor findings of the fourth round: the kit's power grid needs a block of about 30 um a side; the logic
+       must sit under 81/53 with its own ground strap; Verilator has no unknown value; the GDS must be streamed
+       inside the flow.
+     - Minor
+     - The flow's die is 60 x 46 um with a core of 40.0 x 40.8 um, and its GDS (6_final.gds) is streamed inside
+       the flow. The top paints 81/53 over the logic and straps its VSS in met5 to the core's VSS bus. The
+       reset test runs in Icarus and fails on any x or z, and the model builds in Icarus and lints in
+       Verilator.
+     - safro_top's LVS with the planted fault logic_ground_strap (strap left out, LVS fails); ctrl's reset
+       test; the ctrl configuration's DRC and LVS of the flow's GDS.

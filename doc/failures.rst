@@ -496,3 +496,13 @@ fit, which cut the input's wiring in the driver to 2.36 fF and brought the devia
 at tt and 0.137% at fast (clock bench on the drawn core, ``signoff sim`` on a copy of commit 1691f43). The
 bench samples the ripple's phase every 0.25 ns, and between those points the peak can sit a little higher
 (0.570% against 0.533% before the redraw), so the margin on the 0.5% goal is thin.
+
+Header fingers in every time step
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The header was first drawn as eight fingers of 5/0.15, and the extraction holds each finger as a device of its own,
+evaluated at every time step of every long sweep although the header is only a switch. With the detector and the
+driver's four new devices the core cost about a fifth more per run than the old top (tune bench at tt, 313 against
+258 CPU s, ``signoff sim`` on the working tree of commit 751f97f and on commit f4b71d0), and the enable's sign-off
+run took 13,730 CPU s. The header is now two fingers of 20/0.15, the same width, turned to fit below the follower.
+The wider fingers fall in a leakier model bin, so the rail's sleep current at fast rose from 624 to 786 nA.

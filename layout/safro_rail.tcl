@@ -34,15 +34,19 @@ proc via3 {x y} {
     rect via3 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
 }
 
-# generated cell moved so that the centre of its drawn extent lands on x y
-proc place {name device x y args} {
-    box 0 0 0 0
-    magic::gencell sky130::sky130_fd_pr__$device $name {*}$args
+# cell moved so that the centre of its drawn extent lands on x y
+proc centre {name x y} {
     select cell $name
     lassign [box values] x1 y1 x2 y2
     move e [um [expr {$x - [magic::i2u [expr {($x1 + $x2) / 2.0}]]}]]
     move n [um [expr {$y - [magic::i2u [expr {($y1 + $y2) / 2.0}]]}]]
     select clear
+}
+
+proc place {name device x y args} {
+    box 0 0 0 0
+    magic::gencell sky130::sky130_fd_pr__$device $name {*}$args
+    centre $name $x $y
 }
 
 proc pin {name index layer x1 y1 x2 y2} {
@@ -128,44 +132,56 @@ via3 $x_vg [expr {$y_gap + 2.4}]
 via1 $xr [expr {$yr + 2.5475}]
 rect metal2 [expr {$xr - 0.5}] [expr {$yr + 2.4}] [expr {$xr + 0.5}] $top
 
-# header below the follower, clear of the deep n-well
-# Its strips sit 0.48 apart, 1.92 either side of its centre at most, sources on the outer and every
-# other strip. The gate pads alternate between the top and the bottom of the fingers, so a met1 loop
-# on the left joins both rows.
-set xh $xf
+# header below the follower, turned so that its fingers run along x
+# The generated cell is turned clockwise, which leaves its strips 0.48 apart with the drain in the
+# middle, one gate pad 10.32 out at each end (left above, right below the drain) and the guard
+# ring's met1 side 1.05 below the centre. The pads' met1 loop passes over the top.
+set xh 14.4
 set yh 69.5
-place xheader pfet_01v8 $xh $yh w 5 l 0.15 nf 8 guard 1 full_metal 1 topc 0 botc 1 viagt 100
-set y_source [expr {$yh - 1.2}]
-set y_drain [expr {$yh + 1.2}]
-foreach dx {-1.92 -0.96 0 0.96 1.92} { via1 [expr {$xh + $dx}] $y_source }
-foreach dx {-1.44 -0.48 0.48 1.44} { via1 [expr {$xh + $dx}] $y_drain }
-rect metal2 [expr {$xh - 2.05}] [expr {$y_source - 0.13}] [expr {$xh + 2.88}] [expr {$y_source + 0.13}]
-rect metal2 [expr {$xh - 1.57}] [expr {$y_drain - 0.13}] [expr {$xh + 2.1}] [expr {$y_drain + 0.13}]
+place xheader pfet_01v8 $xh $yh w 20 l 0.15 nf 2 guard 1 full_metal 1 viagr 100
+select cell xheader
+clockwise 90
+centre xheader $xh $yh
+set y_drain_bar [expr {$yh + 1.4}]
+set y_loop [expr {$yh + 2.1}]
 
-# header's n-well ring to VDD on the right
-via1 [expr {$xh + 2.75}] $y_source
-rect metal1 [expr {$xh + 2.62}] $y_source [expr {$xh + 2.88}] [expr {$yh + 3.445}]
-rect metal1 [expr {$xh + 2.4}] [expr {$yh + 3.215}] [expr {$xh + 2.88}] [expr {$yh + 3.445}]
+# sources and the n-well ring on met2 stubs, joined in met3
+foreach dx {-8.8 -4.4 0 4.4 8.8} {
+    set x [expr {$xh + $dx}]
+    foreach dy {-1.05 -0.48 0.48} { via1_bus $x [expr {$yh + $dy}] }
+    rect metal2 [expr {$x - 0.13}] [expr {$yh - 1.24}] [expr {$x + 0.13}] [expr {$yh + 0.67}]
+    via2 $x $yh
+}
+rect metal3 [expr {$xh - 9.0}] [expr {$yh - 0.3}] [expr {$xh + 9.0}] [expr {$yh + 0.3}]
 
-# RUNB: both gate rows, the loop, then a met2 column to the top edge
-rect metal1 [expr {$xh - 2.6}] [expr {$yh - 2.935}] [expr {$xh + 1.345}] [expr {$yh - 2.705}]
-rect metal1 [expr {$xh - 2.6}] [expr {$yh + 2.705}] [expr {$xh + 1.825}] [expr {$yh + 2.935}]
-rect metal1 [expr {$xh - 2.6}] [expr {$yh - 2.935}] [expr {$xh - 2.37}] [expr {$yh + 2.935}]
+# drain stubs up to a met2 bar above the well
+# The bar stops short of x = 7.0, where RUNB rises.
+foreach dx {-6.6 -2.2 2.2 6.6} {
+    set x [expr {$xh + $dx}]
+    via1_bus $x $yh
+    rect metal2 [expr {$x - 0.13}] $yh [expr {$x + 0.13}] $y_drain_bar
+}
+rect metal2 [expr {$xh - 6.73}] [expr {$y_drain_bar - 0.2}] [expr {$xh + 6.73}] [expr {$y_drain_bar + 0.2}]
+
+# RUNB: both gate pads, the loop, then a met2 column to the top edge
+rect metal1 [expr {$xh - 11.515}] [expr {$yh + 0.125}] [expr {$xh - 10.205}] [expr {$yh + 0.355}]
+rect metal1 [expr {$xh + 10.205}] [expr {$yh - 0.355}] [expr {$xh + 11.515}] [expr {$yh - 0.125}]
+rect metal1 [expr {$xh - 11.515}] [expr {$yh + 0.125}] [expr {$xh - 11.285}] [expr {$y_loop + 0.115}]
+rect metal1 [expr {$xh + 11.285}] [expr {$yh - 0.355}] [expr {$xh + 11.515}] [expr {$y_loop + 0.115}]
+rect metal1 [expr {$xh - 11.515}] [expr {$y_loop - 0.115}] [expr {$xh + 11.515}] [expr {$y_loop + 0.115}]
 set x_runb 7.0
-via1 [expr {$xh - 2.485}] $yh
-rect metal2 [expr {$x_runb - 0.25}] [expr {$yh - 0.13}] [expr {$xh - 2.355}] [expr {$yh + 0.13}]
-rect metal2 [expr {$x_runb - 0.25}] [expr {$yh - 0.13}] [expr {$x_runb + 0.25}] $top
+via1_bus $x_runb $y_loop
+rect metal2 [expr {$x_runb - 0.25}] $y_loop [expr {$x_runb + 0.25}] $top
 
 # VD: follower drains on a met2 bar, down to the header's drains
 foreach dx {-2.58 0 2.58} { via1 [expr {$xf + $dx}] $yf }
 rect metal2 [expr {$xf - 2.71}] [expr {$yf - 0.25}] [expr {$xf + 2.71}] [expr {$yf + 0.25}]
-rect metal2 [expr {$xf + 1.3}] [expr {$y_drain - 0.13}] [expr {$xf + 2.1}] $yf
+rect metal2 [expr {$xf + 1.3}] [expr {$y_drain_bar - 0.2}] [expr {$xf + 2.1}] $yf
 
 # VDD: port on met2, a met3 column over the follower down to the header's sources
 rect metal2 [expr {$xf - 1}] [expr {$top - 2}] [expr {$xf + 1}] $top
 via2 $xf [expr {$top - 1}]
-rect metal3 [expr {$xf - 0.4}] $y_source [expr {$xf + 0.4}] [expr {$top - 0.6}]
-via2 $xf $y_source
+rect metal3 [expr {$xf - 0.4}] $yh [expr {$xf + 0.4}] [expr {$top - 0.6}]
 
 # VRING: sources up to the p-well guard ring, then a met1 plate to the deep n-well's ring
 foreach dx {-3.87 -1.29 1.29 3.87} {

@@ -14,17 +14,13 @@ XCFILTER5 VG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCFILTER6 VG VSS sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * header
-* Eight 5/0.15 fingers, 16.8 mV at 150 uA at slow. RUNB high cuts the follower's drain, so VRING
-* drains through the bleed while C_F keeps its charge. Its leakage, 624 nA at fast, then sets the
-* rail's sleep current. Junction areas as for the follower, with sources on the outer strips.
-XHEADER1 VD RUNB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.725 as=1.45 pd=5.29 ps=10.58
-XHEADER2 VD RUNB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.725 as=0.725 pd=5.29 ps=5.29
-XHEADER3 VD RUNB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.725 as=0.725 pd=5.29 ps=5.29
-XHEADER4 VD RUNB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.725 as=0.725 pd=5.29 ps=5.29
-XHEADER5 VD RUNB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.725 as=0.725 pd=5.29 ps=5.29
-XHEADER6 VD RUNB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.725 as=0.725 pd=5.29 ps=5.29
-XHEADER7 VD RUNB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.725 as=0.725 pd=5.29 ps=5.29
-XHEADER8 VD RUNB VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=0.15 ad=0.725 as=1.45 pd=5.29 ps=10.58
+* Two 20/0.15 fingers, 16.4 mV at 150 uA at slow. RUNB high cuts the follower's drain, so VRING
+* drains through the bleed while C_F keeps its charge. Its leakage, 786 nA at fast, then sets the
+* rail's sleep current. The wide fingers sit in another model bin and leak about a third more than
+* eight of 5/0.15 with the same W (932 against 704 nA off at fast, bare pfets, signoff sim).
+* Junction areas are the generated ones, sources on the outer strips.
+XHEADER1 VD RUNB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=3.3 as=6.2 pd=20.33 ps=40.62
+XHEADER2 VD RUNB VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=0.15 ad=3.3 as=6.2 pd=20.33 ps=40.62
 
 * follower
 * The body is the source, in an isolated p-well inside a deep n-well on VRING, to remove the body effect.

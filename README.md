@@ -61,46 +61,51 @@ only below that.
 
 ## Results
 
-The whole oscillator is drawn (layout/), and every row runs on the top cell's flat extraction (capacitance only),
-with every block and the wires between them. The figures are from the sign-off run of commit 83fe61b on
-2026-12-26 (`make signoff`, which runs `signoff run` on every configuration in signoff/). Corners are tt (1.80 V,
-27 C), slow (ss, 1.62 V, 0 C, high R and C) and fast (ff, 1.98 V, 70 C, low R and C), with VREF at 1.55 V. The
-[SAFRO datasheet](doc/datasheet.rst) gives every row with its limit and margin.
+The whole oscillator is drawn (layout/), and every row runs on a flat extraction (capacitance only) with every
+block and the wires between them: osc, startup, enable and off on the whole top with its logic as transistors,
+and the long sweeps on safro_core, the same drawn top without its logic, whose GATE and RUNB the benches drive.
+The figures are from the enable's sign-off run, `make signoff` on commit 751f97f on 2026-12-26, which runs
+`signoff run` on every configuration in signoff/. Corners are tt (1.80 V, 27 C), slow (ss, 1.62 V, 0 C, high R
+and C) and fast (ff, 1.98 V, 70 C, low R and C), with VREF at 1.55 V. The [SAFRO datasheet](doc/datasheet.rst)
+gives every row with its limit and margin.
 
 | figure | bench | tt | slow | fast | specification |
 |---|---|---|---|---|---|
-| frequency at Vc = 0.9 V (MHz) | osc | 244.4 | 185.6 | 297.2 | 100 to 250 at tt |
+| frequency at Vc = 0.9 V (MHz) | osc | 244.5 | 185.7 | 297.3 | 100 to 250 at tt |
 | frequency at Vc = 0.4 V (MHz) | tune | 18.7 | 13.1 | 18.2 | 100 or less |
-| frequency at Vc = 1.4 V (MHz) | tune | 360.3 | 280.0 | 426.8 | 250 or more |
+| frequency at Vc = 1.4 V (MHz) | tune | 360.2 | 280.0 | 426.8 | 250 or more |
 | Kvco at Vc = 0.9 V (MHz/V) | tune | 461 | 404 | 491 | |
-| b, the part of the period that the starved current does not set (ns) | tune | 2.69 | 2.88 | 1.91 | |
-| supply pushing, 1.62 to 1.98 V (%) | supply | 0.37 | 0.55 | 0.21 | 2 or less |
-| period deviation under 50 mV ripple at 200 MHz (%) | clock | 0.24 | 0.42 | 0.12 | 2 or less |
-| the ring node's period deviation, same runs (%) | clock | 0.06 | 0.14 | 0.02 | |
-| OUT's falling-edge deviation, same runs (%) | clock | 0.67 | 1.61 | 0.31 | |
-| OUT duty across the band, least and greatest (%) | tune | 48.3, 51.3 | 47.7, 52.4 | 49.3, 52.6 | 42 to 58 |
-| OUT duty at 100 and 250 MHz (%) | edges | 48.3, 51.3 | 47.7, 52.4 | 49.4, 52.6 | |
+| supply pushing, 1.62 to 1.98 V (%) | supply | 0.38 | 0.55 | 0.21 | 2 or less |
+| period deviation under 50 mV ripple at 200 MHz (%) | clock | 0.26 | 0.48 | 0.14 | 2 or less |
+| the ring node's period deviation, same runs (%) | clock | 0.06 | 0.15 | 0.02 | |
+| OUT's falling-edge deviation, same runs (%) | clock | 0.85 | 2.05 | 0.38 | |
+| OUT duty across the band, least and greatest (%) | tune | 49.0, 53.0 | 48.8, 55.1 | 49.8, 54.0 | 42 to 58 |
+| OUT duty at 100 and 250 MHz (%) | edges | 49.1, 53.0 | 48.9, 55.1 | 49.9, 54.0 | |
 | ring-node swing across the band, least (% of VRING) | tune | 103.5 | 106.3 | 101.2 | 80 or more |
 | lowest VRING across the tuning range (V) | tune | | 0.957 | | 0.78 or more at slow |
-| start-up after a 20 ns ramp (ns) | startup | 1.9 | 6.7 | 0.2 | 100 or less |
-| supply power at 200 MHz (mW) | clock | 0.199 | 0.157 | 0.281 | 0.4 or less at tt |
-| model against transistors at Vc = 0.9 V (%) | model | 0.007 | 0.036 | 0.009 | 3 or less |
+| start-up after a 20 ns ramp, EN tied high (ns) | startup | 11.7 | 30.3 | 5.2 | 100 or less |
+| supply power at 200 MHz, core (mW) | clock | 0.217 | 0.172 | 0.305 | 0.4 or less at tt |
+| supply power at Vc = 0.9 V, whole top with its logic (mW) | osc | 0.372 | 0.229 | 0.589 | |
+| model against transistors at Vc = 0.9 V (%) | model | 0.008 | 0.034 | 0.006 | 3 or less |
 | phase noise at 1 MHz, estimate from .noise (dBc/Hz) | noise | -109.4 | | | -90 or less (stretch) |
 | largest over smallest Kvco, Vc 0.5 to 1.3 V | tune | 4.18 | 4.80 | 4.18 | 2 or less at tt (stretch) |
 
 Every row of the specification is met at every corner. The locked 10 mismatch samples at each of tt, slow and fast
-trim the band's two edges, and duty there lies between 46.9 and 53.9%. The 30-sample run at the band's edges
-(`make mismatch` on commit 83fe61b) gave 45.5 to 54.2% ([Crossings and long mismatch
-runs](doc/crossings.rst), section "Mismatch after the straighter tuning curve"). The swing runs above 100%
-because each node overshoots the rails slightly on its fast edges.
+trim the band's two edges, and duty there lies between 46.3 and 56.2%. The swing runs above 100% because each node
+overshoots the rails slightly on its fast edges.
 
 OUT rises on the shifter's falling output, which the lvt pair pulls down with its gates at VRING, through a chain
-of three inverters. The shifter's slow pMOS edge therefore times only OUT's fall, which moves 1.61% under the
-ripple at slow but sets no period. The ripple figure of 0.42% at slow is a stretch row of our own (ripple_budget,
-0.5% at every corner), and the ring node alone accounts for 0.14% of it. The price is a duty that climbs by 2.9 to
-4.7% from 100 to 250 MHz, because the pMOS edge's extra delay is a fixed time. Nominal duty at 100 MHz sits at 47.7
-to 49.4% against the plan's 50 ± 1% (duty_budget_100, open at tt and slow). The worst of the locked mismatch
-samples runs at 46.9% duty, 4.9% above the specification's limit.
+of three stages. The shifter's slow pMOS edge therefore times only OUT's fall, which moves 2.05% under the ripple
+at slow but sets no period. The ripple figure of 0.48% at slow meets a stretch row of our own (ripple_budget, 0.5%
+at every corner) by a thin margin, and the ring node alone accounts for 0.15% of it. The driver's hold and the
+logic's clock inverter first lifted it to 0.53%, and a redraw that puts the clock inverter at the driver's input
+brought it back (Design failures, section "OUT's period under the ripple after the hold"). The price of timing OUT
+on the nMOS edge is a duty that climbs by 3.9 to 6.3% from 100 to 250 MHz, because the pMOS edge's extra delay is
+a fixed time. Since the driver's second stage became a NAND with a 2/0.15 pull-up, nominal duty at 250 MHz at
+slow is 55.1%, over the plan's 46 to 54% (duty_budget_250), and the worst locked mismatch sample runs 1.8% under
+the specification's 58%. The logic's clock costs power: the whole top draws 0.372 mW at 244.5 MHz at tt, against
+0.238 mW before the enable (osc bench on commit f4b71d0), so at 200 MHz the part with its logic draws about
+0.33 mW against the specification's 0.4 mW and the plan's 0.25 mW.
 
 ### Supply rejection
 
@@ -110,12 +115,12 @@ at Vc = 0.9 V, the baseline's at 200 MHz.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
-| supply pushing, SAFRO (%) | 0.37 | 0.55 | 0.21 |
+| supply pushing, SAFRO (%) | 0.38 | 0.55 | 0.21 |
 | supply pushing, ring on VDD (%) | 11.08 | 8.85 | 10.85 |
-| ratio | 29.7 | 16.0 | 51.7 |
-| period deviation under the ripple, SAFRO (%) | 0.24 | 0.42 | 0.12 |
-| period deviation under the ripple, ring on VDD (%) | 2.25 | 2.00 | 1.56 |
-| ratio | 9.5 | 4.7 | 13.4 |
+| ratio | 29.5 | 16.0 | 50.8 |
+| period deviation under the ripple, SAFRO (%) | 0.26 | 0.48 | 0.14 |
+| period deviation under the ripple, ring on VDD (%) | 2.27 | 2.03 | 1.56 |
+| ratio | 8.7 | 4.2 | 11.4 |
 
 The rail takes out most of the pushing, and with OUT's rise timed by the shifter's nMOS-driven fall most of the
 ripple too. On VDD the ring slows as the supply rises (212.2 MHz at 1.62 V and 190.1 MHz at 1.98 V at tt), as a
@@ -131,29 +136,109 @@ KLayout and Magic, an LVS match, and one row on the block alone at every corner.
 |---|---|---|---|---|---|---|
 | safro_rail | layout/safro_rail.tcl | 131.04 x 97.40 | VRING under the ring's largest current, 150 uA (V) | | 0.912 | |
 | safro_ring | layout/safro_ring.tcl | 19.49 x 41.06 | ring-node swing across the band, least (% of VRING) | 103.5 | 106.1 | 101.3 |
-| safro_shifter | layout/safro_shifter.tcl | 9.00 x 6.58 | shifter output swing at 100 and 250 MHz (% of VDD) | 100.7 | 101.3 | 100.2 |
-| safro_driver | layout/safro_driver.tcl | 8.26 x 10.50 | OUT swing into 30 fF at 100 and 250 MHz (% of VDD) | 106.9 | 109.6 | 104.9 |
-| safro | layout/safro.tcl | 131.04 x 146.90 | frequency at Vc = 0.9 V (MHz) | 244.4 | | |
+| safro_shifter | layout/safro_shifter.tcl | 9.00 x 6.58 | shifter output swing at 100 and 250 MHz (% of VDD) | 100.7 | 101.2 | 100.2 |
+| safro_driver | layout/safro_driver.tcl | 12.48 x 10.50 | OUT swing into 30 fF at 100 and 250 MHz (% of VDD) | 106.1 | 108.5 | 104.3 |
+| safro_detect | layout/safro_detect.tcl | 9.96 x 11.39 | rising and falling trip (V) | 0.671, 0.532 | 0.682, 0.504 | 0.652, 0.528 |
+| safro_ctrl | flow/, layout/safro_ctrl.tcl | 60.00 x 46.00 | setup slack at ss_100C_1v60 and ff_n40C_1v95, 5% derates (ns) | | 0.018 | 0.732 |
+| safro_core | layout/safro_core.tcl | 131.04 x 146.90 | frequency at Vc = 0.9 V (MHz) | 244.4 | | |
+| safro | layout/safro.tcl | 131.04 x 146.90 | frequency at Vc = 0.9 V (MHz) | 244.5 | | |
+
+The logic sits in the core's free corner, so the top keeps the core's outline (0.0193 mm2). The rail's own rows
+add the header's drop at 150 uA (13.3, 16.8 and 11.4 mV) and its sleep current (3.4 nA, 0.02 nA and 0.62 uA), and
+the driver's add the hold, its clock output's swing and its sleep current (1.5 nA, 0.01 nA and 0.24 uA). After
+that run the header was redrawn as two fingers of 20/0.15 in place of eight of 5/0.15, the same width in fewer
+devices for the simulator, which gave 13.0, 16.4 and 11.2 mV and 4.1 nA, 0.01 nA and 0.79 uA (`signoff run
+signoff/safro_rail.toml` on the working tree of commit b0aba4e); the wider fingers fall in a leakier model bin
+at fast.
 
 Faults planted in copies of the project check that the checks can fail. The ring's pull-up length typed 0.53 for
-0.35 in its script and the driver's ground strap left out of the top are LVS failures. A reference filter tied to
-VDD fails supply pushing, and starving devices drawn and written at 0.15 um in place of 0.5 um run the ring at
-335.9 MHz at Vc = 0.9 V at tt, above the band. Two rail slips are caught by rows of the rail's own on a short deck
-(benches/vring.sp): with the follower's p-well tapped to VSS, VRING at Vc = 1.4 V falls to 0.856 V at slow, under
-rail_headroom's 0.90 V, and with C_D returned to VDD a 50 mV supply step lifts VRING by 47.5 mV at slow, over
-rail_step's 5 mV. Against the specification's rows that they were first aimed at (supply pushing and start-up) the
-same slips stay inside the limits, at 0.95% and 67.7 ns at slow, so those two entries remain listed misses in
-signoff/pending, and a release fails on them. The model's own planted slip, the rail term's sign flipped, fails the
-comparison of its pushing with the supply bench (tests/test_model.py).
+0.35 in its script, and the driver's or the logic's ground strap left out of the core or the top, are LVS
+failures. A reference filter tied to VDD fails supply pushing, and starving devices drawn and written at 0.15 um in
+place of 0.5 um run the ring at 336.0 MHz at Vc = 0.9 V at tt, above the band. Two rail slips are caught by rows of
+the rail's own on a short deck (benches/vring.sp): with the follower's p-well tapped to VSS, VRING at Vc = 1.4 V
+falls to 0.856 V at slow, under rail_headroom's 0.90 V, and with C_D returned to VDD a 50 mV supply step lifts
+VRING by 47.4 mV at slow, over rail_step's 5 mV. Against the specification's rows that they were first aimed at
+(supply pushing and start-up) the same slips stay inside the limits, at 0.97% and 59.8 ns at slow, so those two
+entries remain listed misses in signoff/pending, and a release fails on them. The logic's synchroniser cut to one
+register opens GATE an edge early, and the enable bench around the model fails on it (enable_failures). The
+model's own planted slip, the rail term's sign flipped, fails the comparison of its pushing with the supply bench
+(tests/test_model.py).
 
 Still open, and listed in signoff/pending: those two listed misses, P5's wiring in the drawn top, 10.1% more than
-the other ring nodes in the top's extraction in the sign-off run of commit 83fe61b (Design failures, section "P5 carries more wiring than
-the other ring nodes"), and the stretch goals that miss (Kvco ratio, the plan's duty budget at 100 MHz, the
-follower's line figure, the shifter bench's duty at 100 MHz at slow, and the baseline's rows, which miss on
-purpose). The runs at the range crossings, the 30-sample mismatch runs at the band's edges and the model's long
-records are make targets outside CI, recorded in Crossings and long mismatch runs and in Real-number model. The
-crossings and the 30-sample mismatch run were made again on the present ring (commit 83fe61b), and the model's
-long records were not.
+the other ring nodes in the top's extraction in the sign-off run of commit 83fe61b (Design failures, section "P5
+carries more wiring than the other ring nodes"), and the stretch goals that miss (Kvco ratio, the plan's duty
+budgets at 100 and 250 MHz, the follower's line figure, the shifter bench's duty at 100 MHz at slow, and the
+baseline's rows, which miss on purpose). The runs at the range crossings, the 30-sample mismatch runs at the band's
+edges and the model's long records are make targets outside CI, recorded in Crossings and long mismatch runs and
+in Real-number model. MISMATCHNOTE
+
+## Enable
+
+The accelerator stops its clock in sleep, so SAFRO has an enable. EN low cuts the rail's current and holds OUT
+low; EN high starts the rail and ring and lets OUT through after a short count, always with a whole first high
+phase. RDY tells the core that OUT is running, and it falls one OUT period before the last rising edge of a stop.
+
+| pin | direction | use |
+|---|---|---|
+| EN | input, VDD level | high runs the clock; it may change at any time and passes only through a two-flop synchroniser |
+| RDY | output, VDD level | high while OUT runs; rises half a period before OUT's first rising edge and falls half a period before its last |
+
+```
+ VDD ---[ header pfet_01v8 2 x 20/0.15, gate RUNB ]-- VD --- follower --- VRING --+--> ring --> P5 --> shifter
+                                                                                  |                      | shifted
+                                         [ safro_detect: VRING low -> RSTB low ]  |     [ driver: MID1 --> NAND(MID1, GATE)
+                                                            |                                  --> OUT ]
+                                                            | RSTB              CLK [ minimum inverter on shifted ]
+                                                            v                    |
+ EN --> [ safro_ctrl: 2-flop sync, count of 2, GATE, RDY, busy; every flop on CLK's fall ] --> GATE, RDY,
+         RUNB = not (EN or busy)
+```
+
+In sleep the header is off, so the follower's gate keeps its charge on C_F and VREF carries no current. VRING
+decays through the ring and the bleed, the ring stops, and the VRING-low detector (safro_detect) holds the logic
+in reset. The driver's second stage is a NAND of its input and GATE, so with GATE low MID2 is high and OUT low
+whatever state the shifter's latch froze in, and no device fights another. On EN's rise the header turns on at
+once (RUNB comes from EN through a NOR), the rail and ring start in a few ns, the detector releases the reset at
+about 0.67 V, and the logic counts four falls of its clock (two to synchronise EN, two more) before GATE and RDY
+rise together. The logic's clock is a minimum inverter of its own on the shifter's output, in phase with OUT, and
+every register moves on its fall, so GATE changes only while OUT is low. On EN's fall RDY drops on the first fall
+that sees it, GATE closes on the next, and RUNB turns the rail off one fall later. A wake during a stop starts a
+fresh count once the stop is over.
+
+The logic, rtl/safro_ctrl.sv, goes through the kit's stock OpenROAD flow for sky130_fd_sc_hd (flow/, `make ctrl`)
+on a die of 60 x 46 um with a core of 40 um a side, the smallest that the platform's power grid fits, and no
+decap cells, since each transistor costs simulation time at the top. GATE has half of the 444 MHz period (the
+ring's top at fast) to reach the NAND, which the stock clock tree could not meet at ss, so every register is a
+dfrtp_1 behind one clkinv_4 and no tree is built (Design failures, section "GATE's half period at ss with the
+stock clock tree"). flow/netlist.py writes the flow's netlist as spice/safro_ctrl.spice (30 cells, 364
+transistors), the logic's schematic for LVS and simulation, which the sign-off holds equal to the one just
+built. The top places the flow's GDS on its own isolated substrate (81/53) beside the core, with its own ground
+strap.
+
+The long sweeps (tune with its samples, clock, edges, model, baseline, noise, supply, vring) run on safro_core,
+the drawn top without its logic, with GATE and RUNB driven by the bench as VC is. The logic as transistors costs
+six times as much in every run: a tune point took 66.1 CPU s on the top against 10.3 s on the core, and a ripple
+phase 166.6 s against 26.1 s (tt, extracted, one ngspice thread each). osc, startup, enable and off run on the
+whole top.
+
+The figures below are from the enable's sign-off run (commit 751f97f). The enable bench starts the ring from rest
+at Vc = 0.9 V and near both band edges (near 105 and 240 MHz, from the trim guesses' slopes), stops it with EN's fall at two
+phases of OUT near the bottom and four near the top, and at fast four more at Vc = 1.4 V (427 MHz). Each wake
+after a stop comes while the ring still runs, and the first of each run from a discharged rail.
+
+| figure | bench | tt | slow | fast | limit |
+|---|---|---|---|---|---|
+| first OUT rise after EN, worst of Vc = 0.9 V and near both band edges (ns) | enable | 41.2 | 50.7 | 43.0 | 150 or less |
+| shortest OUT high time around EN's edges (% of the settled one) | enable | 99.0 | 98.4 | 98.4 | 90 or more |
+| shortest OUT low time around EN's edges (% of the settled one) | enable | 97.6 | 95.3 | 96.3 | 90 or more |
+| OUT's highest point while stopped (% of VDD) | enable | 0.09 | 0.07 | 0.11 | 10 or less |
+| RDY's rise ahead of OUT's first rise (ns) | enable | 1.41 | 0.95 | 0.64 | 0 or more |
+| OUT's rising edges after RDY falls | enable | 1 | 1 | 1 | exactly 1 |
+| header off after GATE closes (ns) | enable | 4.6 | 4.9 | 2.7 | 0 or more |
+| supply current asleep, after a stop (uA) | off | 0.018 | 0.018 | 0.80 | 1 at tt, 10 |
+| supply current asleep, after a power-up with EN low (uA) | off | 0.0067 | 0.0015 | 0.91 | 1 at tt, 10 |
+| start-up after the supply ramp with EN tied high (ns) | startup | 11.7 | 30.3 | 5.2 | 100 (50, our own) |
+| supply power of the whole top at Vc = 0.9 V (mW) | osc | 0.372 | 0.229 | 0.589 | 0.4 at tt (our own) |
 
 ## Quadrature version
 
@@ -222,7 +307,9 @@ verdict, and then compares the model with the supply and clock benches (`make mo
 
 | command | what it does |
 |---|---|
-| `make layout` | draws every block from its script in layout/ into build/layout/CELL/ |
+| `make layout` | draws every block from its script in layout/ into build/layout/CELL/, after the logic's flow |
+| `make ctrl` | the logic's stock OpenROAD flow into build/flow (flow/run.sh), then its SPICE netlist in build/ctrl |
+| `make ctrl-netlist` | copies that netlist to spice/safro_ctrl.spice, which the sign-off holds equal to the one built |
 | `make pictures` | the layout pictures doc/layout_CELL.png, from the built GDS (layout/picture.py) |
 | `make crossings` | each block's shortest bench at the range crossings (sweeps/crossings.toml), outside CI |
 | `make mismatch` | duty at 100 and 250 MHz over 30 mismatch samples at tt, slow and fast (sweeps/mismatch.toml), outside CI |
@@ -237,11 +324,14 @@ verdict, and then compares the model with the supply and clock benches (`make mo
 
 | cell | ports | schematic | layout |
 |---|---|---|---|
-| safro_rail | VDD VREF VRING VSS | spice/safro_rail.spice | layout/safro_rail.tcl |
+| safro_rail | VDD VREF VRING VSS RUNB | spice/safro_rail.spice | layout/safro_rail.tcl |
 | safro_ring | VRING VC P1 P2 P3 P4 P5 VSS | spice/safro_ring.spice | layout/safro_ring.tcl |
 | safro_shifter | VDD VRING IN OUT VSS | spice/safro_shifter.spice | layout/safro_shifter.tcl |
-| safro_driver | VDD IN OUT VSS | spice/safro_driver.spice | layout/safro_driver.tcl |
-| safro (top) | VDD VSS VREF VC OUT | spice/safro.spice | layout/safro.tcl |
+| safro_driver | VDD IN GATE OUT CLK VSS | spice/safro_driver.spice | layout/safro_driver.tcl |
+| safro_detect | VDD VRING RSTB VSS | spice/safro_detect.spice | layout/safro_detect.tcl |
+| safro_ctrl | clk rst_n en gate rdy run_n VDD VSS | rtl/safro_ctrl.sv; spice/safro_ctrl.spice, generated by flow/netlist.py | flow/ (the stock OpenROAD flow), read by layout/safro_ctrl.tcl |
+| safro_core | VDD VSS VREF VC OUT RUNB GATE CLK RSTB | spice/safro_core.spice | layout/safro_core.tcl |
+| safro (top) | VDD VSS VREF VC EN OUT RDY | spice/safro.spice | layout/safro.tcl |
 | safro_quad_rail | VDD VREF VRING VSS | spice/safro_quad_rail.spice | not drawn yet |
 | safro_quad_ring | VRING VC P1 P2 P3 P4 P5 VSS | spice/safro_quad_ring.spice | not drawn yet |
 | safro_couple | A1..A5 B1..B5 C1..C5 D1..D5 | spice/safro_couple.spice | not drawn yet |
@@ -254,21 +344,29 @@ The ring's five stages sit in one row in the order 1 5 2 4 3, with a dummy devic
 the shifter's input in a row above, one n-well on VRING and a substrate ring on VSS. The shifter draws its input
 pair and its cross-coupled loads as mirrored pairs. The rail puts C_F and C_D as MIM arrays on one VSS bottom
 plate, with the follower in an isolated p-well inside a deep n-well on VRING and the bleed's guard ring as its only
-substrate tap. The top places the rail below and the ring, shifter and driver in a row above it, with P5 and the
-shifter's output on straight wires, and it marks the substrate under the ring, shifter and driver as isolated
-(81/53) so that a missing ground strap is an open. Each script is one short Magic file that places the kit's
-generated devices and paints the wires between them.
+substrate tap, and the header sits below the follower. The core places the rail below and the ring, shifter and
+driver in a row above it, with P5 and the shifter's output on straight wires, and the detector left of the ring;
+it marks the substrate under the ring, shifter, driver and detector as isolated (81/53) so that a missing ground
+strap is an open. The top places the core and the logic's routed block in the free corner above the rail's
+capacitors, wires RUNB, RSTB, GATE and CLK across the gap, and gives the logic an isolated substrate with its own
+met5 ground strap. Magic writes the top's LEF abstract (build/layout/safro/safro.lef) with the layout, and the
+top's configuration checks it. Each script is one short Magic file that places the kit's generated devices and
+paints the wires between them.
 
 ![safro](doc/layout_safro.png)
+![safro_core](doc/layout_safro_core.png)
 ![safro_rail](doc/layout_safro_rail.png)
 ![safro_ring](doc/layout_safro_ring.png)
 ![safro_shifter](doc/layout_safro_shifter.png)
 ![safro_driver](doc/layout_safro_driver.png)
+![safro_detect](doc/layout_safro_detect.png)
 
 Benches are plain ngspice decks in benches/. The tuning sweep, the trim to 200 MHz with its ripple sweep, the
-phase-noise estimate, the band-edge trims, the model bench and the baseline bench are Python commands in measure/,
-which also reads the waveforms of the other benches; its tests are in tests/. model/safro_vco.sv is the
-real-number model, described in [Real-number model](doc/model.rst).
+phase-noise estimate, the band-edge trims, the model bench, the baseline bench, the enable bench and the logic's
+bench are Python commands in measure/, which also reads the waveforms of the other benches; its tests are in
+tests/. model/safro_vco.sv is the real-number model, described in [Real-number model](doc/model.rst); it runs
+rtl/safro_ctrl.sv as its enable, and model/safro_enable_tb.sv is its self-checking enable bench. tests/reset holds
+the logic's reset test for Icarus.
 [Design review](doc/design_review.rst) keeps the design review's findings and what covers each, [Design
 failures](doc/failures.rst) the design failures met so far, and [Crossings and long mismatch
 runs](doc/crossings.rst) the runs outside CI.
