@@ -5,4 +5,5 @@ gds readonly true
 gds read ../../flow/results/sky130hd/safro_ctrl/base/6_final.gds
 load safro_ctrl
 writeall force
+gds write safro_ctrl.gds
 quit -noprompt

@@ -360,6 +360,7 @@ paints the wires between them.
 ![safro_shifter](doc/layout_safro_shifter.png)
 ![safro_driver](doc/layout_safro_driver.png)
 ![safro_detect](doc/layout_safro_detect.png)
+![safro_ctrl](doc/layout_safro_ctrl.png)
 
 Benches are plain ngspice decks in benches/. The tuning sweep, the trim to 200 MHz with its ripple sweep, the
 phase-noise estimate, the band-edge trims, the model bench, the baseline bench, the enable bench and the logic's
