@@ -452,3 +452,85 @@ run after that change.
 Every binding row holds at every crossing. The frequency at Vc = 0.9 V lies outside 100 to 250 MHz at the two
 ff crossings only, which the specification allows, so the make target ends with an error as before. The timing
 edge's step on the shifter bench is 2.4 ps at most, inside the plan's 7 ps budget.
+
+Crossings after the enable
+--------------------------
+
+``make crossings`` ran again on the working tree over commit b0aba4e, with the header drawn as two fingers (as
+committed in 2881320). The osc and startup benches now run the whole top with its logic as transistors, and
+start-up includes the logic's count of four clock falls. The shifter bench's P5 was not refitted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - slow
+     - fast_hot_low
+     - slow_rc_low
+     - fast_rc_high
+   * - osc: frequency at Vc = 0.9 V (MHz)
+     - 185.7
+     - 296.6
+     - 184.8
+     - 297.7
+   * - osc: OUT swing (% of VDD)
+     - 107.7
+     - 104.8
+     - 107.2
+     - 103.5
+   * - osc: OUT duty at Vc = 0.9 V (%)
+     - 52.5
+     - 57.8
+     - 52.4
+     - 55.0
+   * - osc: supply power with the logic (mW)
+     - 0.229
+     - 0.414
+     - 0.232
+     - 0.585
+   * - startup: start after the ramp, EN tied high (ns)
+     - 30.3
+     - 7.5
+     - 28.4
+     - 6.1
+   * - rail: VRING at 150 uA (V)
+     - 0.912
+     - 0.980
+     - 0.910
+     - 0.985
+   * - rail: header drop at 150 uA (mV)
+     - 16.4
+     - 13.5
+     - 16.7
+     - 11.0
+   * - rail: supply current asleep (nA)
+     - 0.010
+     - 374
+     - 0.010
+     - 750
+   * - shifter: OUT duty at 100 / 250 MHz (%)
+     - 46.5 / 51.2
+     - 48.9 / 55.3
+     - 46.4 / 51.2
+     - 48.3 / 53.8
+   * - shifter: step of the timing edge under a 50 mV supply step (ps)
+     - 1.33
+     - 2.57
+     - 1.16
+     - 0.41
+   * - driver: CLK swing at 444 MHz (% of VDD)
+     - 99.0
+     - 101.1
+     - 99.0
+     - 100.9
+   * - driver: supply current with GATE low (nA)
+     - 0.010
+     - 123
+     - 0.010
+     - 276
+
+Every binding row holds at every crossing. The frequency at Vc = 0.9 V lies outside 100 to 250 MHz at the two
+ff crossings, which the specification allows, and the whole top's power at Vc = 0.9 V exceeds 0.4 mW there
+(power_whole, a row of the typical corner only), so the make target ends with an error as before. OUT's duty at
+Vc = 0.9 V reaches 57.8% at fast_hot_low, where Vc = 0.9 V runs at 296.6 MHz, above the band that the duty rows
+judge. The timing edge's step on the shifter bench is 2.6 ps at most, inside the plan's 7 ps budget.
