@@ -534,3 +534,44 @@ ff crossings, which the specification allows, and the whole top's power at Vc = 
 (power_whole, a row of the typical corner only), so the make target ends with an error as before. OUT's duty at
 Vc = 0.9 V reaches 57.8% at fast_hot_low, where Vc = 0.9 V runs at 296.6 MHz, above the band that the duty rows
 judge. The timing edge's step on the shifter bench is 2.6 ps at most, inside the plan's 7 ps budget.
+
+Mismatch after the enable
+-------------------------
+
+The driver's second stage became a NAND of MID1 and GATE with a 2/0.15 pull-up, the rail gained its header and
+the top its logic (Design failures, section "OUT's period under the ripple after the hold"). ``make mismatch``
+ran again on the working tree of commit 4e46026, on the whole drawn top, extracted, with 30 samples at each of
+tt, slow and fast, the edge runs at a 200th of the period. Sigma is the samples' standard deviation.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - duty at 100 MHz, least to greatest (%)
+     - mean and sigma (%)
+     - duty at 250 MHz, least to greatest (%)
+     - mean and sigma (%)
+   * - tt
+     - 46.44 to 51.37
+     - 48.92, 1.17
+     - 51.84 to 54.39
+     - 52.96, 0.52
+   * - slow
+     - 46.19 to 51.27
+     - 48.74, 1.09
+     - 53.59 to 57.09
+     - 55.07, 0.97
+   * - fast
+     - 47.16 to 52.34
+     - 49.73, 1.26
+     - 52.83 to 55.24
+     - 53.92, 0.51
+
+All 180 figures lie within the specification's 42 to 58%, but the least margin is now 0.91%, at 250 MHz at slow
+(sample 22, 57.09%), against 3.45% before. The nominal duty at 250 MHz at slow rose from 52.4 to 55.13% with
+the NAND's pull-up (the stretch goal duty_budget_250 in signoff/pending), which moves the whole spread up. The
+sigma at 100 MHz also grew, from about 0.8% to 1.1 to 1.3%, while at 250 MHz it stayed near 0.5% at tt and fast
+and fell from 1.05 to 0.97% at slow. The NAND adds devices to OUT's edges, but no run has split the growth
+between the driver, the header and the logic's load, so its cause is not known. At slow the mean plus three
+sigma at 250 MHz is 57.98%, on the limit. A NAND that brings the nominal duty at 250 MHz back under 54% without
+losing the ripple row at slow is the open work on duty_budget_250.
