@@ -9,7 +9,7 @@ CORNER ?= tt
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 BLOCKS := $(basename $(notdir $(wildcard layout/*.tcl)))
 
-.PHONY: setup osc bench test unit signoff layout pictures crossings mismatch shape lock clean quad-long
+.PHONY: setup osc bench test unit signoff layout pictures crossings mismatch shape lock clean quad-long baseline
 
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
@@ -70,6 +70,11 @@ signoff: setup layout ctrl
 	if [ -n "$$failed" ]; then echo "sign-off failed:$$failed"; exit 1; fi
 
 test: unit signoff model-check
+
+# the ring straight on VDD at every corner; CI runs it at tt only
+baseline: setup layout
+	mkdir -p build
+	signoff sim $(CONFIG) baseline --corner tt,slow,fast --samples 0 --out build/baseline | tee build/baseline.log
 
 # Long runs outside CI, whose figures go into doc/crossings.rst. Slow and cold is the slow corner.
 CROSSINGS := slow,fast_hot_low,slow_rc_low,fast_rc_high

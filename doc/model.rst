@@ -160,7 +160,7 @@ net xdut.vring. The bench starts four ngspice processes, one after another:
        either side, each from 150 ns on for six periods
 
 Frequencies are taken over the whole OUT periods after the rail has settled, from the second rising edge on. The
-step is 1/400 of a period, as in the tuning sweep. The bench then runs the fitted model in Icarus at the corner's
+step is 1/400 of a period. The bench then runs the fitted model in Icarus at the corner's
 supply at every 0.1 V of Vc, and at Vc = 0.9 V at 1.62, 1.80 and 1.98 V for its pushing. f_err_pct compares the
 model with the whole oscillator at Vc = 0.9 V, a point the table skips, so it covers the interpolation, the rail's
 load and the rail term together.

@@ -54,11 +54,12 @@ def period_guess(table, vdd):
 
 
 def sweep_run(vc, period):
-    """A sweep point's run: settling and PERIODS periods, at a step of 1/400 period. A point whose period is
-    unknown gets the scout's length again, which the retry then extends."""
+    """A sweep point's run: settling and PERIODS periods, at a step of 1/200 period, which moved duty by 0.013 points
+    and f by 0.007% against 1/400 at tt. A point whose period is unknown gets the scout's length again, which
+    the retry then extends."""
     period = period or SCOUT_STOP
     stop = min(SETTLE + max(PERIODS * period, SCOUT_STOP - SETTLE), LONGEST)
-    return f"tune_{tag(vc)}.txt", {"vc": vc}, stop, min(max(period / 400, 2e-12), 50e-12)
+    return f"tune_{tag(vc)}.txt", {"vc": vc}, stop, min(max(period / 200, 2e-12), 50e-12)
 
 
 def settled_cycles(table, vdd):
@@ -88,7 +89,7 @@ def tune():
 
     scouts = transients(corner, "tune_scout", [(f"scout_{tag(vc)}.txt", {"vc": vc}, SCOUT_STOP, 50e-12) for vc in CONTROLS], ["out"])
     runs = [sweep_run(vc, period_guess(table, corner.vdd)) for vc, table in zip(CONTROLS, scouts)]
-    tables = transients(corner, "tune", runs, NODES)
+    tables = transients(corner, "tune", runs, NODES, processes=2)
 
     # A point slower than its scout could see gets one more run, sized from the periods of its first.
     cycles = [settled_cycles(table, corner.vdd) for table in tables]
@@ -284,8 +285,10 @@ def edge_figures(corner, names=NODES, steps=None):
     return lines, duties
 
 
+# At a 200th of the period the nominal duty at each edge moved by 0.03 points at most against the trim's 5 ps
+# (slow and fast), for a quarter of the cost.
 def edges():
-    return edge_figures(spice.Corner())[0]
+    return edge_figures(spice.Corner(), steps=EDGE_STEPS)[0]
 
 
 # P5's shape for the shifter bench: the drawn top trimmed near each frequency of that bench, with their starts
@@ -357,8 +360,9 @@ def edge_spread(time, value, level, start, rising=True):
     return float(np.ptp(intervals))
 
 
-# The ripple runs are shared over this many ngspice processes.
-RIPPLE_PROCESSES = 2
+# The ripple runs are shared over this many ngspice processes. The clock is the longest bench of the sign-off
+# run, so four keep it off the run's critical path.
+RIPPLE_PROCESSES = 4
 
 
 def clock():
