@@ -506,3 +506,27 @@ driver's four new devices the core cost about a fifth more per run than the old 
 258 CPU s, ``signoff sim`` on the working tree of commit 751f97f and on commit f4b71d0), and the enable's sign-off
 run took 13,730 CPU s. The header is now two fingers of 20/0.15, the same width, turned to fit below the follower.
 The wider fingers fall in a leakier model bin, so the rail's sleep current at fast rose from 624 to 786 nA.
+
+CI past its budget after the enable
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The first clean-clone CI with the enable (commit 9a0023f) passed, but it took 2,152 s and 14,399 CPU s. The
+budget is 30 minutes and 11,000 CPU s, and the last CI before the enable took 1,428 s and 10,204 CPU s. We ran
+the same CI again with each ngspice process's CPU time logged. The logic is what costs: 55 ns of the logic
+alone takes 38 CPU s, and each 300 ns osc run of the whole top takes about 166 CPU s. The top with the logic
+runs osc at three corners, in safro_top, in ``make osc`` and in the short-channel fault. It also runs startup
+at three corners and again in the decoupler fault, and enable and off at every corner. On the core, the
+clock bench's twenty ripple phases took about 2,500 CPU s, the tuning sweep with its samples 1,600, the
+baseline 1,400 and the model 1,000.
+
+Commit a231972 made these cuts:
+
+* the tuning sweep and the nominal band edges run at a 200th of the period (duty within 0.03 points at tt, slow
+  and fast)
+* the baseline runs at tt in CI, and ``make baseline`` runs it at every corner
+* ``make osc`` runs beside ``make test``
+* the clock's ripple phases run over four processes
+
+The same commit also ran the top's osc at a 40 ps step, which moved f by only 0.06 MHz at tt. At slow, however,
+it took the osc_windows row from 0.0993% to 0.1007%, over our 0.1%, because the reference filter is still
+settling in the 300 ns run. The step went back to 20 ps, so the row keeps its thin margin at slow.

@@ -112,6 +112,8 @@ the specification's 58%. The logic's clock costs power: the whole top draws 0.37
 The baseline bench runs the same drawn ring, shifter and driver with the ring's rail tied straight to VDD behind
 the same 1 ohm, trims it to 200 MHz and measures it as the supply and clock benches do. SAFRO's pushing is taken
 at Vc = 0.9 V, the baseline's at 200 MHz.
+CI runs the baseline at tt only, to stay near its CPU budget, and `make baseline` runs it at every corner. The
+figures below are from the enable's sign-off run, which ran it at every corner.
 
 | figure | tt | slow | fast |
 |---|---|---|---|
@@ -169,7 +171,7 @@ the other ring nodes in the top's extraction in the sign-off run of commit 83fe6
 carries more wiring than the other ring nodes"), and the stretch goals that miss (Kvco ratio, the plan's duty
 budgets at 100 and 250 MHz, the follower's line figure, the shifter bench's duty at 100 MHz at slow, and the
 baseline's rows, which miss on purpose). The runs at the range crossings, the 30-sample mismatch runs at the band's
-edges and the model's long records are make targets outside CI, recorded in Crossings and long mismatch runs and
+edges, the baseline at slow and fast and the model's long records are make targets outside CI, recorded in Crossings and long mismatch runs and
 in Real-number model. The mismatch run after the enable (`make mismatch` on the working tree of commit 4e46026,
 30 samples a corner) keeps all 180 duty figures inside 42 to 58%, with its least margin thin: 57.09% at 250 MHz
 at slow, where the mean is 55.07% and the sigma 0.97%.
