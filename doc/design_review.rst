@@ -331,8 +331,11 @@ datasheet gives every row from the latter.
        313 CPU s against 258 s, and the model bench 263 s against 204 s, ``signoff sim`` at tt of both), mostly
        for the header's eight fingers, each a device of its own in the extraction. Since then the header is two
        fingers of 20/0.15, the mismatch samples' edge runs take a 200th of the period (duty within 0.02% of a
-       400th on two samples at slow) and the baseline's ripple sweep half its phases at a 10 ps step. CI's own
-       figures are in .ci/run's last line.
+       400th on two samples at slow) and the baseline's ripple sweep half its phases at a 10 ps step. Clean-clone
+       CI still missed the budget. Commit 9a0023f took 2,152 s and 14,399 CPU s. After the cuts of commit
+       a231972 (Design failures, section "CI past its budget after the enable") commit 9aa2724 took 2,246 s and
+       15,702 CPU s. safro_quad, which did not change, took a third longer in that run, so the machine was
+       slower. Both figures stay in signoff/pending (ci_budget).
      - The CPU time in .ci/run's last line.
    * - 26
      - The quadrature array misses the band's top at slow: the coupling costs 11 to 20% of the single top's

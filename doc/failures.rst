@@ -530,3 +530,16 @@ Commit a231972 made these cuts:
 The same commit also ran the top's osc at a 40 ps step, which moved f by only 0.06 MHz at tt. At slow, however,
 it took the osc_windows row from 0.0993% to 0.1007%, over our 0.1%, because the reference filter is still
 settling in the 300 ns run. The step went back to 20 ps, so the row keeps its thin margin at slow.
+
+With the step back at 20 ps, the clean-clone CI of commit 9aa2724 passed, but it took 2,246 s and 15,702 CPU s.
+In the same run the unchanged safro_quad spent 1,781 s in its spec stage against 1,348 s in the run of commit
+a231972, so the machine ran about a third slower. The CPU seconds that .ci/run prints move with the host's load,
+which makes a few hundred seconds of cuts hard to see. The budget stays open in signoff/pending after these
+three attempts:
+
+* the header's fingers and the samples' step (commit 9a0023f)
+* the cuts of commit a231972
+* the run of commit 9aa2724
+
+The next levers are the top's own runs with the logic (startup at a coarser step failed at tt, where it moved
+start-up from 11.7 to 15.7 ns), the model bench's steps and the clock's 260 ns ripple runs.
