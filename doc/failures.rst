@@ -512,7 +512,7 @@ CI past its budget after the enable
 
 The first clean-clone CI with the enable (commit 9a0023f) passed, but it took 2,152 s and 14,399 CPU s. The
 budget is 30 minutes and 11,000 CPU s, and the last CI before the enable took 1,428 s and 10,204 CPU s. We ran
-the same CI again with each ngspice process's CPU time logged. The logic is what costs: 55 ns of the logic
+the same CI of commit 9a0023f again, on the extracted cells, with each ngspice process's CPU time logged. The logic is what costs: 55 ns of the logic
 alone takes 38 CPU s, and each 300 ns osc run of the whole top takes about 166 CPU s. The top with the logic
 runs osc at three corners, in safro_top, in ``make osc`` and in the short-channel fault. It also runs startup
 at three corners and again in the decoupler fault, and enable and off at every corner. On the core, the

@@ -172,7 +172,7 @@ carries more wiring than the other ring nodes"), and the stretch goals that miss
 budgets at 100 and 250 MHz, the follower's line figure, the shifter bench's duty at 100 MHz at slow, and the
 baseline's rows, which miss on purpose). The runs at the range crossings, the 30-sample mismatch runs at the band's
 edges, the baseline at slow and fast and the model's long records are make targets outside CI, recorded in Crossings and long mismatch runs and
-in Real-number model. The mismatch run after the enable (`make mismatch` on the working tree of commit 4e46026,
+in Real-number model. The mismatch run after the enable (`make mismatch` on the extracted top of commit 4e46026,
 30 samples a corner) keeps all 180 duty figures inside 42 to 58%, with its least margin thin: 57.09% at 250 MHz
 at slow, where the mean is 55.07% and the sigma 0.97%.
 
