@@ -334,8 +334,9 @@ datasheet gives every row from the latter.
        400th on two samples at slow) and the baseline's ripple sweep half its phases at a 10 ps step. Clean-clone
        CI still missed the budget. Commit 9a0023f took 2,152 s and 14,399 CPU s. After the cuts of commit
        a231972 (Design failures, section "CI past its budget after the enable") commit 9aa2724 took 2,246 s and
-       15,702 CPU s. safro_quad, which did not change, took a third longer in that run, so the machine was
-       slower. Both figures stay in signoff/pending (ci_budget).
+       15,702 CPU s, and commit ba9583e 2,006 s and 14,238 CPU s. safro_quad, which did not change, took a
+       third longer in the run of 9aa2724 than in the one before it, so the machine's speed varies between
+       runs. The budget stays open in signoff/pending (ci_budget).
      - The CPU time in .ci/run's last line.
    * - 26
      - The quadrature array misses the band's top at slow: the coupling costs 11 to 20% of the single top's

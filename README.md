@@ -225,9 +225,8 @@ six times as much in every run: a tune point took 66.1 CPU s on the top against 
 phase 166.6 s against 26.1 s (tt, extracted, one ngspice thread each). osc, startup, enable and off run on the
 whole top.
 
-CI still misses its budget of 30 minutes and 11,000 CPU s on 8 cores. The clean-clone CI of commit 9aa2724
-took 2,246 s and 15,702 CPU s, on a machine that ran the unchanged quadrature configuration a third slower than
-the run before it. The budget is listed in signoff/pending (ci_budget), with its attempts in Design failures.
+CI still misses its budget of 30 minutes and 11,000 CPU s on 8 cores. The clean-clone CI of commit ba9583e
+took 2,006 s and 14,238 CPU s, and on 2 cores that would be near two hours. The budget is listed in signoff/pending (ci_budget), with its attempts in Design failures.
 
 The figures below are from the enable's sign-off run (commit 751f97f). The enable bench starts the ring from rest
 at Vc = 0.9 V and near both band edges (near 105 and 240 MHz, from the trim guesses' slopes), stops it with EN's fall at two
