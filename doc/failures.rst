@@ -534,8 +534,8 @@ settling in the 300 ns run. The step went back to 20 ps, so the row keeps its th
 With the step back at 20 ps, the clean-clone CI of commit 9aa2724 passed, but it took 2,246 s and 15,702 CPU s.
 In the same run the unchanged safro_quad spent 1,781 s in its spec stage against 1,348 s in the run of commit
 a231972, so the machine ran about a third slower. The CPU seconds that .ci/run prints move with the host's load,
-which makes a few hundred seconds of cuts hard to see. The clean-clone CI of commit ba9583e, whose only
-change is to .ci/run, took 2,006 s and 14,238 CPU s. The budget stays open in signoff/pending after these
+which makes a few hundred seconds of cuts hard to see. The clean-clone CI of commit ba9583e, which changed only
+.ci/run and comments, took 2,006 s and 14,238 CPU s. The budget stays open in signoff/pending after these
 three attempts:
 
 * the header's fingers and the samples' step (commit 9a0023f)
