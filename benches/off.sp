@@ -15,10 +15,10 @@ set num_threads=1
 save i(vsupply) i(vreference) v(xdut.vring) v(out)
 
 * After a stop, the rail decays through the ring and then the bleed, and the shifter's latch keeps the state
-* it froze in. The current is taken while VRING is still near 0.25 V, and it only falls further as VRING
-* does (6.8 nA at tt in the run that powers up asleep). The step is left to the error control, at most 0.5 ns,
-* so the quiet part costs little. VREF's current here is mostly VRING's decay coupled through the follower's
-* gate; the rail bench gives its settled value.
+* it froze in. The current is taken while VRING is still near 0.25 V. At tt it falls further as VRING does
+* (6.8 nA at tt in the run that powers up asleep); at fast it rises as VRING decays further. The step is left
+* to the error control, at most 0.5 ns, so the quiet part costs little. VREF's current here is mostly VRING's
+* decay coupled through the follower's gate; the rail bench gives its settled value.
 tran 0.5n 1.2u
 meas tran stopped_a avg i(vsupply) from=1.0u to=1.2u
 meas tran stopped_vref_a avg i(vreference) from=1.0u to=1.2u

@@ -50,7 +50,8 @@ Pins
    * - RDY
      - output
      - VDD level
-     - high while OUT runs; rises before OUT's first rising edge and falls one period before its last
+     - high while OUT runs. It changes on OUT's falling edges, so it rises less than half a period before OUT's
+       first rising edge and falls less than half a period before its last.
 
 The top also labels inner nets on metal, so that probes keep their names in any extraction: vring (the ring's
 rail), p1 to p5 (the ring nodes), shifted (the shifter's output), xrail_vg (the follower's gate), and the logic's
@@ -284,9 +285,10 @@ Enable
 EN low turns the rail's header off, so VRING decays and the ring stops, while the driver's NAND holds OUT low and
 RDY is low. EN high turns the header on at once; the logic, clocked by the ring through its own inverter on the
 shifter's output and reset by the VRING-low detector until the ring runs, waits four clock falls and then opens
-GATE and raises RDY together, half a period before OUT's first rise. On EN's fall RDY drops on the first clock
-fall that sees it, GATE closes on the next, so OUT rises once more after RDY, and the rail turns off one fall
-later. Every register moves on the clock's fall, which is OUT's fall, so GATE changes only while OUT is low.
+GATE and raises RDY together, on a falling edge of OUT, less than half a period before OUT's first rise. On EN's
+fall RDY drops on the first clock fall that sees it, GATE closes on the next, so OUT rises once more after RDY, and
+the rail turns off one fall later. Every register moves on the clock's fall, which is OUT's fall, so GATE changes
+only while OUT is low.
 
 .. list-table::
    :header-rows: 1
@@ -329,12 +331,12 @@ later. Every register moves on the clock's fall, which is OUT's fall, so GATE ch
    * - supply current asleep after a stop, VRING near 0.25 V (uA)
      - 0.018
      - 0.018
-     - 0.80
+     - 0.80 (before the header's redraw)
      - 1 at tt, 10
    * - supply current asleep after a power-up with EN low (uA)
      - 0.0067
      - 0.0015
-     - 0.91
+     - 0.91 (before the header's redraw)
      - 1 at tt, 10
 
 EN's fall lands at two phases of OUT near the band's bottom, four near its top and, at fast, four more at Vc =
@@ -390,8 +392,9 @@ DRC is the kit's KLayout deck and Magic's full rules, and LVS is netgen on Magic
 run. The rail's deep n-well diode to the substrate is not extracted by Magic, so the schematic leaves it out and
 its 27 fF reach the simulations as extracted capacitance. The logic's block sits in the core's free corner on an
 isolated substrate with its own ground strap, so the top keeps the core's outline. Magic writes the top's LEF
-abstract with the layout (build/layout/safro/safro.lef), and the top's configuration checks it against the
-layout.
+abstract with the layout (build/layout/safro/safro.lef). Its VDD, VSS and OUT pins lie under obstructions, so a
+router can't reach them, and no pin states its direction or use. The top's check covers its size and pin metal,
+not a router's access to them.
 
 .. image:: layout_safro.png
 
@@ -408,6 +411,8 @@ signoff/pending lists what is not met:
 - P5 carries 9.23 fF of wiring in the top against 8.22 to 8.51 fF on the other ring nodes, 10.1% over their mean
   where the plan asks for 5% (sum of the extracted capacitors on each node, top's extraction in the sign-off run
   of commit 83fe61b). The duty rows, which P5's edge sets, hold at every corner.
+- The top's LEF abstract puts VDD, VSS and OUT under obstructions, so a router can't reach them, and states no
+  pin's direction or use (section "Layout").
 
 The stretch goals that miss, each also a row of signoff/pending, are printed by the run and stand in the tables
 above: Kvco's largest over smallest slope is 4.18 at tt (goal 2), nominal duty at 100 MHz is 48.9% at slow (the

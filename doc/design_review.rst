@@ -315,7 +315,8 @@ datasheet gives every row from the latter.
      - The driver's second stage is a NAND of MID1 and GATE, so GATE low holds MID2 high and OUT low with the
        stack's series nMOS off, whatever state the shifter's latch froze in. Asleep the whole top draws 0.018,
        0.018 and 0.80 uA at tt, slow and fast after a stop, and 0.0066, 0.0014 and 0.91 uA after a power-up with
-       EN low (off bench, the enable's sign-off run (``make signoff`` on commit 751f97f)).
+       EN low (off bench, the enable's sign-off run (``make signoff`` on commit 751f97f); the figures at fast
+       come from before the header's redraw).
      - off at every corner; the driver bench's hold and sleep rows; clock.
    * - 25
      - The logic as transistors in every whole-top run puts CI past an hour.

@@ -151,7 +151,8 @@ drc check
 drc catchup
 puts "drc: [drc list count total]"
 
-# LEF abstract for an integrator's flow
+# LEF abstract of the cell's size and pins. With -hide the cell is covered in obstructions, and VDD, VSS and OUT
+# lie under them, so a router can't reach them; no pin states its direction or use.
 lef write safro.lef -hide
 
 # Only the top is saved: the blocks belong to their own folders.

@@ -168,7 +168,8 @@ model's own planted slip, the rail term's sign flipped, fails the comparison of 
 
 Still open, and listed in signoff/pending: those two listed misses, P5's wiring in the drawn top, 10.1% more than
 the other ring nodes in the top's extraction in the sign-off run of commit 83fe61b (Design failures, section "P5
-carries more wiring than the other ring nodes"), and the stretch goals that miss (Kvco ratio, the plan's duty
+carries more wiring than the other ring nodes"), the top's LEF abstract, whose VDD, VSS and OUT pins a router
+can't reach (lef_access), and the stretch goals that miss (Kvco ratio, the plan's duty
 budgets at 100 and 250 MHz, the follower's line figure, the shifter bench's duty at 100 MHz at slow, and the
 baseline's rows, which miss on purpose). The runs at the range crossings, the 30-sample mismatch runs at the band's
 edges, the baseline at slow and fast and the model's long records are make targets outside CI, recorded in Crossings and long mismatch runs and
@@ -180,12 +181,13 @@ at slow, where the mean is 55.07% and the sigma 0.97%.
 
 The accelerator stops its clock in sleep, so SAFRO has an enable. EN low cuts the rail's current and holds OUT
 low; EN high starts the rail and ring and lets OUT through after a short count, always with a whole first high
-phase. RDY tells the core that OUT is running, and it falls one OUT period before the last rising edge of a stop.
+phase. RDY tells the core that OUT is running. It falls on a falling edge of OUT, less than half a period before
+the last rising edge of a stop.
 
 | pin | direction | use |
 |---|---|---|
 | EN | input, VDD level | high runs the clock; it may change at any time and passes only through a two-flop synchroniser |
-| RDY | output, VDD level | high while OUT runs; rises half a period before OUT's first rising edge and falls half a period before its last |
+| RDY | output, VDD level | high while OUT runs. It changes on OUT's falling edges, so it rises less than half a period before OUT's first rising edge and falls less than half a period before its last. |
 
 ```
  VDD ---[ header pfet_01v8 2 x 20/0.15, gate RUNB ]-- VD --- follower --- VRING --+--> ring --> P5 --> shifter
@@ -242,8 +244,8 @@ after a stop comes while the ring still runs, and the first of each run from a d
 | RDY's rise ahead of OUT's first rise (ns) | enable | 1.41 | 0.95 | 0.64 | 0 or more |
 | OUT's rising edges after RDY falls | enable | 1 | 1 | 1 | exactly 1 |
 | header off after GATE closes (ns) | enable | 4.6 | 4.9 | 2.7 | 0 or more |
-| supply current asleep, after a stop (uA) | off | 0.018 | 0.018 | 0.80 | 1 at tt, 10 |
-| supply current asleep, after a power-up with EN low (uA) | off | 0.0067 | 0.0015 | 0.91 | 1 at tt, 10 |
+| supply current asleep, after a stop (uA) | off | 0.018 | 0.018 | 0.80 (before the header's redraw) | 1 at tt, 10 |
+| supply current asleep, after a power-up with EN low (uA) | off | 0.0067 | 0.0015 | 0.91 (before the header's redraw) | 1 at tt, 10 |
 | start-up after the supply ramp with EN tied high (ns) | startup | 11.7 | 30.3 | 5.2 | 100 (50, our own) |
 | supply power of the whole top at Vc = 0.9 V (mW) | osc | 0.372 | 0.229 | 0.589 | 0.4 at tt (our own) |
 
@@ -356,9 +358,10 @@ driver in a row above it, with P5 and the shifter's output on straight wires, an
 it marks the substrate under the ring, shifter, driver and detector as isolated (81/53) so that a missing ground
 strap is an open. The top places the core and the logic's routed block in the free corner above the rail's
 capacitors, wires RUNB, RSTB, GATE and CLK across the gap, and gives the logic an isolated substrate with its own
-met5 ground strap. Magic writes the top's LEF abstract (build/layout/safro/safro.lef) with the layout, and the
-top's configuration checks it. Each script is one short Magic file that places the kit's generated devices and
-paints the wires between them.
+met5 ground strap. Magic writes the top's LEF abstract (build/layout/safro/safro.lef) with the layout. Its VDD,
+VSS and OUT pins lie under obstructions, so a router can't reach them, and no pin states its direction or use.
+The top's check covers its size and pin metal, not a router's access to them. Each script is one short Magic file
+that places the kit's generated devices and paints the wires between them.
 
 ![safro](doc/layout_safro.png)
 ![safro_core](doc/layout_safro_core.png)
