@@ -344,6 +344,12 @@ EN's fall lands at two phases of OUT near the band's bottom, four near its top a
 rail's own bench, sleep_vref). The logic's clock costs power while OUT runs: the whole top draws 0.372 mW at
 244.5 MHz at tt.
 
+The off bench takes the sleep current 1.0 to 1.2 us after EN falls, while VRING still decays; at fast the current
+rises as VRING decays further. With the header as now drawn, the clean-clone CI run of commit 1abad94 gives 0.020,
+0.018 and 0.93 uA after a stop and 0.0074, 0.0015 and 1.11 uA after a power-up with EN low at tt, slow and fast.
+The tables under Characteristics come from the sign-off run, before the header's redraw, and their off rows'
+words "once the rail has decayed" are that run's; at fast they do not hold.
+
 .. image:: plot_enable.png
 
 Crossings
