@@ -345,8 +345,9 @@ rail's own bench, sleep_vref). The logic's clock costs power while OUT runs: the
 244.5 MHz at tt.
 
 The off bench takes the sleep current 1.0 to 1.2 us after EN falls, while VRING still decays; at fast the current
-rises as VRING decays further. With the header as now drawn, the clean-clone CI run of commit 1abad94 gives 0.020,
-0.018 and 0.93 uA after a stop and 0.0074, 0.0015 and 1.11 uA after a power-up with EN low at tt, slow and fast.
+rises as VRING decays further. With the header as now drawn, the whole extracted top in the clean-clone CI run of
+commit 1abad94 draws 0.020, 0.018 and 0.93 uA after a stop and 0.0074, 0.0015 and 1.11 uA after a power-up with EN
+low at tt, slow and fast.
 The tables under Characteristics come from the sign-off run, before the header's redraw, and their off rows'
 words "once the rail has decayed" are that run's; at fast they do not hold.
 

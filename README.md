@@ -250,8 +250,9 @@ after a stop comes while the ring still runs, and the first of each run from a d
 | supply power of the whole top at Vc = 0.9 V (mW) | osc | 0.372 | 0.229 | 0.589 | 0.4 at tt (our own) |
 
 The off bench takes the sleep current 1.0 to 1.2 us after EN falls, while VRING still decays; at fast the current
-rises as VRING decays further. With the header as now drawn, the clean-clone CI run of commit 1abad94 gives 0.020,
-0.018 and 0.93 uA after a stop and 0.0074, 0.0015 and 1.11 uA after a power-up with EN low at tt, slow and fast.
+rises as VRING decays further. With the header as now drawn, the whole extracted top in the clean-clone CI run of
+commit 1abad94 draws 0.020, 0.018 and 0.93 uA after a stop and 0.0074, 0.0015 and 1.11 uA after a power-up with EN
+low at tt, slow and fast.
 
 ## Quadrature version
 
